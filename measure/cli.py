@@ -1,0 +1,94 @@
+"""Command line: read a bench's waveform and print its figures as `name = number`.
+
+    python3 -m measure loop   [--file F] [--vdd V] [--cmim-scale S] [--iref A] [--vref V]
+    python3 -m measure mc     [--file F] [--vdd V]
+    python3 -m measure ripple [--file F] [--vdd V] --ripple-from T
+
+Defaults come from the environment that signoff sets for a bench's post script: the waveform is
+$SIGNOFF_DIR/clk.txt, vdd is $SIGNOFF_VDD and the cap corner's factor is $SIGNOFF_CMIM_SCALE.
+The waveform holds `v(clk)` and, for the supply current, `i(vsup)` (ngspice's sign: negative when
+the source delivers current). Exit status 1, with the reason on stderr, when a figure can't be had.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+
+from measure import clock
+
+C1_NOMINAL = 1e-12   # the specification's C1
+LAST = 20            # periods averaged for the locked frequency and current
+LOCK_BAND = 0.02     # lock: every later period within 2 % of final
+
+
+def env_float(name: str) -> float | None:
+    value = os.environ.get(name)
+    return float(value) if value not in (None, "") else None
+
+
+def parse(argv: list[str]) -> argparse.Namespace:
+    parser = argparse.ArgumentParser(prog="measure", description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["loop", "mc", "ripple"])
+    parser.add_argument("--file", default=None, help="waveform (default $SIGNOFF_DIR/clk.txt)")
+    parser.add_argument("--vdd", type=float, default=env_float("SIGNOFF_VDD"))
+    parser.add_argument("--cmim-scale", type=float, default=env_float("SIGNOFF_CMIM_SCALE"))
+    parser.add_argument("--iref", type=float, default=1.6e-6)
+    parser.add_argument("--vref", type=float, default=0.4)
+    parser.add_argument("--start", type=float, default=0.0, help="start of the supply ramp, s")
+    parser.add_argument("--ripple-from", type=float, default=None, help="ripple start, s")
+    parser.add_argument("--ripple-min", type=float, default=20e-6, help="least ripple record, s")
+    args = parser.parse_args(argv)
+    if args.file is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("no --file and no $SIGNOFF_DIR")
+        args.file = os.path.join(folder, "clk.txt")
+    if args.vdd is None:
+        parser.error("no --vdd and no $SIGNOFF_VDD")
+    return args
+
+
+def figures(args: argparse.Namespace) -> list[tuple[str, float]]:
+    record = clock.read_record(args.file)
+    clk = record.column("v(clk)")
+    edges = clock.crossings(record.time, clk, args.vdd / 2, rising=True)
+    pers = clock.periods(edges)
+    if args.bench == "ripple":
+        if args.ripple_from is None:
+            raise clock.MeasureError("ripple needs --ripple-from")
+        quiet = [p for p in pers if p[0] <= args.ripple_from]
+        t_quiet = 1.0 / clock.frequency(quiet, LAST)
+        stop = record.time[-1]
+        if stop - args.ripple_from < args.ripple_min:
+            raise clock.MeasureError(
+                f"ripple record {1e6 * (stop - args.ripple_from):.1f} us, under {1e6 * args.ripple_min:.0f} us")
+        dev = clock.peak_deviation(pers, t_quiet, args.ripple_from, stop)
+        return [("f_quiet_mhz", 1e-6 / t_quiet), ("dev_pct", 100.0 * dev)]
+    freq = clock.frequency(pers, LAST)
+    out = [("freq_mhz", freq * 1e-6)]
+    if args.bench == "loop":
+        if args.cmim_scale is None:
+            raise clock.MeasureError("loop needs --cmim-scale or $SIGNOFF_CMIM_SCALE")
+        ideal = args.iref / (2 * C1_NOMINAL * args.cmim_scale * args.vref)
+        out.append(("lock_error_pct", 100.0 * abs(freq / ideal - 1.0)))
+        out.append(("lock_us", 1e6 * clock.lock_time(pers, 1.0 / freq, LOCK_BAND, args.start)))
+        start, stop = pers[-LAST][0] - pers[-LAST][1], pers[-1][0]
+        drawn = -clock.mean_over(record.time, record.column("i(vsup)"), start, stop)
+        if drawn <= 0:
+            raise clock.MeasureError(f"supply current {drawn:.3g} A is not drawn from the supply")
+        out.append(("idd_ua", 1e6 * drawn))
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = parse(sys.argv[1:] if argv is None else argv)
+    try:
+        rows = figures(args)
+    except clock.MeasureError as error:
+        print(f"measure {args.bench}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+    return 0
