@@ -1,0 +1,97 @@
+"""drift bench: the locked frequency at -40, 0, 27, 55 and 85 C at the corner's process and supply.
+
+A command bench. For each temperature it writes a deck of the kit's corner header ($SIGNOFF_HEADER, with
+its .temp replaced), the cells' netlist ($SIGNOFF_NETLIST) and the body of the mc bench (the IP in its
+fixture, started near lock, 30 us), runs ngspice in a folder of its own under $SIGNOFF_DIR, and reads the
+clock with the measurement code. It prints freq_<T>_mhz for each temperature and
+drift_pct = 100 * max |f(T)/f(27 C) - 1|, and exits non-zero when any simulation or measurement fails.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import clock  # noqa: E402
+
+TEMPS = (-40, 0, 27, 55, 85)
+JOBS = 2                     # ngspice runs at once, one thread each
+LAST = 20                    # periods averaged for each locked frequency
+FATAL = re.compile(r"^(Error|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)", re.I | re.M)
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"drift: ${name} is not set (this bench runs under signoff)")
+    return value
+
+
+def label(temp: int) -> str:
+    return f"m{-temp}" if temp < 0 else str(temp)
+
+
+def deck(header: str, netlist: str, body: list[str], temp: int) -> str:
+    lines = [f"* rhotick drift bench at {temp} C"]
+    replaced = 0
+    for line in header.splitlines():
+        if line.lower().startswith(".temp"):
+            line, replaced = f".temp {temp}", replaced + 1
+        lines.append(line)
+    if replaced != 1:
+        sys.exit(f"drift: the corner header has {replaced} .temp lines, expected one")
+    lines.append(f".include {netlist}")
+    lines.extend(body)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder: str, text: str) -> tuple[float | None, str]:
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w", encoding="ascii") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        return None, f"ngspice exit status {result.returncode}"
+    fatal = FATAL.search(log)
+    if fatal:
+        return None, f"ngspice: {fatal.group(0).strip()}"
+    try:
+        record = clock.read_record(os.path.join(folder, "clk.txt"))
+        vdd = float(env("SIGNOFF_VDD"))
+        pers = clock.periods(clock.crossings(record.time, record.column("v(clk)"), vdd / 2))
+        return clock.frequency(pers, LAST), ""
+    except clock.MeasureError as error:
+        return None, str(error)
+
+
+def main() -> int:
+    header = open(env("SIGNOFF_HEADER"), encoding="utf-8").read()
+    netlist = env("SIGNOFF_NETLIST")
+    out = env("SIGNOFF_DIR")
+    with open(os.path.join(ROOT, "bench", "mc.sp"), encoding="ascii") as handle:
+        body = handle.read().splitlines()[1:]          # the mc deck without its title line
+    decks = {t: deck(header, netlist, body, t) for t in TEMPS}
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = dict(zip(TEMPS, pool.map(lambda t: run(os.path.join(out, f"t{label(t)}"), decks[t]), TEMPS)))
+    failed = [f"{t} C: {why}" for t, (f, why) in results.items() if f is None]
+    if failed:
+        print("drift: " + "; ".join(failed), file=sys.stderr)
+        return 1
+    ref = results[27][0]
+    for t in TEMPS:
+        print(f"freq_{label(t)}_mhz = {results[t][0] * 1e-6:.6g}")
+    print(f"drift_pct = {100 * max(abs(f / ref - 1) for f, _ in results.values()):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
