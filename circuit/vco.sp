@@ -1,0 +1,113 @@
+* vco: five-stage current-starved ring, 4 MHz at lock, running faster as vctl falls (Kvco < 0).
+* Ports: vdd vss vctl (integrator output, V-to-I gate) ib (1.6 uA sourced into the pin by the
+* converter) ck4 (ring clock to div2).
+*
+* Bias. ib enters an NMOS diode. A degenerated NMOS V-to-I device turns vctl into I_I, taken from
+* a PMOS diode (pv) so that its source can rise to about 0.5 V even at 1.08 V. At node y a copy of
+* I0 = 1.6 uA is sunk and the PMOS copy of I_I is sourced: the PMOS diode pr at y carries
+* I0 - I_I, and none once I_I exceeds I0. That remainder and a floor current (ib / 5, independent
+* of vctl, DR-1) add in the NMOS diode nst; pst is its PMOS twin. nst and pst gate the starving
+* devices of every stage, so the ring current is I0 - I_I + I_floor: vctl up, ring slower.
+* The stage delay is C times the swing to the next stage's threshold over the starved current, so
+* the period follows C (cap_cmim, tracking C1's corner) and barely follows vdd (DR-9).
+.subckt vco vdd vss vctl ib ck4
+
+* --- reference and floor --------------------------------------------------------------------------
+* ib diode: long channel (l=4u) for matching with its copies; W/L = 1/2 puts the pin near 0.3 V
+* (above 0.15 V at fast, below vdd - 0.4 V at slow).
+XMib ib ib vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* I0: 1:1 copy of ib, sunk from the subtraction node y.
+XMn0 y ib vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Floor: a 1:5 copy of ib (0.32 uA), into the PMOS diode p0.
+XMnf p0 ib vss vss sg13_lv_nmos w=0.4u l=4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* p0: PMOS diode of the floor; l=2u, the same geometry as the copy that feeds nst.
+XMp0 p0 p0 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpf nst p0 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* --- V-to-I and subtraction -----------------------------------------------------------------------
+* V-to-I: wide (W/L = 4) so its Vgs stays near threshold; the current is set by the degeneration
+* resistor, I_I = (vctl - Vgs)/Rdeg, which spreads the tuning range over about 0.7 V of vctl.
+XMv pv vctl rs vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Rdeg: rppd, 1540 squares, about 400 kohm: I_I reaches I0 near vctl = 0.95 V at typical.
+XRdeg rs vss vss rppd w=0.5u l=770u
+* pv: PMOS diode taking I_I; wide (W/L = 8) for a small Vsg, so pv stays high enough for rs.
+XMpv pv pv vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* 1:1 copy of I_I into y.
+XMpy y pv vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* pr: PMOS diode at y carrying the remainder I0 - I_I; it turns off when I_I exceeds I0.
+XMpr y y vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 1:1 copy of the remainder into nst.
+XMpr2 nst y vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* --- starving gate lines -------------------------------------------------------------------------
+* nst: NMOS diode carrying remainder + floor; same geometry as the NMOS starving devices (1:1).
+XMnst nst nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Copy of nst into the PMOS diode pst.
+XMnp pst nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* pst: PMOS diode, same geometry as the PMOS starving devices (1:1).
+XMpst pst pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Decoupling of the gate lines against the kick of ten starving drains: 5u x 5u cap_cmim
+* (about 38 fF), bottom plate on the rail each line is referred to.
+XCpst pst vdd cap_cmim w=5u l=5u
+XCnst nst vss cap_cmim w=5u l=5u
+* Wire loads: each gate line runs along the five stages, about 40 um.
+XCwpst pst vss cparasitic c=4f
+XCwnst nst vss cparasitic c=4f
+
+* --- ring ----------------------------------------------------------------------------------------
+* Each stage: PMOS starving device (copy of pst), PMOS and NMOS switches, NMOS starving device
+* (copy of nst). Switches are short channel, 0.5u/1u: their gates are a small part of the load.
+* Starving devices copy the diodes 1:1 and stay saturated with about 0.1 V across them.
+* Load of each stage: cap_cmim 5.5u x 5.5u (about 46 fF, most of the node's capacitance, so the
+* period tracks the MIM corner as C1 does), 2 fF of wire, and one gate pair of the input size of
+* sg13g2_buf_1 (n 0.55u, p 0.84u): on stage 5 the output inverter, on stages 1 to 4 a dummy pair
+* with drains and sources on their rails, the same gate load without edges or crowbar current.
+* stage 1: o5 -> o1
+XMps1 sp1 pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpw1 o1 o5 sp1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMnw1 o1 o5 sn1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMns1 sn1 nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XC1 o1 vss cap_cmim w=5.5u l=5.5u
+XLn1 vss o1 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XLp1 vdd o1 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
+XCw1 o1 vss cparasitic c=2f
+* stage 2: o1 -> o2
+XMps2 sp2 pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpw2 o2 o1 sp2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMnw2 o2 o1 sn2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMns2 sn2 nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XC2 o2 vss cap_cmim w=5.5u l=5.5u
+XLn2 vss o2 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XLp2 vdd o2 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
+XCw2 o2 vss cparasitic c=2f
+* stage 3: o2 -> o3
+XMps3 sp3 pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpw3 o3 o2 sp3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMnw3 o3 o2 sn3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMns3 sn3 nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XC3 o3 vss cap_cmim w=5.5u l=5.5u
+XLn3 vss o3 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XLp3 vdd o3 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
+XCw3 o3 vss cparasitic c=2f
+* stage 4: o3 -> o4
+XMps4 sp4 pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpw4 o4 o3 sp4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMnw4 o4 o3 sn4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMns4 sn4 nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XC4 o4 vss cap_cmim w=5.5u l=5.5u
+XLn4 vss o4 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XLp4 vdd o4 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
+XCw4 o4 vss cparasitic c=2f
+* stage 5: o4 -> o5; its buffer drives ck4
+XMps5 sp5 pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpw5 o5 o4 sp5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMnw5 o5 o4 sn5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMns5 sn5 nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XC5 o5 vss cap_cmim w=5.5u l=5.5u
+* Output: an inverter of the dummies' geometry (so stage 5 sees the same load) restores the slow
+* ring edge before the kit buffer, which drives ck4 and div2's flip-flop with sharp edges.
+XI5n ckr o5 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XI5p ckr o5 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
+XB5 ck4 ckr vdd vss sg13g2_buf_1
+XCw5 o5 vss cparasitic c=2f
+.ends vco

@@ -38,3 +38,15 @@ bench and corner that showed them (`signoff sim signoff/rhotick.toml BENCH --cor
 - Cause: at 85 C a few nA of junction leakage on the summing node through 1 G drove vctl to 0 V, so the
   op-amp sat at its rail.
 - Fix: 10 Meg bench-only DC paths across C2; they act below 20 kHz, three decades under the crossing.
+
+## Flip-flop beside the supply inductance: timestep too small
+- Seen: bench vco stopped in about half of its transient runs with "Timestep too small ... trouble with
+  node vdd1" (the node between the bench's 0.5 ohm and 1 nH), at the instant ck4 clocked div2's kit
+  flip-flop; at slow, with a 2 ns step limit as well. Scratch runs of the same deck: it ran with div2 on
+  a supply of its own, or with the 1 nH replaced by a resistor; 20 pF of MOS decoupling on vdd, 1 pF on
+  vdd1, rshunt, gmin or maxord did not cure it.
+- Cause: a convergence failure of the simulator, not of the circuit: the flip-flop's stacked internal
+  nodes switch within tens of picoseconds while the supply lead rings, and the default truncation-error
+  control (trtol = 7) takes steps across the edge that Newton can't close.
+- Fix: `trtol=1` in `[spice] options` (a tighter step control, about 1.5 times the run time) and a 2 ns
+  step limit in the block benches; the failing points of the scratch runs at typical and slow then ran.
