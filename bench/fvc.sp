@@ -1,0 +1,287 @@
+fvc bench: mirror error, charge sharing, injection, droop and current of the converter
+* Four copies of fvc, each with its own supply (0.5 ohm, 1 nH) and its own Iref (1.6 uA from its supply,
+* 100 Meg and 1 pF beside it to vss):
+*   xf  main: phases from the real pulsegen at 2 MHz; supply ramped from 0 in 1 us. Gives the injection
+*       on C1, C1 with its node's parasitics (c1_node_pf) and the current (idd_ua, Iref included).
+*   xs  the same at 1.333 MHz, so that V_C1 ends near 0.6 V, well away from sum: charge sharing.
+*   xh  phases held by bench levels in the hold state (S1, S2, S3 off), C1 started at 0.4 V: droop.
+*   xm  S1 and S2 held on, S3 off, sum stepped 0 to 0.6 V in 0.1 V steps by a bench source, each held
+*       1.5 us and read at its end: mirror error, the charge current out of sum (less S2's gate
+*       current) against the current into the iref pin. (A dc sweep would also solve the ramped copies
+*       at 0 V supply, and fails to converge there.)
+* The pulse generators and their ck buffers have supplies of their own, so idd_ua is the converter's.
+* ck: a 1 ns PULSE through 1 kohm into a kit buffer sg13g2_buf_1. Current outputs: each into an NMOS
+* diode like its consumer's (ib_pg into the pulse generator itself). Phase lines carry the 10 fF wire
+* loads of the whole IP.
+* sum: the integrator holds it at Vref. In this block bench a 5 pF cap_cmim from sum to a 0.4 V bench
+* source, with 1 kohm from that source to sum, stands in for the integrator's virtual ground.
+
+.include circuit/fvc.sp
+
+* ================= xf: main copy, 2 MHz
+Vdd vdds 0 pwl(0 0 1u {vdd})
+Rdd vdds vddl 0.5
+Ldd vddl vdd 1n
+Iir vdd iref 1.6u
+Rir iref 0 100Meg
+Cir iref 0 1p
+xf vdd 0 iref phc phcb pht phtb phr sum ib_vco ib_pg ib_oa fvc
+XLv ib_vco ib_vco 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ consumer's diode
+XLo ib_oa ib_oa 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ consumer's diode
+Vrs vrs 0 0.4
+Rsum vrs sum 1k
+XC2 sum vrs cap_cmim w=57.7u l=57.7u
+* phases
+Vddp vddps 0 pwl(0 0 1u {vdd})
+Rddp vddps vddpl 0.5
+Lddp vddpl vddp 1n
+Vck cks 0 pulse(0 {vdd} 1u 1n 1n 249n 500n)
+Rck cks cki 1k
+Xbuf ck cki vddp 0 sg13g2_buf_1
+xpg vddp 0 ck ib_pg phc phcb pht phtb phr phrb pulsegen
+XW1 phc 0 cparasitic c=10f
+XW2 phcb 0 cparasitic c=10f
+XW3 pht 0 cparasitic c=10f
+XW4 phtb 0 cparasitic c=10f
+XW5 phr 0 cparasitic c=10f
+XW6 ib_pg 0 cparasitic c=10f
+
+* ================= xs: 1.333 MHz copy for charge sharing
+Vdd2 vdds2 0 pwl(0 0 1u {vdd})
+Rdd2 vdds2 vddl2 0.5
+Ldd2 vddl2 vdd2 1n
+Iir2 vdd2 iref2 1.6u
+Rir2 iref2 0 100Meg
+Cir2 iref2 0 1p
+xs vdd2 0 iref2 phc2 phcb2 pht2 phtb2 phr2 sum2 ib_vco2 ib_pg2 ib_oa2 fvc
+XLv2 ib_vco2 ib_vco2 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLo2 ib_oa2 ib_oa2 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Vrs2 vrs2 0 0.4
+Rsum2 vrs2 sum2 1k
+XC22 sum2 vrs2 cap_cmim w=57.7u l=57.7u
+Vck2 cks2 0 pulse(0 {vdd} 1u 1n 1n 374n 750n)
+Rck2 cks2 cki2 1k
+Xbuf2 ck2 cki2 vddp 0 sg13g2_buf_1
+xpg2 vddp 0 ck2 ib_pg2 phc2 phcb2 pht2 phtb2 phr2 phrb2 pulsegen
+XW21 phc2 0 cparasitic c=10f
+XW22 phcb2 0 cparasitic c=10f
+XW23 pht2 0 cparasitic c=10f
+XW24 phtb2 0 cparasitic c=10f
+XW25 phr2 0 cparasitic c=10f
+XW26 ib_pg2 0 cparasitic c=10f
+
+* ================= xh: hold (droop) and xm: mirror, steady supply
+Vdd3 vdds3 0 {vdd}
+Rdd3 vdds3 vddl3 0.5
+Ldd3 vddl3 vdd3 1n
+Iir3 vdd3 iref3 1.6u
+Rir3 iref3 0 100Meg
+Cir3 iref3 0 1p
+xh vdd3 0 iref3 lo3 hi3 lo3 hi3 lo3 sum3 ib_vco3 ib_pg3 ib_oa3 fvc
+Rlo3 lo3 0 1k
+Rhi3 hi3 vdd3 1k
+XLv3 ib_vco3 ib_vco3 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLp3 ib_pg3 ib_pg3 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLo3 ib_oa3 ib_oa3 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Vrs3 vrs3 0 0.4
+Rsum3 vrs3 sum3 1k
+XC23 sum3 vrs3 cap_cmim w=57.7u l=57.7u
+.ic v(xh.c1)=0.4
+
+Vdd4 vdds4 0 {vdd}
+Rdd4 vdds4 vddl4 0.5
+Ldd4 vddl4 vdd4 1n
+Iir4 vdd4 iref4 1.6u
+Rir4 iref4 0 100Meg
+Cir4 iref4 0 1p
+xm vdd4 0 iref4 hi4 lo4 pt4 lo4 lo4 sum4 ib_vco4 ib_pg4 ib_oa4 fvc
+Rlo4 lo4 0 1k
+Rhi4 hi4 vdd4 1k
+XLv4 ib_vco4 ib_vco4 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLp4 ib_pg4 ib_pg4 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLo4 ib_oa4 ib_oa4 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Vsw sum4 0 pwl(0 0 2u 0 2.05u 0.1 3.5u 0.1 3.55u 0.2 5u 0.2 5.05u 0.3 6.5u 0.3 6.55u 0.4 8u 0.4 8.05u 0.5 9.5u 0.5 9.55u 0.6 13u 0.6)
+* S2's gate held by its own source: its gate current (up to 9 nA at fast, 85 C with the gate 1.3 V over
+* the channel) leaves through sum, and is taken out of the figure; in use S2 is on for 40 ns a cycle
+Vpt4 pt4 0 {vdd}
+
+.control
+* ---- one transient for every figure
+save v(vdd) vdd#branch v(iref) v(phc) v(xf.c1)
+save v(vdd2) v(pht2) v(sum2) v(xs.c1) v(xh.c1) v(iref4) vsw#branch vpt4#branch
+tran 1n 13u
+let vdc = -1
+meas tran vdc avg v(vdd) from=11.5u to=12.5u
+let vh = vdc*0.5
+
+* main copy, the cycle whose ck falls at 12.25 us: phc rises d later, falls d after ck rises
+let tcr = -1
+let tcf = -1
+meas tran tcr when v(phc)=$&vh rise=1 td=12.2u
+meas tran tcf when v(phc)=$&vh fall=1 td=12.2u
+let nok = 0
+if vdc > 0 & tcr > 0 & tcf > tcr
+  let nok = 1
+end
+if nok = 1
+  * C1 and its node: the ramp over the middle of phc, Iref as it enters the pin
+  let ta = tcr + 30e-9
+  let tb = tcf - 30e-9
+  let va = -1
+  let vb = -1
+  let vi = -1
+  meas tran va find v(xf.c1) at=$&ta
+  meas tran vb find v(xf.c1) at=$&tb
+  meas tran vi avg v(iref) from=$&ta to=$&tb
+  * S1 turning off: the step against the ramp extrapolated to phc's 50% fall
+  let t1 = tcf - 8e-9
+  let t2 = tcf - 3e-9
+  let t3 = tcf + 3e-9
+  let v1 = -1
+  let v2 = -1
+  let v3 = -1
+  meas tran v1 find v(xf.c1) at=$&t1
+  meas tran v2 find v(xf.c1) at=$&t2
+  meas tran v3 find v(xf.c1) at=$&t3
+  * S3 turning off at ck falling: what C1 holds just before phc starts it
+  let t0 = tcr - 2e-9
+  let v0 = 1
+  meas tran v0 find v(xf.c1) at=$&t0
+  if vb > va & va > 0 & vi > 0 & v2 > v1 & v3 > 0 & v0 < 0.5
+    let iin = 1.6e-6 - vi/100e6
+    let c1_node = iin*(tb - ta)/(vb - va)
+    let c1_node_pf = c1_node*1e12
+    echo "c1_node_pf = $&c1_node_pf"
+    let vext = v2 + (v2 - v1)*3/5
+    let inj1 = v3 - vext
+    * the net error on the charge that C1 holds when it shares: S3's step plus S1's
+    let inject_mv = 1000*abs(inj1 + v0)
+    let inject_s1_mv = 1000*inj1
+    let inject_s3_mv = 1000*v0
+    echo "inject_mv = $&inject_mv"
+    echo "inject_s1_mv = $&inject_s1_mv"
+    echo "inject_s3_mv = $&inject_s3_mv"
+  else
+    echo "error: C1 ramp or injection steps not found"
+  end
+else
+  echo "error: phc edges not found"
+end
+
+* current: two periods, Iref included (it comes from this supply)
+let ii = 1
+meas tran ii avg vdd#branch from=11.5u to=12.5u
+if ii < 0
+  let idd_ua = -ii*1e6
+  echo "idd_ua = $&idd_ua"
+else
+  echo "error: supply current not found"
+end
+
+* sharing (xs): C1's move within pht (to 1.5 ns before its 50% fall, before S2's own injection)
+* against the whole move C1 - sum
+let t2r = -1
+let t2f = -1
+meas tran t2r when v(pht2)=$&vh rise=1 td=11.5u
+meas tran t2f when v(pht2)=$&vh fall=1 td=11.5u
+if t2r > 0 & t2f > t2r
+  let tsb = t2r - 1e-9
+  let tse = t2f - 1.5e-9
+  let cb = -1
+  let ce = -1
+  let se = -1
+  meas tran cb find v(xs.c1) at=$&tsb
+  meas tran ce find v(xs.c1) at=$&tse
+  meas tran se find v(sum2) at=$&tse
+  if cb > 0 & ce > 0 & se > 0 & abs(cb - se) > 0.05
+    let share_pct = 100*(cb - ce)/(cb - se)
+    echo "share_pct = $&share_pct"
+    let vc1_share = cb
+    echo "vc1_share_v = $&vc1_share"
+  else
+    echo "error: too little charge to share"
+  end
+else
+  echo "error: pht edges not found"
+end
+
+* mirror error (xm): worst over V_C1 = 0 to 0.6 V, read at the end of each step
+let iin = 1.6e-6 - v(iref4)/100e6
+let errv = 100*abs((vsw#branch + vpt4#branch)/iin - 1)
+let mirror_err = -1
+let nm = 0
+let em0 = -1
+meas tran em0 find errv at=1.95u
+if em0 >= 0
+  let nm = nm + 1
+  if em0 > mirror_err
+    let mirror_err = em0
+  end
+end
+let em1 = -1
+meas tran em1 find errv at=3.45u
+if em1 >= 0
+  let nm = nm + 1
+  if em1 > mirror_err
+    let mirror_err = em1
+  end
+end
+let em2 = -1
+meas tran em2 find errv at=4.95u
+if em2 >= 0
+  let nm = nm + 1
+  if em2 > mirror_err
+    let mirror_err = em2
+  end
+end
+let em3 = -1
+meas tran em3 find errv at=6.45u
+if em3 >= 0
+  let nm = nm + 1
+  if em3 > mirror_err
+    let mirror_err = em3
+  end
+end
+let em4 = -1
+meas tran em4 find errv at=7.95u
+if em4 >= 0
+  let nm = nm + 1
+  if em4 > mirror_err
+    let mirror_err = em4
+  end
+end
+let em5 = -1
+meas tran em5 find errv at=9.45u
+if em5 >= 0
+  let nm = nm + 1
+  if em5 > mirror_err
+    let mirror_err = em5
+  end
+end
+let em6 = -1
+meas tran em6 find errv at=12.9u
+if em6 >= 0
+  let nm = nm + 1
+  if em6 > mirror_err
+    let mirror_err = em6
+  end
+end
+if nm = 7 & mirror_err < 100
+  echo "mirror_err_pct = $&mirror_err"
+else
+  echo "error: mirror current not found"
+end
+
+* droop (xh): C1 held at 0.4 V with every switch off, over one 500 ns cycle
+let h0 = -1
+let h1 = -1
+meas tran h0 find v(xh.c1) at=1.5u
+meas tran h1 find v(xh.c1) at=2.0u
+if h0 > 0.2 & h1 > 0
+  let droop_pct = 100*abs(h1 - h0)/h0
+  echo "droop_pct = $&droop_pct"
+else
+  echo "error: held C1 not found"
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+* fvc: the switched-capacitor frequency-to-voltage converter. Once a clock cycle the charge branch puts
+* Iref x T/2 on C1 (phc), C1 shares onto the integrator's summing node (pht), and C1 is emptied (phr).
+*
+*   iref  1.6 uA sourced into the pin: a stacked NMOS cascode diode, so the pin is referred to vss (DR-3).
+*   A cascoded NMOS copy pulls 1.6 uA out of the internal PMOS reference, a mirror device whose cascode's
+*   gate pc comes from a second branch. Both gate lines are low-passed to vdd (rppd in series, cap_cmim
+*   to vdd, tau about 1 us and 0.25 us), and the filtered lines drive every PMOS copy, so a supply edge
+*   moves no copy (DR-3).
+*   Charge branch: a 1:1 cascoded PMOS copy, steered by S1 (phc high; a transmission gate, phcb on its
+*   PMOS) into C1 and by S1b (phcb high) to vss; never switched off, so its cascode stays in saturation
+*   and C1 starts each cycle alike.
+*   C1: two equal cap_cmim, bottom plate (MINUS) on vss; sized so that they and the node's parasitics
+*   (switch junctions and overlaps, the charge branch's output node, wiring) make 1.00 pF at typical.
+*   S2: C1 to sum, NMOS of long channel (DR-5), with a half-size dummy on the sum side driven by phtb.
+*   S3: C1 to vss on phr.
+*   ib_vco, ib_pg, ib_oa: cascoded PMOS copies sourcing 1.6 uA into each consumer's NMOS diode.
+*
+* Every PMOS copy matches the reference device by device (mirror 8u/4u, cascode 4u/2u), and each mirror
+* device sees the reference's drain voltage through its cascode, so the copies are 1:1.
+
+.subckt fvc vdd vss iref phc phcb pht phtb phr sum ib_vco ib_pg ib_oa
+
+* --- NMOS input: Iref into a stacked cascode diode near vss (MN0 under MN0c), cascoded copies.
+* The kit's long NMOS change current by 4 to 12% from Vds = 0.3 to 0.6 V, so every NMOS copy that must be
+* exact is cascoded by a device like MN0c with its gate on the pin: its mirror device then sits at
+* Vds = Vgs(MN0), as MN0 does, within the cascode's gain (about 50).
+XMN0c iref iref nb vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ cascode diode: long for gain; the pin sits 0.71 to 0.86 V
+XMN0 nb nb vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ input mirror device: weak inversion, long for matching
+XMN1 nd nb vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ 1:1 copy into the PMOS reference
+XMN1c py iref nd vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ 1:1 with MN0c
+XMN2 pc nb vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ copy for the cascode bias; a few % off moves pc by mV only
+
+* --- PMOS reference: mirror device MP0 (gate and cascode drain on py) under cascode MP0c (gate pc).
+* The NMOS copy draws from py, vdd - Vsg above vss: headroom for MN1c at slow. The cascode bias pc is
+* vdd - Vsg - IR from a second branch (MPB, RB, MN2), so every PMOS mirror device sits at Vsd near IR.
+XMP0 pa py vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u      $ mirror device of every copy: wide for a low Vsg
+XMP0c py pcf pa vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ cascode, as in every copy
+XMPB pq pq vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u      $ as MP0: pq one Vsg below vdd
+XRB pq pc vss rppd w=0.5u l=240u                                                           $ 125 kohm: IR = 0.2 V, the mirrors' Vsd
+* gate-line filters to vdd
+XRF0 py pyf vss rppd w=0.5u l=960u                                                         $ 500 kohm
+XCF0 pyf vdd cap_cmim w=36.5u l=36.5u                                                      $ 2 pF: tau 1 us on the mirror gates
+XRF1 pc pcf vss rppd w=0.5u l=480u                                                         $ 250 kohm
+XCF1 pcf vdd cap_cmim w=25.8u l=25.8u                                                      $ 1 pF: tau 0.25 us on the cascode gates
+XCw_pyf pyf vss cparasitic c=4f                                                            $ gate line to the five copies, about 40 um
+XCw_pcf pcf vss cparasitic c=4f                                                            $ likewise
+
+* --- charge branch, steered
+XMP1 pb1 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 1:1 with MP0
+XMP1c cn pcf pb1 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u      $ 1:1 with MP0c
+* S1 is a transmission gate: at slow, 1.08 V an NMOS alone stops conducting above V_C1 = 0.4 V and a
+* PMOS alone below 0.35 V. Both are short channel: the kit's short channels have the higher Vth, and an
+* off S1 leaks from C1 to cn (held at vss by S1b) for the whole hold.
+XMS1n cn phc c1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ S1, NMOS half: narrow, leaks about 0.26 nA at fast, 85 C
+XMS1p cn phcb c1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ S1, PMOS half: drop under 0.16 V over 0 to 0.6 V at slow
+XMS1b cn phcb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ S1b: cn near vss between charges
+XCw_cn cn vss cparasitic c=2f                                                             $ mirror to S1, about 20 um
+
+* --- C1: two equal units, bottom plate on vss
+XC1a c1 vss cap_cmim w=18.045u l=18.045u                                                 $ half of C1: 2 x 491.3 fF and the node's 17.4 fF make 1.00 pF at typical
+XC1b c1 vss cap_cmim w=18.045u l=18.045u                                                 $ half of C1
+XCw_c1 c1 vss cparasitic c=4f                                                             $ C1's two units to S1, S2, S3, about 40 um
+
+* --- S2 to sum, half-size dummy on the sum side; S3 reset
+XMS2 c1 pht sum vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u       $ S2: long channel (Vth about 0.2 V), shares within pht at slow
+XMS2d sum phtb sum vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ S2 dummy: half of S2's channel charge
+XMS3 c1 phr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ S3: 3.4 kohm at slow (tau 3.4 ns; phr is 185 ns at lock); narrow: leaks 0.26 nA at fast
+
+* --- current outputs, each 1:1 with the reference
+XMP2 pb2 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ as MP0: ib_vco, 1:1
+XMP2c ib_vco pcf pb2 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, as MP0c
+XMP3 pb3 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ as MP0: ib_pg, 1:1
+XMP3c ib_pg pcf pb3 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, as MP0c
+XMP4 pb4 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ as MP0: ib_oa, 1:1
+XMP4c ib_oa pcf pb4 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, as MP0c
+.ends fvc

@@ -50,3 +50,45 @@ bench and corner that showed them (`signoff sim signoff/rhotick.toml BENCH --cor
   control (trtol = 7) takes steps across the edge that Newton can't close.
 - Fix: `trtol=1` in `[spice] options` (a tighter step control, about 1.5 times the run time) and a 2 ns
   step limit in the block benches; the failing points of the scratch runs at typical and slow then ran.
+
+## Pulse generator bench read nothing
+- Seen: bench pulsegen at typical: "the measure tdf, tdr, tw, t5rw found nothing".
+- Cause: the thresholds were given as a waveform (vdd x 0.5 over the whole run), which meas can't take.
+- Fix: a scalar threshold from `meas avg v(vdd)`, passed as `$&vh`.
+
+## Reset at 5 MHz 19.99 ns
+- Cause: d (14.2 ns), the gaps (8 ns) and pht (50 ns) came out longer than planned, leaving too little of
+  the high half for phr at 2.5 f0.
+- Fix: smaller timing capacitors (d cells 3.3 um, gap cells 2.3 um, pht cell 7.6 um square): reset 33 to
+  36 ns over the corners (bench pulsegen).
+
+## S1 as a single device could not pass the charge current
+- Cause: at slow and 1.08 V an NMOS S1 can't pass 1.6 uA above V_C1 of about 0.4 V, and a PMOS S1 fails
+  below 0.35 V.
+- Fix: S1 is a transmission gate (NMOS 0.3/0.13 on phc, PMOS 2/0.13 on phcb).
+
+## Long-channel NMOS switches leak at fast
+- Cause: the kit's long-channel NMOS, with their lower threshold, leak about 7 nA/um at fast and 85 C.
+- Fix: S1's NMOS and S3 are narrow short-channel devices (about 0.26 nA each); S2 stays long-channel for
+  its gate drive at slow (DR-5) and is off only while C1 charges, when sum and C1 sit near each other.
+
+## Charge mirror error 3.8%, then 2.3% at fast
+- Cause: the kit's long NMOS change their current by 4 to 12% as Vds goes from 0.3 to 0.6 V; a
+  resistor-biased NMOS cascode still left the copy and its cascode only 0.29 V at fast, one of them in its
+  knee.
+- Fix: cascoded NMOS copies biased by a stacked cascode diode; the NMOS copy draws from the PMOS diode's
+  node for headroom at slow, and the PMOS cascode bias comes from a second branch. Mirror error now
+  0.07% typical, 0.21% slow, 0.15% fast (bench fvc).
+- Left open: this stack puts the iref pin at 0.71 to 0.86 V (0.785 V typical), so the bench's 100 Meg
+  beside the pin takes 0.44 to 0.54% of Iref, above the 0.3% that the plan's frequency budget gives to
+  source impedances. A pin near 0.5 V gave 1.3 to 2.3% mirror error. The loss is inside lock_error's
+  3% and shows in the loop's figures.
+
+## fvc bench figures that read the bench, not the block
+- The mirror figure read S2's gate leakage (about 9 nA at fast with 1.3 V on its gate): S2's gate now has
+  its own bench source, whose current is subtracted.
+- share_pct read 102.6%: it was taken at pht's 50% fall, which includes S2's turn-off injection; it is now
+  taken 1.5 ns before the fall.
+- The mirror's dc sweep aborted at slow (the ramped copies at 0 V supply): replaced by a stepped sum source
+  inside one transient run; a ramped sum had added C1 dV/dt (66 nA, 4%) to the figure, so each step is read
+  at its flat end.
