@@ -47,7 +47,11 @@ def deck(header: str, netlist: str, body: list[str], temp: int) -> str:
     if replaced != 1:
         sys.exit(f"drift: the corner header has {replaced} .temp lines, expected one")
     lines.append(f".include {netlist}")
-    lines.extend(body)
+    for line in body:                                   # the deck runs in a folder of its own
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+            line = f".include {os.path.join(ROOT, words[1])}"
+        lines.append(line)
     return "\n".join(lines) + "\n"
 
 

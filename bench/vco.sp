@@ -79,8 +79,13 @@ let k = 0
 while k < npt
   let vv = vc[k]
   alter vctl_src dc = $&vv
-* long enough for 1.2 us of settling and 11 periods of 1.6 times the last period
+* long enough for 1.2 us of settling and 11 periods of 1.6 times the last period; at vdd - 0.2 V
+* the ring may sit on its floor, well below 1/1.6 of the 0.85 V point: 11 periods at 0.15 f0
+* (under the row's 0.2 f0, so a low floor still reads as a figure)
   let tstop = 1.5e-6 + 11*1.6*tper
+  if k eq 5
+    let tstop = 1.5e-6 + 11*cms/(0.15*4e6)
+  end
   tran 1n $&tstop 0 2n
   if k eq 0
     meas tran vnom avg v(pvdd) from=0 to=tstop
@@ -143,7 +148,9 @@ echo "vctl_lock_v = $&vlock"
 * at lock: current and the frequency check, then -/+ 25 mV for the slope
 let tstop = 1.5e-6 + 11*1.3*(1/f0)
 alter vctl_src dc = $&vlock
-tran 1n $&tstop 0 2n
+* 1 ns steps in this run: at the slow corner a 2 ns run at one lock value stopped in the supply ramp
+* (timestep too small at the supply lead, 0.38 us into the ramp); the 1 ns run there went through
+tran 0.5n $&tstop 0 1n
 let t1 = -1
 let t11 = -1
 meas tran t1 when v(ck4)=$&half rise=1 td=1.2u

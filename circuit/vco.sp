@@ -2,39 +2,60 @@
 * Ports: vdd vss vctl (integrator output, V-to-I gate) ib (1.6 uA sourced into the pin by the
 * converter) ck4 (ring clock to div2).
 *
-* Bias. ib enters an NMOS diode. A degenerated NMOS V-to-I device turns vctl into I_I, taken from
-* a PMOS diode (pv) so that its source can rise to about 0.5 V even at 1.08 V. At node y a copy of
-* I0 = 1.6 uA is sunk and the PMOS copy of I_I is sourced: the PMOS diode pr at y carries
-* I0 - I_I, and none once I_I exceeds I0. That remainder and a floor current (ib / 5, independent
-* of vctl, DR-1) add in the NMOS diode nst; pst is its PMOS twin. nst and pst gate the starving
-* devices of every stage, so the ring current is I0 - I_I + I_floor: vctl up, ring slower.
+* Bias. ib enters an NMOS diode. Two matched degenerated NMOS followers turn voltages into currents:
+* A (gate vctl) sinks I_A = (vctl - Vgs_A)/Ra from a PMOS diode (pv); B (gate vx = ib x Rx, a fixed
+* internal voltage) sinks I_B = (vx - Vgs_B)/Rb from node y. At y a copy of ib (I0', 0.92 uA) and I_B
+* are sunk and the PMOS copy of I_A is sourced: the PMOS diode pr at y carries I0' + I_B - I_A, and
+* none once I_A exceeds I0' + I_B. That remainder and a floor current (ib / 4, independent of vctl,
+* DR-1) add in the NMOS diode nst; pst is its PMOS twin. nst and pst gate the starving devices of
+* every stage, so the ring current is I0' + I_B - I_A + I_floor: vctl up, ring slower.
+* Why B: the threshold of A moves the curve along vctl by about 0.19 V between the slow and fast
+* corners; B's threshold moves I_B by the same voltage over Rb (Rb < Ra), so the lock point stays
+* between 0.6 and 0.66 V at the three corners (0.41 to 0.67 V with A alone), and the ring's maximum,
+* I0' + I_B + I_floor (vctl below A's threshold), rises at the fast corner, where the ring needs more
+* current for 4 MHz. The maximum stays bounded (DR-2): vx and Rb are fixed, so I_B is; at vctl = 0
+* the ring current is 1.7 to 2.0 times its lock value at the three corners (DC), under 2.5.
 * The stage delay is C times the swing to the next stage's threshold over the starved current, so
 * the period follows C (cap_cmim, tracking C1's corner) and barely follows vdd (DR-9).
 .subckt vco vdd vss vctl ib ck4
 
-* --- reference and floor --------------------------------------------------------------------------
+* --- reference, floor and vx --------------------------------------------------------------------
 * ib diode: long channel (l=4u) for matching with its copies; W/L = 1/2 puts the pin near 0.3 V
 * (above 0.15 V at fast, below vdd - 0.4 V at slow).
 XMib ib ib vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* I0: 1:1 copy of ib, sunk from the subtraction node y.
-XMn0 y ib vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* Floor: a 1:5 copy of ib (0.32 uA), into the PMOS diode p0.
-XMnf p0 ib vss vss sg13_lv_nmos w=0.4u l=4u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-* p0: PMOS diode of the floor; l=2u, the same geometry as the copy that feeds nst.
-XMp0 p0 p0 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* I0': a 0.575 copy of ib (0.92 uA), sunk from the subtraction node y; with I_B it sets the ring's
+* maximum and, against I_A, the lock point.
+XMn0 y ib vss vss sg13_lv_nmos w=1.15u l=4u ng=1 ad=0.391p as=0.391p pd=2.98u ps=2.98u
+* 1:1 copy of ib into the PMOS diode p0, the reference of the floor and of vx.
+XMnf p0 ib vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* p0: PMOS diode of four 2u/2u fingers; the floor copy is one such finger (ib / 4 = 0.4 uA), so the
+* ratio is set by finger count, not by a narrow device.
+XMp0 p0 p0 vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* Floor: one finger of p0 into nst.
 XMpf nst p0 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* vx: a 1:1 copy of ib (the same four fingers as p0) into Rx.
+XMpx vx p0 vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* Rx: rppd, 980 squares, about 255 kohm: vx near 0.45 V (0.43 V fast, 0.46 V slow).
+XRx vx vss vss rppd w=0.5u l=490u
+* vx filter: 5u x 5u cap_cmim (about 38 fF) to vss, a pole near 16 MHz against the copy's edges.
+XCvx vx vss cap_cmim w=5u l=5u
 
-* --- V-to-I and subtraction -----------------------------------------------------------------------
-* V-to-I: wide (W/L = 4) so its Vgs stays near threshold; the current is set by the degeneration
-* resistor, I_I = (vctl - Vgs)/Rdeg, which spreads the tuning range over about 0.7 V of vctl.
+* --- V-to-I (A), threshold replica (B) and subtraction ----------------------------------------------
+* A: wide (W/L = 4) so its Vgs stays near threshold; I_A = (vctl - Vgs_A)/Ra.
 XMv pv vctl rs vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* Rdeg: rppd, 1540 squares, about 400 kohm: I_I reaches I0 near vctl = 0.95 V at typical.
-XRdeg rs vss vss rppd w=0.5u l=770u
-* pv: PMOS diode taking I_I; wide (W/L = 8) for a small Vsg, so pv stays high enough for rs.
+* Ra: rppd, 1120 squares, about 290 kohm: |dlnf/dvctl| near 2 /V at lock.
+XRdeg rs vss vss rppd w=0.5u l=560u
+* B: the geometry of A, so its Vgs tracks A's; gate at vx, drain on y.
+XMB y vx rb vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Rb: rppd, 680 squares, about 177 kohm; less than Ra, so I_B gains at the fast corner what the
+* ring's lock current and A's lower threshold ask for (I_B about 0.7 uA slow, 1.1 uA typical,
+* 1.5 uA fast).
+XRb rb vss vss rppd w=0.5u l=340u
+* pv: PMOS diode taking I_A; wide (W/L = 8) for a small Vsg, so pv stays high enough for rs.
 XMpv pv pv vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* 1:1 copy of I_I into y.
+* 1:1 copy of I_A into y.
 XMpy y pv vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* pr: PMOS diode at y carrying the remainder I0 - I_I; it turns off when I_I exceeds I0.
+* pr: PMOS diode at y carrying the remainder I0' + I_B - I_A; it turns off when I_A exceeds I0' + I_B.
 XMpr y y vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 1:1 copy of the remainder into nst.
 XMpr2 nst y vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

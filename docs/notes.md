@@ -92,3 +92,28 @@ bench and corner that showed them (`signoff sim signoff/rhotick.toml BENCH --cor
 - The mirror's dc sweep aborted at slow (the ramped copies at 0 V supply): replaced by a stepped sum source
   inside one transient run; a ramped sum had added C1 dV/dt (66 nA, 4%) to the figure, so each step is read
   at its flat end.
+
+## vco lock point moved 0.26 V over the corners; fmax missed at fast, floor at slow
+- Seen (bench vco, first cut): vctl at lock 0.600 V typical, 0.669 V slow, 0.412 V fast; f(0.25 V)/f0
+  1.226 at fast (row vco_fmax, at least 1.3) and f(vdd - 0.2 V)/f0 0.700 at slow (row vco_floor, at most
+  0.6).
+- Cause: I_I = (vctl - Vgs)/Rdeg carried the V-to-I device's threshold, which falls at ff and 85 C and
+  rises at ss and -40 C, plus the ring's larger lock current at fast, straight into the lock point.
+- Fix: a matched device B on an internal voltage vx (a copy of ib through rppd) sinks
+  I_B = (vx - Vgs_B)/Rb from the subtraction node, so a threshold shift moves I_B with I_A; Rb < Ra also
+  covers the extra lock current at fast. Lock now 0.657 / 0.599 / 0.606 V, fmax_ratio 1.850 / 1.576 /
+  1.709, floor_ratio 0.371 / 0.462 / 0.319 (typical / slow / fast, bench vco). Attempts: the first cut
+  (figures above); B with I0' 0.96 uA, floor ib/5, Rb 700 squares (all rows met, typical lock 0.631 V);
+  the final one with the floor at ib/4, I0' 0.92 uA, Rb 680 squares, for more margin on the fast floor
+  and the slow fmax.
+
+## Floor and reference copies off at the corners
+- Seen in a scratch dc study: the narrow 0.4u/4u floor copy gave 0.26 to 0.44 uA against 0.32 uA, and vx
+  came out 0.33 V at slow where 0.45 V was meant.
+- Fix: a 1:1 NMOS copy into a multi-finger PMOS diode; every ratio is a finger count.
+
+## vco bench runs too short or aborted
+- The vdd - 0.2 V point ran out of time at typical (the ring at its floor, about 1.2 MHz): its run length
+  was sized from the 0.85 V point's period; it is now sized for 0.15 f0.
+- The lock-point run stopped at slow with "timestep too small" on vdd1 during the supply ramp with 2 ns
+  steps; that run now uses 1 ns steps.
