@@ -21,7 +21,7 @@ sys.path.insert(0, ROOT)
 from measure import clock  # noqa: E402
 
 TEMPS = (-40, 0, 27, 55, 85)
-JOBS = 2                     # ngspice runs at once, one thread each
+JOBS = 1                     # ngspice runs at once: signoff counts this command as one job, one core
 LAST = 20                    # periods averaged for each locked frequency
 FATAL = re.compile(r"^(Error|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)", re.I | re.M)
 

@@ -42,7 +42,51 @@ charge window (ck low) is half a period whatever the ring's own duty cycle.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlist (all blocks as transistors, kit devices with junction
+areas, estimated `cparasitic` wire loads; the core is not drawn yet), simulated in ngspice 45 by
+`signoff sim signoff/rhotick.toml BENCH --corner CORNER` on 2026-12-23. The sign-off run in CI
+(`make test`) runs every bench again at every corner and prints its own table; the mismatch (mc), drift
+and ripple rows were not run before it, and their figures are those of that run.
+
+Corners: typical = tt, 1.2 V, 27 C; slow = ss, 1.08 V, -40 C, wcs passives (C1 x 1.1); fast = ff,
+1.32 V, 85 C, bcs passives (C1 x 0.9).
+
+| row | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| freq: locked frequency | 2.00 MHz within 3% (typical) | **2.0191 MHz** | 1.8190 MHz | 2.2490 MHz | loop |
+| lock_error: against Iref/(2 C1 Vref) of the corner's C1 | at most 3% | 0.95% | 0.04% | 1.20% | loop |
+| lock_time: power-up from vctl at its top rail | at most 60 us | 9.6 us | 11.5 us | 9.3 us | loop |
+| idd: supply current locked | at most 150 uA (typical) | 70.6 uA | 64.6 uA | 77.7 uA | loop |
+| pm: op-amp in its integrator, S2 open and closed, the worse | at least 55 deg | 79.6 deg | 88.4 deg | 71.3 deg | pm |
+| vco_fmax: f(vctl = 0.25 V)/f0 | 1.3 to 2.5 | 1.850 | 1.576 | 1.709 | vco |
+| vco_floor: f(vctl = vdd - 0.2 V)/f0 | 0.2 to 0.6 | 0.371 | 0.462 | 0.319 | vco |
+| vco_slope: \|dlnf/dvctl\| at lock | 1 to 2.5 /V | 2.15 | 1.89 | 1.96 | vco |
+| vco_supply: S = dlnT/dlnvdd at lock | at most 3 | 0.41 | 0.77 | 0.68 | vco |
+| vco_idd | at most 25 uA | 14.3 | 11.5 | 19.2 | vco |
+| pg_match / pg_match_slow: phc edges alike | 1 ns (slow 2 ns) | 0.012 ns | 0.019 ns | 0.007 ns | pulsegen |
+| pg_gap: non-overlap | at least 3 ns | 6.44 ns | 6.72 ns | 6.57 ns | pulsegen |
+| pg_reset: reset at 5 MHz | at least 20 ns | 35.3 ns | 32.9 ns | 36.1 ns | pulsegen |
+| pg_idd | at most 10 uA | 3.04 | 2.72 | 3.88 | pulsegen |
+| fvc_mirror: charge current, V_C1 0 to 0.6 V | at most 0.5% | 0.065% | 0.207% | 0.150% | fvc |
+| fvc_share: C1's charge moved within pht | at least 95% | 99.96% | 99.90% | 99.98% | fvc |
+| fvc_inject: net step on C1 | at most 1 mV | 0.43 mV | 0.36 mV | 0.77 mV | fvc |
+| fvc_droop: C1 over a cycle | at most 0.1% | 0.0006% | 0% | 0.072% | fvc |
+| fvc_idd: converter, Iref included | at most 15 uA | 11.2 | 11.1 | 11.3 | fvc |
+| oa_gain / oa_gbw | 70 dB / 15 MHz | 78.9 dB / 21.3 MHz | 77.9 dB / 22.8 MHz | 80.1 dB / 21.0 MHz | opamp |
+| oa_offset (systematic, absolute) / oa_idd | 1 mV / 60 uA | 0.17 mV / 45.9 uA | 0.16 mV / 43.8 uA | 0.18 mV / 47.6 uA | opamp |
+| div2_duty / div2_idd | 50% within 0.1% / 5 uA | 49.990% / 0.54 uA | not run | not run | div2 |
+
+The op-amp and pm figures at slow and fast were taken before the op-amp's repeated unit devices were rewritten as the fingers of one device; at typical both were run again after it and moved by under 0.1 dB, 0.1 MHz and 0.7 degree.
+
+The vco's lock point: vctl = 0.657 V (typical), 0.599 V (slow), 0.606 V (fast). The loop's power-up at
+typical (bench loop; plot made by `scripts/plot_powerup.py` from that run's waveforms):
+
+![power-up at typical](docs/powerup.png)
+
+Not built yet, and listed in `signoff/pending`: the drawn core (drift and ripple are specified on the
+extracted core; they run here on the schematic), the real-number model, the logic and its flow, three of
+the four planted faults (the fourth, a Miller capacitor a decade small, is a `[[fault]]` caught by pm),
+and the datasheet.
 
 ## Commands
 

@@ -117,3 +117,14 @@ bench and corner that showed them (`signoff sim signoff/rhotick.toml BENCH --cor
   was sized from the 0.85 V point's period; it is now sized for 0.15 f0.
 - The lock-point run stopped at slow with "timestep too small" on vdd1 during the supply ramp with 2 ns
   steps; that run now uses 1 ns steps.
+
+## The whole loop simulates far slower than the plan's CI budget
+- Seen: bench loop at typical took 30 minutes of one core for 80 us (first cut, 45-minute time-out
+  needed); 10 us of the loop took 160 s (1 ms a Newton iteration over about 200 PSP devices, 3300 time
+  points a microsecond, most of them at the kit cells' edges). The plan (DR-7) counted 5 minutes a loop run.
+- Partial fixes: the op-amp's repeated unit devices are one device each with the units as fingers
+  (54 devices to 22, same figures); the loop records 60 us and starts from vctl's top rail, which also
+  serves DR-1, so no separate start-up bench is run; drift runs its temperatures one after another.
+- Left open: reltol 1e-3 or the default trtol would halve the time, but both stop with "timestep too
+  small" (docs: "Flip-flop beside the supply inductance"); the sign-off run stays well over the 30-minute
+  aim.
