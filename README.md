@@ -46,7 +46,7 @@ Every figure below is from the schematic netlist (all blocks as transistors, kit
 areas, estimated `cparasitic` wire loads; the core is not drawn yet), simulated in ngspice 45 by
 `signoff sim signoff/rhotick.toml BENCH --corner CORNER` on 2026-12-23. The sign-off run in CI
 (`make test`) runs every bench again at every corner and prints its own table; the mismatch (mc), drift
-and ripple rows were not run before it, and their figures are those of that run.
+and ripple rows were not run before it, and their figures are those of that run, below.
 
 Corners: typical = tt, 1.2 V, 27 C; slow = ss, 1.08 V, -40 C, wcs passives (C1 x 1.1); fast = ff,
 1.32 V, 85 C, bcs passives (C1 x 0.9).
@@ -75,6 +75,17 @@ Corners: typical = tt, 1.2 V, 27 C; slow = ss, 1.08 V, -40 C, wcs passives (C1 x
 | oa_gain / oa_gbw | 70 dB / 15 MHz | 78.9 dB / 21.3 MHz | 77.9 dB / 22.8 MHz | 80.1 dB / 21.0 MHz | opamp |
 | oa_offset (systematic, absolute) / oa_idd | 1 mV / 60 uA | 0.17 mV / 45.9 uA | 0.16 mV / 43.8 uA | 0.18 mV / 47.6 uA | opamp |
 | div2_duty / div2_idd | 50% within 0.1% / 5 uA | 49.990% / 0.54 uA | not run | not run | div2 |
+
+The sign-off run in CI (`.ci/run` on a clean clone of commit cb29adc, 2026-12-23, schematic netlist)
+measured the rows that were not run before it:
+
+| row | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| sigma: frequency sigma/mean, 30 mismatch samples | at most 1.5% | **1.10%** (mean 2.0200 MHz, 1.977 to 2.076) | - | - | mc |
+| drift: -40 to 85 C against 27 C | at most 2% (stretch 0.5%) | 0.143% | 0.215% | 0.358% | drift |
+| ripple: peak period deviation, 30 mVpp 3.3 MHz | at most 3% (stretch 1%) | 0.81% | stopped: timestep too small at 39.6 us | 0.63% | ripple |
+
+Drift and ripple are specified on the extracted core; these figures are the schematic's.
 
 The op-amp and pm figures at slow and fast were taken before the op-amp's repeated unit devices were rewritten as the fingers of one device; at typical both were run again after it and moved by under 0.1 dB, 0.1 MHz and 0.7 degree.
 

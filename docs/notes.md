@@ -128,3 +128,11 @@ bench and corner that showed them (`signoff sim signoff/rhotick.toml BENCH --cor
 - Left open: reltol 1e-3 or the default trtol would halve the time, but both stop with "timestep too
   small" (docs: "Flip-flop beside the supply inductance"); the sign-off run stays well over the 30-minute
   aim.
+
+## Ripple bench at slow stopped: timestep too small
+- Seen: in the sign-off run of commit cb29adc, bench ripple at slow (ss, 1.08 V, -40 C) stopped at 39.6 us,
+  9.6 us into the ripple, with "Timestep too small ... trouble with node vs1" (the node between the
+  bench's 0.5 ohm and 1 nH), although `trtol=1` is set; typical (0.81%) and fast (0.63%) ran through.
+- Cause: the same simulator convergence failure as "Flip-flop beside the supply inductance", met here
+  at a 2 ns ripple edge; not resolved.
+- Left open: row ripple stays in signoff/pending for slow.
