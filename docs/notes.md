@@ -136,3 +136,13 @@ bench and corner that showed them (`signoff sim signoff/rhotick.toml BENCH --cor
 - Cause: the same simulator convergence failure as "Flip-flop beside the supply inductance", met here
   at a 2 ns ripple edge; not resolved.
 - Left open: row ripple stays in signoff/pending for slow.
+
+## Near-lock start is not near lock
+- Seen: bench ripple at typical (design run, quiet reference at 10 to 20 us) read 4.08% because the clock
+  was still settling: it overshot to 2.29 MHz at 8 us and came within a few tenths of a percent of
+  2.02 MHz only after about 25 us.
+- Cause: the .ic on vctl and sum is set while the supply is at zero; during the ramp, before the op-amp's
+  bias (filtered with a time constant of 1 us in fvc) is up, its output moves and C2 loses the charge.
+- Fix so far: the ripple bench takes its quiet reference at 20 to 30 us (0.81% typical, 0.63% fast in
+  the sign-off run). mc and drift still average 20 to 30 us of a 30 us record; a start that keeps C2's
+  charge (bias up before the loop closes) is left open.
