@@ -1,6 +1,6 @@
 # rhotick: the main job and the tests.
 #   make loop                 the whole loop on transistors at typical, from power-up: prints the locked frequency
-#   make test                 the measurement tests, then `signoff run` on each configuration in signoff/
+#   make test                 the measurement tests, the drawn core (layout), then `signoff run` on each configuration in signoff/
 #   make bench B=vco C=slow   one bench at one corner while designing
 CONFIG  := signoff/rhotick.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -8,12 +8,12 @@ PY      ?= python3
 B       ?= loop
 C       ?= typical
 
-.PHONY: loop test unit signoff bench pending
+.PHONY: loop test unit signoff bench pending crossings
 
 loop:
 	signoff sim $(CONFIG) loop --corner typical
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PY) -m pytest -q tests
@@ -28,3 +28,36 @@ pending:
 
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+# crossings: each block bench once at each crossing of the specification's ranges, outside CI (which
+# crossings: bench/crossings.toml; figures: doc/crossings.md). A crossing is NAME:CONFIG:CORNER:VDD, VDD
+# empty where the corner's own: the first two are the locked slow and fast corners at the other end of the
+# supply range, the last two the passive crossings of bench/crossings.toml. One run folder a run,
+# build/crossings/NAME/BENCH, its printout in NAME/BENCH.log; XJOBS runs at a time, one ngspice each; the
+# longest benches go first. Every printout is shown at the end, then the wall time; any failed run fails it.
+XBENCHES   := vco fvc div2 pulsegen opamp pm
+XCROSSINGS := ss_1v32_m40:signoff/rhotick.toml:slow:1.32 ff_1v08_85:signoff/rhotick.toml:fast:1.08 \
+              ss_bcs:bench/crossings.toml:ss_bcs: ff_wcs:bench/crossings.toml:ff_wcs:
+XJOBS      ?= 3
+
+crossings:
+	@t0=$$(date +%s); date -u '+== crossings: started %Y-%m-%d %H:%M UTC'; rc=0; \
+	for b in $(XBENCHES); do for x in $(XCROSSINGS); do echo "$$x:$$b"; done; done | \
+	xargs -P $(XJOBS) -n 1 sh -c 'IFS=:; set -- $$1; IFS=" "; d=build/crossings/$$1; at=; \
+	  if [ -n "$$4" ]; then at="--at vdd=$$4"; fi; mkdir -p $$d; \
+	  signoff sim $$2 $$5 --corner $$3 $$at --out $$d/$$5 >$$d/$$5.log 2>&1; r=$$?; \
+	  echo "== $$1 $$5: signoff sim $$2 $$5 --corner $$3 $$at: exit $$r"; exit $$r' run || rc=1; \
+	for x in $(XCROSSINGS); do n=$${x%%:*}; for b in $(XBENCHES); do \
+	  echo "== $$n $$b"; cat build/crossings/$$n/$$b.log; done; done; \
+	echo "== crossings: wall time $$(( $$(date +%s) - t0 )) s"; exit $$rc
+
+# layout: the drawn core (layout/core.py, the kit's PCells) into build/layout/core.gds; layout-png: its picture
+# doc/core_layout.png from that GDS (scripts/plot_layout.py). `signoff run signoff/core.toml` judges the GDS.
+KLAYOUT_ENV := KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout
+.PHONY: layout layout-png
+
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/core.py
+
+layout-png: layout
+	$(KLAYOUT_ENV) klayout -zz -r scripts/plot_layout.py

@@ -2,7 +2,7 @@
 
 A command bench. For each temperature it writes a deck of the kit's corner header ($SIGNOFF_HEADER, with
 its .temp replaced), the cells' netlist ($SIGNOFF_NETLIST) and the body of the mc bench (the IP in its
-fixture, started near lock, 30 us), runs ngspice in a folder of its own under $SIGNOFF_DIR, and reads the
+fixture, started near lock with the supply up, 14 us), runs ngspice in a folder of its own under $SIGNOFF_DIR, and reads the
 clock with the measurement code. It prints freq_<T>_mhz for each temperature and
 drift_pct = 100 * max |f(T)/f(27 C) - 1|, and exits non-zero when any simulation or measurement fails.
 """
@@ -22,7 +22,7 @@ from measure import clock  # noqa: E402
 
 TEMPS = (-40, 0, 27, 55, 85)
 JOBS = 1                     # ngspice runs at once: signoff counts this command as one job, one core
-LAST = 20                    # periods averaged for each locked frequency
+LAST = 8                     # periods averaged for each locked frequency, as in the mc bench
 FATAL = re.compile(r"^(Error|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)", re.I | re.M)
 
 

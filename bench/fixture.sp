@@ -1,20 +1,21 @@
 * Bench fixture of the loop, mc, ripple and drift benches: the IP between its real sources and loads.
-* The deck that includes this sets .param tramp (supply ramp), ripple_pp (square ripple, peak to peak) and
-* tripple (when the ripple starts).
+* The deck that includes this sets .param tramp (supply ramp), up (0: the supply, Iref and Vref ramp from
+* zero, a power-up; 1: they stand at their full values from the operating point on, the near-lock start of
+* bench/near_lock.sp), ripple_pp (square ripple, peak to peak) and tripple (when the ripple starts).
 * Supply: a ramp with a real edge through 0.5 ohm and 1 nH. The ripple source adds a square wave of
 * ripple_pp at 3.3 MHz with 2 ns edges around the nominal supply from tripple on (a step of -ripple_pp/2 and
 * a pulse train of ripple_pp, so the supply is exactly vdd before tripple).
-Vsup vsup 0 PWL(0 0 {tramp} {vdd})
+Vsup vsup 0 PWL(0 {up*vdd} {tramp} {vdd})
 Vrstep vr1 vsup PULSE(0 {-ripple_pp/2} {tripple} 2n 2n 1 2)
 Vrsq vr2 vr1 PULSE(0 {ripple_pp} {tripple} 2n 2n {0.5/3.3e6 - 2n} {1/3.3e6})
 Rsup vr2 vs1 0.5
 Lsup vs1 vdd 1n
 * Iref: 1.6 uA sourced into the pin, ramped with the supply, with 100 Meg and 1 pF beside it.
-Iiref 0 iref PWL(0 0 {tramp} 1.6u)
+Iiref 0 iref PWL(0 {up*1.6u} {tramp} 1.6u)
 Riref iref 0 100Meg
 Ciref iref 0 1p
 * Vref: 0.4 V through 10 k.
-Vvref vrf 0 PWL(0 0 {tramp} 0.4)
+Vvref vrf 0 PWL(0 {up*0.4} {tramp} 0.4)
 Rvref vrf vref 10k
 xdut vdd 0 iref vref clk rhotick
 * The clock's load: a kit buffer and 50 fF.

@@ -1,8 +1,17 @@
-* Start near lock (DR-7 of the design review): C2 starts with the charge of the corner's lock point.
-* The supply ramp from zero loses much of it before the op-amp's bias is up (bench ripple at typical, in
-* the sign-off run: the clock overshot to 2.29 MHz at 8 us and settled within a few tenths of a percent only
-* after about 25 us), so this start shortens the settling less than planned.
-* vctl0 is the lock value of vctl that the vco bench reads at each corner (vctl_lock_v; typical 1.2 V:
-* 0.657 V, slow 1.08 V: 0.599 V, fast 1.32 V: 0.606 V); the corners are told apart by their supply.
-.param vctl0 = {vdd < 1.14 ? 0.60 : (vdd > 1.26 ? 0.61 : 0.66)}
-.ic v(xdut.vctl)={vctl0} v(xdut.xcore.sum)=0.4
+* Near-lock start of the mc, drift and ripple benches (DR-7, DR-13 of the design review): the supply, Iref
+* and Vref stand at their full values from the operating point on (.param up=1 of bench/fixture.sp), and the
+* operating point is solved with the loop's state set by .ic, so no latch is left metastable and no charge
+* of C2 is lost to a supply ramp:
+*   vctl    the corner's lock value read at the end of 20 us near-lock runs of the loop (typical 1.2 V
+*           0.640 V, slow 1.08 V 0.611 V, fast 1.32 V 0.622 V); the corners are told apart by their supply
+*   sum     Vref, where the integrator holds it
+*   c1      empty, the state at the start of a charge phase
+*   o1..o5  the ring, one node set against its input (o5 low with o4 low), so it runs from the first step
+*   div2    q low, ck4 high: the slave holds q, the master holds d = not q
+* With ck low (q low) the pulse generator's phc is high and its latch is set; its delay cells are static
+* and need no .ic.
+.param up=1
+.param vctl0 = {vdd < 1.14 ? 0.611 : (vdd > 1.26 ? 0.622 : 0.640)}
+.ic v(xdut.vctl)={vctl0} v(xdut.xcore.sum)=0.4 v(xdut.xcore.xfvc.c1)=0
+.ic v(xdut.xvco.o1)={vdd} v(xdut.xvco.o2)=0 v(xdut.xvco.o3)={vdd} v(xdut.xvco.o4)=0 v(xdut.xvco.o5)=0
+.ic v(xdut.xdiv.q)=0 v(xdut.xdiv.s)={vdd} v(xdut.xdiv.m)=0 v(xdut.xdiv.mb)={vdd} v(xdut.xdiv.d)={vdd}

@@ -1,15 +1,20 @@
 * rhotick ripple bench: peak period deviation under a 30 mVpp, 3.3 MHz square supply ripple with 2 ns edges
-* From near lock, quiet until 30 us, then ripple for 21 us. The loop needs about 25 us after power-up to
-* settle within a few tenths of a percent, so the mean of the last 20 quiet periods (20 to 30 us) is taken
-* as T_quiet by the measurement code (measure/), which prints dev_pct = max |T_i/T_quiet - 1| over the
-* rippled periods.
-.param tramp=1u ripple_pp=30m tripple=30u
+* From near lock with the supply up (bench/near_lock.sp): quiet until 12 us, then ripple for 20 us. The
+* mean of the last 8 quiet periods (8 to 12 us, where the loop has settled within a few hundredths of a
+* percent) is T_quiet; the measurement code (measure/) prints dev_pct = max |T_i/T_quiet - 1| over the
+* rippled periods. The deck prints the ripple seen at the IP's supply pin, peak to peak, so the record shows
+* that the lead passes it in full.
+.param tramp=1u ripple_pp=30m tripple=12u
 .include circuit/rhotick.sp
 .include bench/fixture.sp
 .include bench/near_lock.sp
 .control
-save v(clk) i(vsup)
-tran 0.5n 51u 0 2n
+save v(clk) i(vsup) v(vdd)
+tran 0.5n 32u 0 2n
+meas tran vpin_max max v(vdd) from=20u to=31u
+meas tran vpin_min min v(vdd) from=20u to=31u
+let pin_ripple_mv = 1000*(vpin_max - vpin_min)
+echo "pin_ripple_mv = $&pin_ripple_mv"
 set wr_singlescale
 set wr_vecnames
 wrdata clk.txt v(clk) i(vsup)

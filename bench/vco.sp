@@ -75,16 +75,27 @@ let nerr = 0
 let tper = 250e-9
 let vnom = -1
 let cms = -1
-let k = 0
-while k < npt
+* order of the runs: 0.25 V first (it reads vdd and cmim_scale), then vdd - 0.2 V (the floor, the slowest
+* the ring runs), then 0.4 to 0.85 V, each run long enough for 11 periods at 1.1 times the floor's period
+let ord = vector(6)
+let ord[1] = 5
+let ord[2] = 1
+let ord[3] = 2
+let ord[4] = 3
+let ord[5] = 4
+let i = 0
+while i < npt
+  let k = ord[i]
   let vv = vc[k]
   alter vctl_src dc = $&vv
-* long enough for 1.2 us of settling and 11 periods of 1.6 times the last period; at vdd - 0.2 V
-* the ring may sit on its floor, well below 1/1.6 of the 0.85 V point: 11 periods at 0.15 f0
-* (under the row's 0.2 f0, so a low floor still reads as a figure)
+* the first run: 11 periods of 1.6 times 250 ns; at vdd - 0.2 V 11 periods at 0.15 f0 (under the row's
+* 0.2 f0, so a low floor still reads as a figure); between them 11 periods at 1.1 times the floor's
   let tstop = 1.5e-6 + 11*1.6*tper
   if k eq 5
     let tstop = 1.5e-6 + 11*cms/(0.15*4e6)
+  end
+  if i > 1
+    let tstop = 1.5e-6 + 11*1.1/fr[5]
   end
   tran 1n $&tstop 0 2n
   if k eq 0
@@ -107,7 +118,11 @@ while k < npt
   else
     let nerr = nerr + 1
   end
-  let k = k + 1
+  if nerr > 0
+    echo "error: ring stopped or too slow at vctl = $&vv"
+    quit
+  end
+  let i = i + 1
 end
 print vc fr
 if nerr > 0

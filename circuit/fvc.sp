@@ -42,8 +42,6 @@ XRF0 py pyf vss rppd w=0.5u l=960u                                              
 XCF0 pyf vdd cap_cmim w=36.5u l=36.5u                                                      $ 2 pF: tau 1 us on the mirror gates
 XRF1 pc pcf vss rppd w=0.5u l=480u                                                         $ 250 kohm
 XCF1 pcf vdd cap_cmim w=25.8u l=25.8u                                                      $ 1 pF: tau 0.25 us on the cascode gates
-XCw_pyf pyf vss cparasitic c=4f                                                            $ gate line to the five copies, about 40 um
-XCw_pcf pcf vss cparasitic c=4f                                                            $ likewise
 
 * --- charge branch, steered
 XMP1 pb1 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 1:1 with MP0
@@ -54,12 +52,10 @@ XMP1c cn pcf pb1 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMS1n cn phc c1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ S1, NMOS half: narrow, leaks about 0.26 nA at fast, 85 C
 XMS1p cn phcb c1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ S1, PMOS half: drop under 0.16 V over 0 to 0.6 V at slow
 XMS1b cn phcb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ S1b: cn near vss between charges
-XCw_cn cn vss cparasitic c=2f                                                             $ mirror to S1, about 20 um
 
 * --- C1: two equal units, bottom plate on vss
-XC1a c1 vss cap_cmim w=18.045u l=18.045u                                                 $ half of C1: 2 x 491.3 fF and the node's 17.4 fF make 1.00 pF at typical
-XC1b c1 vss cap_cmim w=18.045u l=18.045u                                                 $ half of C1
-XCw_c1 c1 vss cparasitic c=4f                                                             $ C1's two units to S1, S2, S3, about 40 um
+XC1a c1 vss cap_cmim w=17.83u l=17.83u    $ half of C1: 2 x 479.7 fF and the drawn node's 40.5 fF (23.7 fF extracted wiring on c1, the rest junctions, overlaps and cn) make 1.00 pF at typical
+XC1b c1 vss cap_cmim w=17.83u l=17.83u    $ half of C1, the array's other centre unit
 
 * --- S2 to sum, half-size dummy on the sum side; S3 reset
 XMS2 c1 pht sum vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u       $ S2: long channel (Vth about 0.2 V), shares within pht at slow

@@ -17,9 +17,6 @@ XC2_7 top bot cap_cmim w=18.2u l=18.2u  $ unit 7 of 10
 XC2_8 top bot cap_cmim w=18.2u l=18.2u  $ unit 8 of 10
 XC2_9 top bot cap_cmim w=18.2u l=18.2u  $ unit 9 of 10
 XC2_10 top bot cap_cmim w=18.2u l=18.2u  $ unit 10 of 10
-* Estimated (schematic only; the drawn core's extraction replaces it): the bottom plates, about 3600 um2 of
-* Metal5 with their margins, at the kit's 7.1 aF/um2 to substrate, plus fringe.
-XCbp bot vss cparasitic c=30f  $ C2's bottom-plate parasitic, on the driven node
 .ends integ_c2
 
 .subckt integrator vdd vss vref sum vctl ib

@@ -1,10 +1,10 @@
-"""Power-up plot of the whole loop: generator of docs/powerup.png.
+"""Power-up plot of the whole loop: generator of doc/powerup.png.
 
 Reads the waveforms that the loop bench writes (clk.txt: time, v(clk), i(vsup); vctl.txt: time,
 v(xdut.vctl)) in a run folder of `signoff sim signoff/rhotick.toml loop --corner typical`, and draws the
 clock's frequency period by period and the ring's control voltage from the start of the supply ramp.
 
-    python3 scripts/plot_powerup.py [RUN_FOLDER] [--out docs/powerup.png] [--label TEXT]
+    python3 scripts/plot_powerup.py [RUN_FOLDER] [--out doc/powerup.png] [--label TEXT]
 
 Needs matplotlib (not needed by CI; `python3 -m pip install matplotlib`).
 """

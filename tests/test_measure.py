@@ -135,3 +135,16 @@ def test_settling_never_reached_fails():
     pers = [(1.0, 1.0), (2.0, 1.0), (3.1, 1.1)]
     with pytest.raises(clock.MeasureError, match="never settles"):
         clock.lock_time(pers, 1.0, 0.02, 0.0)
+
+
+def test_mc_window_drift(capsys):
+    # A steady clock moves by nothing inside the averaged window. In the 600 to 500 ns step, a window of the
+    # last 48 periods holds 8 of 600 ns and 16 of 500 ns in its first half and 24 of 500 ns in its second:
+    # the halves' frequencies differ by 12800/12000 - 1 = 6.667 %, whose sign is dropped.
+    status, fig, _ = run("mc", "steady_2mhz.txt", "--last", "8", capsys=capsys)
+    assert status == 0
+    assert fig["freq_mhz"] == pytest.approx(2.0, rel=1e-6)
+    assert fig["window_drift_pct"] == pytest.approx(0.0, abs=1e-6)
+    status, fig, _ = run("mc", "step_600_500.txt", "--last", "48", capsys=capsys)
+    assert status == 0
+    assert fig["window_drift_pct"] == pytest.approx(100 * (12800 / 12000 - 1), rel=1e-6)

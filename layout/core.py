@@ -1,0 +1,573 @@
+# core layout: the converter and the integrator (circuit/core.sp: fvc + integrator with opamp and C2) drawn
+# from the kit's PCells (library SG13_dev) on a hand-chosen grid. Writes build/layout/core.gds.
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+#
+# Floorplan, top to bottom: the MIM band (C1 and C2 in one common-centroid array with a dummy ring, the
+# gate-line filter caps CF1 and CF0 beside it); band 1, left to right (switches under the array's exits, fvc
+# PMOS beside them, fvc NMOS); the channel (one Metal4 track a net, ports at its left end, where they are
+# labelled); band 2 (op-amp NMOS, input pair, op-amp PMOS, Miller cap, the rppd bank). Every MOS terminal goes on poly or Metal1 to a Metal2 track above or below its row; Metal3
+# columns join a net's tracks and run to its channel track. Groups sit in guard rings (substrate ties to vss,
+# NWell ties to vdd; the input pair's NWell to tail).
+import os
+import pya
+
+G = 0.005                                   # drawing grid, um
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = 'sg13g2'
+top = ly.create_cell('core')
+LAY = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'pSD': (14, 0), 'Via1': (19, 0),
+       'Metal2': (10, 0), 'Via2': (29, 0), 'Metal3': (30, 0), 'NWell': (31, 0), 'Via3': (49, 0),
+       'Metal4': (50, 0), 'Via4': (66, 0), 'Metal5': (67, 0), 'TopVia1': (125, 0), 'TopMetal1': (126, 0)}
+LI = {k: ly.layer(*v) for k, v in LAY.items()}
+MET = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5']
+VIA = ['Via1', 'Via2', 'Via3', 'Via4']
+WIRES = []                                  # (metal, box, net): checked for shorts before writing
+
+
+def g(v):
+    return int(round(v / G)) * 5
+
+
+def rect(layer, x1, y1, x2, y2, net=None):
+    b = pya.Box(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2)))
+    top.shapes(LI[layer]).insert(b)
+    if net:
+        WIRES.append((layer, b, net))
+
+
+def pcell(name, x, y, **p):
+    c = ly.create_cell(name, 'SG13_dev', {k: str(v) for k, v in p.items()})
+    top.insert(pya.CellInstArray(c.cell_index(), pya.Trans(g(x), g(y))))
+    return c
+
+
+def stack(x, y, lo, hi, net=None):
+    """vias from metal lo up to metal hi at (x, y), each metal with a 0.3 x 0.5 pad"""
+    for m in range(lo, hi):
+        rect(VIA[m - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for m in range(lo, hi + 1):
+        rect(MET[m - 1], x - 0.15, y - 0.25, x + 0.15, y + 0.25, net)
+
+
+def hw(m, x1, x2, y, net, w=0.3):
+    rect(MET[m - 1], x1, y - w / 2, x2, y + w / 2, net)
+
+
+def vw(m, x, y1, y2, net, w=0.3):
+    rect(MET[m - 1], x - w / 2, y1, x + w / 2, y2, net)
+
+
+def label(layer, text, x, y):
+    top.shapes(ly.layer(LAY[layer][0], 25)).insert(pya.Text(text, g(x), g(y)))
+
+
+def contacts(x1, y1, x2, y2):
+    """a row of contacts (0.16, pitch 0.36) along the long side of a box"""
+    horiz = x2 - x1 >= y2 - y1
+    n = max(1, int(((x2 - x1) if horiz else (y2 - y1)) / 0.36))
+    cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+    for i in range(n):
+        d = (i - (n - 1) / 2) * 0.36
+        px, py = (cx + d, cy) if horiz else (cx, cy + d)
+        rect('Cont', px - 0.08, py - 0.08, px + 0.08, py + 0.08)
+
+
+def ring(kind, x1, y1, x2, y2, net, wr=0.5):
+    """guard ring of Activ, contacts and Metal1, outer edge on the box: 'p' ties the substrate, 'n' an NWell
+    drawn over the whole box"""
+    sides = [(x1, y1, x2, y1 + wr), (x1, y2 - wr, x2, y2), (x1, y1, x1 + wr, y2), (x2 - wr, y1, x2, y2)]
+    for s in sides:
+        rect('Activ', *s)
+        rect('Metal1', *s, net=net)
+        if kind == 'p':
+            rect('pSD', s[0] - 0.03, s[1] - 0.03, s[2] + 0.03, s[3] + 0.03)
+    for s in sides[:2]:
+        contacts(s[0] + 0.6, s[1], s[2] - 0.6, s[3])
+    for s in sides[2:]:
+        contacts(s[0], s[1] + 0.6, s[2], s[3] - 0.6)
+    if kind == 'n':
+        rect('NWell', x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+    return {'x1': x1 + wr / 2, 'x2': x2 - wr / 2, 'y1': y1 + wr / 2, 'y2': y2 - wr / 2}
+
+
+class Row:
+    """MOS PCells side by side with their Activ bottoms at y; every terminal reaches a level above ('t') or
+    below ('b') the row, where one Metal2 track joins the terminals of one net (several nets may share a level
+    in separate spans)."""
+
+    def __init__(self, y, wf):
+        self.y, self.wf, self.pads, self.ext = y, wf, {}, {}
+
+    def lv(self, side, k):
+        return self.y + self.wf + 0.55 + 0.6 * k if side == 't' else self.y - 0.55 - 0.6 * k
+
+    def mos(self, kind, x, l, gates, strips, wf=None):
+        """gates: (net, side, level) for each finger; strips: the same for each source/drain, left to right"""
+        wf = wf or self.wf
+        assert len(strips) == len(gates) + 1
+        pcell(kind, x, self.y, w='%gu' % round(wf * len(gates), 4), l='%gu' % l, ng=len(gates))
+        pitch = l + 0.38
+        for j, (net, side, k) in enumerate(gates):
+            cx, yl = x + 0.34 + j * pitch + l / 2, self.lv(side, k)
+            ye = self.y + wf + 0.18 if side == 't' else self.y - 0.18
+            pw = min(l, 0.3)
+            rect('GatPoly', cx - pw / 2, ye, cx + pw / 2, yl)
+            rect('GatPoly', cx - 0.15, yl - 0.15, cx + 0.15, yl + 0.15)
+            rect('Cont', cx - 0.08, yl - 0.08, cx + 0.08, yl + 0.08)
+            rect('Metal1', cx - 0.105, yl - 0.225, cx + 0.105, yl + 0.225)
+            rect('Via1', cx - 0.095, yl - 0.095, cx + 0.095, yl + 0.095)
+            self.pads.setdefault((side, k, net), []).append(cx)
+        for i, (net, side, k) in enumerate(strips):
+            cx, yl = x + 0.15 + i * pitch, self.lv(side, k)
+            rect('Metal1', cx - 0.08, self.y + wf if side == 't' else self.y, cx + 0.08, yl)
+            rect('Metal1', cx - 0.105, yl - 0.145, cx + 0.105, yl + 0.145)
+            rect('Via1', cx - 0.095, yl - 0.095, cx + 0.095, yl + 0.095)
+            self.pads.setdefault((side, k, net), []).append(cx)
+
+    def reach(self, net, *xs):
+        """the net's tracks in this row also reach these x (a column, a ring side)"""
+        for key in self.pads:
+            if key[2] == net:
+                self.ext.setdefault(key, []).extend(xs)
+
+    def y_of(self, net):
+        return [self.lv(k[0], k[1]) for k in self.pads if k[2] == net]
+
+    def draw(self):
+        for key, xs in self.pads.items():
+            xs = xs + self.ext.get(key, [])
+            a, b = min(xs) - 0.25, max(xs) + 0.25
+            hw(2, a, b, self.lv(key[0], key[1]), key[2])
+
+
+def col(net, x, ys, lo=None):
+    """Metal3 column at x over the span of ys, with a via to each Metal2 track (y) or ('m1', y) ring or
+    ('m4', y) channel track on it"""
+    pts = [p if isinstance(p, tuple) else ('m2', p) for p in ys]
+    y1, y2 = min(p[1] for p in pts), max(p[1] for p in pts)
+    vw(3, x, y1 - 0.25, y2 + 0.25, net)
+    for kind, y in pts:
+        if kind == 'm2':
+            rect('Via2', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        elif kind == 'm1':
+            stack(x, y, 1, 3, net)
+        elif kind == 'm3':
+            pass
+        elif kind == 'm4':
+            rect('Via3', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            CH_X.setdefault(net, []).append(x)
+
+
+CH_X = {}          # net -> x of the columns on its channel track
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The channel: one Metal4 track a net between band 2 (below) and band 1 (above). Ports first: they end at the
+# block's left edge, where they are labelled.
+PORTS = ['vss', 'vdd', 'iref', 'vref', 'phc', 'phcb', 'pht', 'phtb', 'phr', 'vctl', 'ib_vco', 'ib_pg']
+INNER = ['sum', 'cn', 'py', 'pyf', 'pc', 'pcf', 'pq', 'ib_oa', 'vbp', 'vcp', 'vcn', 'xn', 'o1', 'rz', 'tail',
+         'f1', 'f2', 'g7']
+Y_CH = 48.0                                  # vss; vdd above it, then the 0.3 um tracks at 0.7 um
+CH_Y = {'vss': Y_CH, 'vdd': Y_CH + 1.6}
+CH_Y.update({n: Y_CH + 3.0 + 0.7 * i for i, n in enumerate(PORTS[2:] + INNER)})
+
+
+def down(net):          # a column's end on its channel track: down from band 1, up from band 2
+    return ('m4', CH_Y[net])
+
+
+up = down
+
+
+# ---------------------------------------------------------------------------------------------------------
+def fvc_nmos(x0, y0):
+    """MN0, MN1, MN2 (4u/16u each as four 1u fingers) in three rows, common centroid: MN1 MN0 / MN2 MN2 /
+    MN0 MN1 by finger pairs; the cascodes MN0c and MN1c (two 2u fingers each) above them."""
+    L = 16
+    rows = []
+    for i, (d1, d2) in enumerate((('nd', 'nb'), ('pc', 'pc'), ('nb', 'nd'))):
+        r = Row(y0 + 2.0 + 4.0 * i, 1.0)
+        k = lambda n: 0 if n == 'nb' else 1
+        r.mos('nmos', x0 + 2.0, L, [('nb', 't', 0)] * 4,
+              [('vss', 'b', 0), (d1, 't', k(d1)), ('vss', 'b', 0), (d2, 't', k(d2)), ('vss', 'b', 0)])
+        rows.append(r)
+    rc = Row(y0 + 14.5, 2.0)
+    rc.mos('nmos', x0 + 2.0, L, [('iref', 't', 0)] * 2, [('nb', 'b', 0), ('iref', 't', 0), ('nb', 'b', 0)])
+    rc.mos('nmos', x0 + 35.5, L, [('iref', 't', 0)] * 2, [('nd', 'b', 1), ('py', 't', 1), ('nd', 'b', 1)])
+    rows.append(rc)
+    rg = ring('p', x0, y0, x0 + 74.0, y0 + 19.5, 'vss')
+    cx = {'nb': x0 + 69.2, 'nd': x0 + 69.8, 'pc': x0 + 70.4, 'py': x0 + 71.0, 'iref': x0 + 71.6}
+    for r in rows:
+        for n, x in cx.items():
+            r.reach(n, x)
+        r.reach('vss', rg['x1'], rg['x2'])
+        r.draw()
+        for y in r.y_of('vss'):
+            stack(rg['x1'], y, 1, 2, 'vss')
+            stack(rg['x2'], y, 1, 2, 'vss')
+    for n in ('nb', 'nd'):
+        col(n, cx[n], sum((r.y_of(n) for r in rows), []))
+    for n in ('pc', 'py', 'iref'):
+        col(n, cx[n], sum((r.y_of(n) for r in rows), []) + [down(n)])
+    col('vss', x0 + 5.0, [('m1', rg['y1']), down('vss')])
+
+
+def fvc_pmos(x0, y0):
+    """The PMOS mirror (MP0, MPB, MP1..MP4: 8u/4u each as four 2u fingers) in two rows, each device a finger
+    pair in both, in mirrored order (common centroid); the cascodes (4u/2u, two fingers each) below, each under
+    the column of its mirror device's drain. All in one NWell tied to vdd."""
+    order = ['pb2', 'pb1', 'pa', 'pq', 'pb3', 'pb4']
+    gate = {'pa': 'py', 'pq': 'pq'}
+    dlev = {'pa': 1, 'pb1': 2, 'pb2': 3, 'pb3': 4, 'pb4': 5}
+    glev = {'pyf': 0, 'py': 1, 'pq': 2}
+    rows = []
+    for i, seq in enumerate((order, order[::-1])):
+        r = Row(y0 + 9.6 + 8.2 * i, 2.0)
+        strips, gates = [('vdd', 'b', 0)], []
+        for d in seq:
+            gn = gate.get(d, 'pyf')
+            gates += [(gn, 't', glev[gn])] * 2
+            strips += [(d, 't', 2) if d == 'pq' else (d, 'b', dlev[d]), ('vdd', 'b', 0)]
+        r.mos('pmos', x0 + 2.0, 4, gates, strips)
+        rows.append(r)
+    rk = Row(y0 + 2.0, 2.0)
+    cas = [('pa', 'py'), ('pb1', 'cn'), ('pb2', 'ib_vco'), ('pb3', 'ib_pg'), ('pb4', 'ib_oa')]
+    for i, (s, d) in enumerate(cas):
+        x = x0 + 2.0 + 7.0 * i
+        rk.mos('pmos', x, 2, [('pcf', 't', 0)] * 2, [(s, 'b', 0), (d, 't', 1), (s, 'b', 0)])
+        rk.reach(d, x + 3.8)
+        for r in rows:
+            r.reach(s, x + 1.2)
+    rows.append(rk)
+    cx = {'py': x0 + 5.8, 'pyf': x0 + 38.0, 'pq': x0 + 38.6, 'pcf': x0 + 15.0}
+    rg = ring('n', x0, y0, x0 + 57.0, y0 + 22.5, 'vdd')
+    for r in rows:
+        for n, x in cx.items():
+            r.reach(n, x)
+        r.reach('vdd', rg['x1'], rg['x2'])
+        r.draw()
+        for y in r.y_of('vdd'):
+            stack(rg['x1'], y, 1, 2, 'vdd')
+            stack(rg['x2'], y, 1, 2, 'vdd')
+    for i, (s, d) in enumerate(cas):
+        x = x0 + 2.0 + 7.0 * i
+        col(s, x + 1.2, sum((r.y_of(s) for r in rows), []))
+        if d != 'py':
+            col(d, x + 3.8, rk.y_of(d) + [down(d)])
+    col('py', cx['py'], sum((r.y_of('py') for r in rows), []) + [down('py')])
+    col('pq', cx['pq'], sum((r.y_of('pq') for r in rows), []) + [down('pq')])
+    col('vdd', x0 + 50.0, [('m1', rg['y1']), down('vdd')])
+    for n in ('pyf', 'pcf'):
+        col(n, cx[n], sum((r.y_of(n) for r in rows), []) + [down(n)])
+
+
+def switches(x0, y0, xsum, xc1):
+    """S1 (NMOS half) and S3 share C1's diffusion; S1b beside them; S2 (two 1u fingers) with its dummy on the
+    sum side in one diffusion, C1 between S2's fingers; S1's PMOS half in its own NWell above."""
+    r = Row(y0 + 3.6, 1.0)
+    r.mos('nmos', x0 + 2.0, 0.13, [('phc', 't', 0), ('phr', 't', 1)],
+          [('cn', 'b', 0), ('c1', 'b', 1), ('vss', 'b', 2)], wf=0.3)
+    r.mos('nmos', x0 + 4.0, 0.13, [('phcb', 't', 2)], [('cn', 'b', 0), ('vss', 'b', 2)], wf=0.5)
+    r.mos('nmos', x0 + 6.0, 1.0, [('phtb', 't', 3), ('pht', 't', 4), ('pht', 't', 4)],
+          [('sum', 'b', 3), ('sum', 'b', 3), ('c1', 'b', 1), ('sum', 'b', 3)])
+    rp = Row(y0 + 12.0, 2.0)
+    rp.mos('pmos', x0 + 3.0, 0.13, [('phcb', 'b', 0)], [('cn', 't', 0), ('c1', 't', 1)])
+    rg = ring('p', xsum - 3.3, y0, xc1 + 3.8, y0 + 9.0, 'vss')
+    rn = ring('n', x0 + 0.5, y0 + 10.0, x0 + 8.0, y0 + 17.0, 'vdd')
+    cx = {'c1': xc1, 'sum': xsum, 'cn': xc1 - 6.2, 'phc': xc1 - 5.6, 'phcb': xc1 - 5.0, 'pht': xc1 - 4.4,
+          'phtb': xc1 - 3.8, 'phr': xc1 - 3.2}
+    for n, x in cx.items():
+        r.reach(n, x)
+        rp.reach(n, x)
+    r.reach('vss', rg['x1'])
+    r.draw()
+    rp.draw()
+    for y in r.y_of('vss'):
+        stack(rg['x1'], y, 1, 2, 'vss')
+    for n in ('c1', 'cn', 'sum', 'phcb'):
+        col(n, cx[n], r.y_of(n) + rp.y_of(n) + ([] if n == 'c1' else [down(n)]))
+    for n in ('phc', 'pht', 'phtb', 'phr'):
+        col(n, cx[n], r.y_of(n) + [down(n)])
+    col('vss', xc1 - 2.6, [('m1', rg['y1']), down('vss')])
+    col('vdd', x0 + 7.0, [('m1', rn['y1']), down('vdd')])
+    return rg
+
+
+# ---------------------------------------------------------------------------------------------------------
+P = 23.4                 # array pitch: 18.2 um unit, 0.6 um Metal5 margins, 4 um gaps
+C1W = 17.83              # C1's unit side (see circuit/fvc.sp)
+
+
+def tm1_down(x, y, net, m=4):
+    """a TopMetal1 pad at (x, y) taken down to Metal m (TopVia1 onto a Metal5 island, Via4 ...)"""
+    rect('TopMetal1', x - 0.9, y - 0.9, x + 0.9, y + 0.9, net)
+    rect('TopVia1', x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    rect('Metal5', x - 0.5, y - 0.5, x + 0.5, y + 0.5, net)
+    if m < 5:
+        stack(x, y, m, 5, net)
+
+
+def unit(cx, cy, w):
+    """one cap_cmim of side w centred at (cx, cy): its Metal5 (bottom plate) and TopMetal1 (top plate) boxes"""
+    c = pcell('cmim', cx - w / 2, cy - w / 2, w='%gu' % w, l='%gu' % w)
+    t = c.bbox_per_layer(LI['TopMetal1'])
+    off = lambda v: v * 0.001
+    tm = (cx - w / 2 + off(t.left), cy - w / 2 + off(t.bottom), cx - w / 2 + off(t.right), cy - w / 2 + off(t.top))
+    return (cx - w / 2 - 0.6, cy - w / 2 - 0.6, cx + w / 2 + 0.6, cy + w / 2 + 0.6), tm
+
+
+def cap_array(xa, ya):
+    """C1 = A (2 units, centre of the inner 4 x 3), C2 = B (10 units around them), a ring of 18 dummies (both
+    plates on vss). Top plates: B joined into a ring by TopMetal1 straps (sum), A joined (c1); bottom plates
+    likewise on Metal5 (vctl; A and dummies vss). Everything leaves at the bottom edge: sum on TopMetal1 down
+    the gap between columns 1 and 2, vctl on Metal4 beside it, c1 and vss on Metal4 down the gap between
+    columns 2 and 3."""
+    m5, tm, kind = {}, {}, {}
+    for i in range(6):
+        for j in range(5):
+            inner = 1 <= i <= 4 and 1 <= j <= 3
+            kind[i, j] = ('A' if j == 2 and i in (2, 3) else 'B') if inner else 'D'
+            m5[i, j], tm[i, j] = unit(xa + (i + 0.5) * P, ya + (j + 0.5) * P, C1W if kind[i, j] == 'A' else 18.2)
+    net = {'A': ('c1', 'vss'), 'B': ('sum', 'vctl'), 'D': (None, 'vss')}
+
+    def strap(a, b):
+        (i, j), (k, l) = a, b
+        tnet, bnet = net[kind[a]]
+        if i == k:      # vertical neighbours
+            x = xa + (i + 0.5) * P
+            rect('Metal5', x - 1.0, m5[a][3], x + 1.0, m5[b][1], bnet)
+            if tnet:
+                rect('TopMetal1', x - 2.0, tm[a][3], x + 2.0, tm[b][1], tnet)
+        else:
+            y = ya + (j + 0.5) * P
+            rect('Metal5', m5[a][2], y - 1.0, m5[b][0], y + 1.0, bnet)
+            if tnet:
+                rect('TopMetal1', tm[a][2], y - 2.0, tm[b][0], y + 2.0, tnet)
+
+    for i in range(1, 4):
+        strap((i, 1), (i + 1, 1))
+        strap((i, 3), (i + 1, 3))
+    for i in (1, 4):
+        strap((i, 1), (i, 2))
+        strap((i, 2), (i, 3))
+    strap((2, 2), (3, 2))
+    for i in range(5):
+        strap((i, 0), (i + 1, 0))
+        strap((i, 4), (i + 1, 4))
+    for j in range(4):
+        strap((0, j), (0, j + 1))
+        strap((5, j), (5, j + 1))
+    # dummies: top plate tied to bottom plate on a tab outside the array
+    for (i, j), k in kind.items():
+        if k != 'D':
+            continue
+        b, t = m5[i, j], tm[i, j]
+        cx, cy = (b[0] + b[2]) / 2, (b[1] + b[3]) / 2
+        if j in (0, 4):
+            s = -1 if j == 0 else 1
+            e = b[1] if j == 0 else b[3]
+            rect('Metal5', cx - 1.0, e, cx + 1.0, e + 2.2 * s, 'vss')
+            vy = e + 1.2 * s
+            rect('TopVia1', cx - 0.21, vy - 0.21, cx + 0.21, vy + 0.21)
+            rect('TopMetal1', cx - 0.9, vy + 0.63 * s, cx + 0.9, t[1] if j == 0 else t[3], 'vss')
+        else:
+            s = -1 if i == 0 else 1
+            e = b[0] if i == 0 else b[2]
+            rect('Metal5', e, cy - 1.0, e + 2.2 * s, cy + 1.0, 'vss')
+            vx = e + 1.2 * s
+            rect('TopVia1', vx - 0.21, cy - 0.21, vx + 0.21, cy + 0.21)
+            rect('TopMetal1', vx + 0.63 * s, cy - 0.9, t[0] if i == 0 else t[2], cy + 0.9, 'vss')
+    # exits
+    xs, xc = xa + 2 * P, xa + 3 * P
+    rect('TopMetal1', xc - 0.9, ya + 2 * P, xc + 0.9, ya + 2.5 * P, 'c1')        # A strap down to the corner
+    tm1_down(xc, ya + 2 * P, 'c1')
+    vw(4, xc, ya - 1.0, ya + 2 * P, 'c1')
+    stack(xc + 1.2, ya + 2.5 * P - 0.5, 4, 5, 'vss')                            # A bottom plates
+    stack(xc + 1.2, ya + 0.5 * P, 4, 5, 'vss')                                  # dummy ring
+    vw(4, xc + 1.2, ya - 1.0, ya + 2.5 * P - 0.5, 'vss')
+    stack(xs - 1.2, ya + 1.5 * P, 4, 5, 'vctl')                                  # B bottom plates
+    vw(4, xs - 1.2, ya - 1.0, ya + 1.5 * P, 'vctl')
+    rect('TopMetal1', xs - 0.9, ya - 2.5, xs + 0.9, ya + 1.5 * P, 'sum')
+    tm1_down(xs, ya - 2.5, 'sum', 3)
+    return {'sum': xs, 'vctl': xs - 1.2, 'c1': xc, 'vss': xc + 1.2}
+
+
+# ---------------------------------------------------------------------------------------------------------
+def oa_nmos(x0, y0):
+    """The ib mirror of 2u/2u units: XN12 (15), MB and MBP (one each, one diffusion), XN3 and XN4 (five each)
+    interdigitated f1 | f2 f2 | f1 f1 | f2 f2 | f1 f1 | f2; the cascodes XN5, XN6 and MC above."""
+    r1 = Row(y0 + 2.5, 2.0)
+    r1.mos('nmos', x0 + 2.0, 2, [('ib_oa', 't', 0)] * 15, [('vss', 'b', 0) if i % 2 == 0 else ('vctl', 't', 1)
+                                                      for i in range(16)])
+    r1.mos('nmos', x0 + 39.5, 2, [('ib_oa', 't', 0)] * 2, [('ib_oa', 't', 0), ('vss', 'b', 0), ('vcp', 't', 1)])
+    seq = ['f1', 'f2', 'f1', 'f2', 'f1', 'f2']
+    st = []
+    for i, n in enumerate(seq):
+        st += [(n, 't', 1 if n == 'f1' else 2)] + ([('vss', 'b', 0)] if i < 5 else [])
+    r1.mos('nmos', x0 + 46.0, 2, [('ib_oa', 't', 0)] * 10, st)
+    r2 = Row(y0 + 8.7, 4.0)
+    r2.mos('nmos', x0 + 47.0, 1, [('vcn', 't', 0)], [('f1', 'b', 0), ('g7', 't', 1)])
+    r2.mos('nmos', x0 + 51.0, 1, [('vcn', 't', 0)], [('f2', 'b', 1), ('o1', 't', 2)])
+    r2.mos('nmos', x0 + 56.0, 1, [('xn', 't', 3)], [('vss', 'b', 2), ('xn', 't', 3)], wf=1.6)
+    rg = ring('p', x0, y0, x0 + 76.0, y0 + 16.5, 'vss')
+    cx = {'vctl': x0 + 38.4, 'vcp': x0 + 44.6, 'f1': x0 + 61.0, 'f2': x0 + 61.6, 'g7': x0 + 62.2,
+          'o1': x0 + 62.8, 'vcn': x0 + 63.4, 'xn': x0 + 64.0, 'ib_oa': x0 + 72.0}
+    for r in (r1, r2):
+        for n, x in cx.items():
+            r.reach(n, x)
+        r.reach('vss', rg['x1'], rg['x2'])
+        r.draw()
+        for y in r.y_of('vss'):
+            stack(rg['x1'], y, 1, 2, 'vss')
+            stack(rg['x2'], y, 1, 2, 'vss')
+    for n, x in cx.items():
+        col(n, x, r1.y_of(n) + r2.y_of(n) + [up(n)])
+    col('vss', x0 + 74.0, [('m1', rg['y2']), up('vss')])
+
+
+def oa_pmos(x0, y0):
+    """Tail XP0 (5 units of 4u/1u) beside the unit diodes XPB and XPBN (one diffusion); the mirror XP7/XP8 as
+    c7 | c8 c8 | c7; above them the cascodes XP9, XP10 and the second stage XP11. NWell on vdd."""
+    r1 = Row(y0 + 2.8, 4.0)
+    r1.mos('pmos', x0 + 2.0, 1, [('vbp', 't', 0)] * 5, [('vdd', 'b', 0) if i % 2 == 0 else ('tail', 't', 1)
+                                                     for i in range(6)])
+    r1.mos('pmos', x0 + 10.0, 1, [('vbp', 't', 0)] * 2, [('vbp', 't', 0), ('vdd', 'b', 0), ('vcn', 't', 1)])
+    r1.mos('pmos', x0 + 15.5, 1, [('g7', 't', 0)] * 4,
+           [('c7', 'b', 1), ('vdd', 'b', 0), ('c8', 'b', 2), ('vdd', 'b', 0), ('c7', 'b', 1)])
+    r2 = Row(y0 + 11.1, 8.0)
+    r2.mos('pmos', x0 + 15.5, 0.5, [('vcp', 't', 0)] * 2, [('g7', 't', 1), ('c7', 'b', 0), ('g7', 't', 1)], wf=4.0)
+    r2.mos('pmos', x0 + 19.0, 0.5, [('vcp', 't', 0)] * 2, [('o1', 't', 2), ('c8', 'b', 1), ('o1', 't', 2)], wf=4.0)
+    r2.mos('pmos', x0 + 23.0, 0.3, [('o1', 't', 2)], [('vdd', 'b', 2), ('vctl', 'b', 3)])
+    rg = ring('n', x0, y0, x0 + 30.0, y0 + 22.1, 'vdd')
+    cx = {'vbp': x0 + 14.0, 'tail': x0 + 8.8, 'vcn': x0 + 13.4, 'c7': x0 + 22.0, 'c8': x0 + 22.6,
+          'g7': x0 + 25.0, 'vcp': x0 + 25.6, 'o1': x0 + 26.2, 'vctl': x0 + 26.8}
+    for r in (r1, r2):
+        for n, x in cx.items():
+            r.reach(n, x)
+        r.reach('vdd', rg['x1'], rg['x2'])
+        r.draw()
+        for y in r.y_of('vdd'):
+            stack(rg['x1'], y, 1, 2, 'vdd')
+            stack(rg['x2'], y, 1, 2, 'vdd')
+    for n in ('c7', 'c8'):
+        col(n, cx[n], r1.y_of(n) + r2.y_of(n))
+    for n in ('vbp', 'tail', 'vcn', 'g7', 'vcp', 'o1', 'vctl'):
+        col(n, cx[n], r1.y_of(n) + r2.y_of(n) + [up(n)])
+    col('vdd', x0 + 28.5, [('m1', rg['y2']), up('vdd')])
+
+
+def oa_pair(x0, y0):
+    """Input pair XP1 (inn = sum) / XP2 (inp = vref), four 5u/1u fingers each, A A B B B B A A, in an NWell
+    of its own tied to tail."""
+    r = Row(y0 + 2.8, 5.0)
+    st = [('tail', 'b', 0)]
+    for n in ('f1', 'f2', 'f2', 'f1'):
+        st += [(n, 'b', 1 if n == 'f1' else 2), ('tail', 'b', 0)]
+    r.mos('pmos', x0 + 2.0, 1, [('sum', 't', 0)] * 2 + [('vref', 't', 1)] * 4 + [('sum', 't', 0)] * 2, st)
+    rg = ring('n', x0, y0, x0 + 17.0, y0 + 11.2, 'tail')
+    cx = {'vref': x0 + 9.0, 'sum': x0 + 9.6, 'tail': x0 + 10.2, 'f1': x0 + 10.8, 'f2': x0 + 11.4}
+    for n, x in cx.items():
+        r.reach(n, x)
+    r.reach('tail', rg['x1'])
+    r.draw()
+    stack(rg['x1'], r.y_of('tail')[0], 1, 2, 'tail')
+    for n, x in cx.items():
+        col(n, x, r.y_of(n) + [up(n)])
+
+
+RES = [('XRZ', 2, 10, 'o1', 'rz'), ('XRP', 6, 40, 'vbp', 'vcp'), ('XRN', 8, 40, 'vcn', 'xn'),
+       ('RB', 6, 40, 'pq', 'pc'), ('RF1', 12, 40, 'pc', 'pcf'), ('RF0', 24, 40, 'py', 'pyf')]
+
+
+def res_bank(x0, y0):
+    """Every rppd (w = 0.5 um) as straight segments in series, heads joined on Metal1 alternately at the top
+    and the bottom; both ends of each resistor at the top, taken up to the channel."""
+    x = x0
+    for name, n, l, a, b in RES:
+        for k in range(n):
+            pcell('rppd', x + 0.85 * k, y0 + 40 - l, w='0.5u', l='%gu' % l, b=0, ps='0.18u')
+            if k < n - 1:
+                yb = y0 + 40 + 0.28 if k % 2 else y0 + 40 - l - 0.28
+                rect('Metal1', x + 0.85 * k + 0.02, yb - 0.15, x + 0.85 * (k + 1) + 0.48, yb + 0.15)
+        for net, xe in ((a, x + 0.25), (b, x + 0.85 * (n - 1) + 0.25)):
+            col(net, xe, [('m1', y0 + 40.28), up(net)])
+        x += 0.85 * (n + 1)
+    return x
+
+
+def miller(x0, y0):
+    """XCC, 19.5 um: top plate (PLUS) on rz, bottom plate (MINUS) on vctl"""
+    b, t = unit(x0 + 10.35, y0 + 10.35, 19.5)
+    rect('TopMetal1', x0 + 9.45, t[3] - 1, x0 + 11.25, b[3] + 2.0, 'rz')
+    tm1_down(x0 + 10.35, b[3] + 2.0, 'rz', 3)
+    col('rz', x0 + 10.35, [('m3', b[3] + 2.0), up('rz')])
+    stack(x0 + 5.0, b[3] - 0.3, 3, 5, 'vctl')
+    col('vctl', x0 + 5.0, [('m3', b[3] - 0.3), up('vctl')])
+
+
+# ---------------------------------------------------------------------------------------------------------
+def gate_filters(x1, x0, y0, xpcf, xpyf, xvdd):
+    """CF1 (1 pF, pcf) and CF0 (2 pF, pyf) side by side, bottom plates on vdd (joined on Metal5); each top plate
+    leaves on TopMetal1 at its bottom edge, and Metal3 columns take both nets and vdd down to the channel."""
+    b1, t1 = unit(x1 + 13.5, y0 + 13.5, 25.8)
+    b0, t0 = unit(x0 + 18.85, y0 + 18.85, 36.5)
+    for (b, t), net, x in (((b1, t1), 'pcf', xpcf), ((b0, t0), 'pyf', xpyf)):
+        rect('TopMetal1', x - 0.9, b[1] - 2.5, x + 0.9, t[1] + 1.0, net)
+        tm1_down(x, b[1] - 2.5, net, 3)
+        col(net, x, [('m3', b[1] - 2.5), down(net)])
+    rect('Metal5', b1[2], y0 + 10.0, b0[0], y0 + 12.0, 'vdd')
+    stack(xvdd, b1[1] + 0.3, 3, 5, 'vdd')
+    col('vdd', xvdd, [('m3', b1[1] + 0.3), down('vdd')])
+
+
+def short_check():
+    """wires of different nets that touch on one metal: a short"""
+    by = {}
+    for m, b, n in WIRES:
+        by.setdefault(m, []).append((b, n))
+    bad = []
+    for m, items in by.items():
+        items.sort(key=lambda t: t[0].left)
+        for i, (b, n) in enumerate(items):
+            for b2, n2 in items[i + 1:]:
+                if b2.left > b.right:
+                    break
+                if n2 != n and b.enlarged(200, 200).overlaps(b2):
+                    bad.append('%s: %s %s / %s %s' % (m, n, b, n2, b2))
+    return bad
+
+
+# ---------------------------------------------------------------------------------------------------------
+XA, YA = 2.0, 97.0                                   # the cap array's lower left corner
+oa_nmos(0.0, 2.0)
+oa_pair(79.0, 2.0)
+oa_pmos(99.0, 2.0)
+miller(132.0, 2.0)
+res_bank(156.0, 3.0)
+ex = cap_array(XA, YA)
+sw = switches(ex['sum'] + 3.0, 71.0, ex['sum'], ex['c1'])
+fvc_pmos(80.0, 71.0)
+fvc_nmos(141.0, 71.0)
+gate_filters(145.6, 175.6, YA, 150.0, 180.0, 170.0)
+for n in ('vctl', 'c1', 'vss'):
+    stack(ex[n], YA - 0.75, 3, 4, n)
+col('vctl', ex['vctl'], [('m3', YA - 0.75), down('vctl')])
+col('sum', ex['sum'], [('m3', YA - 2.5), ('m3', 71.5)])
+col('c1', ex['c1'], [('m3', YA - 0.75), ('m3', 75.0)])
+col('vss', ex['vss'], [('m3', YA - 0.75), ('m1', sw['y2'])])
+# channel tracks; ports run to the left edge and are labelled there
+for n, y in CH_Y.items():
+    xs = CH_X.get(n, [])
+    if not xs:
+        continue
+    x1 = 0.0 if n in PORTS else min(xs) - 0.25
+    hw(4, x1, max(xs) + 0.25, y, n, 1.2 if n in ('vss', 'vdd') else 0.3)
+    if n in PORTS:
+        label('Metal4', n, 0.2, y)
+bad = short_check()
+if bad:
+    raise RuntimeError('shorts:\n' + '\n'.join(bad[:20]))
+os.makedirs('build/layout', exist_ok=True)
+ly.write('build/layout/core.gds')
+print('core: %.1f x %.1f um' % (top.dbbox().width(), top.dbbox().height()))

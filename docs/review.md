@@ -1,21 +1,29 @@
 # Review table
 
-Each finding of the plan's design review ("rhotick: design review of the plan", DR-1 to DR-12) with the
-design choice that answers it and the row, test or run that shows it. Rows are those of
-`signoff/rhotick.toml` (the locked rows and the project's own); a row still unmet or not built stands in
-`signoff/pending`, and the figures quoted are in the README's results table with the run that made them.
+Each finding of "rhotick: design review of the plan" (DR-1 to DR-13) and of this project's own runs, with
+its failing case, its severity, the fix (or the reason for none) and the row, test or run that answers it.
+Rows are those of `signoff/rhotick.toml` and `signoff/core.toml`; a row still unmet or a part not built
+stands in `signoff/pending`. Figures are in the README's results table with the run and netlist that made
+them. Severity: high (the loop fails or a binding row is missed), medium (a budget or a check is wrong),
+low (bookkeeping).
 
-| finding | design choice | shown by | state |
-|---|---|---|---|
-| DR-1 the ring can stop and the loop never restarts | vco: a floor current independent of vctl runs beside the V-to-I device, so the ring never stops | row `vco_floor` (bench vco, f at vctl = vdd - 0.2 V over the lock frequency, 0.2 to 0.6); locked row `lock_time` (bench loop: every power-up starts with vctl at its top rail, vdd - 0.2 V or above) | vco_floor 0.371 / 0.462 / 0.319 (typical / slow / fast, bench vco); bench loop starts every power-up with vctl at its top rail and locks in 9.6 / 11.5 / 9.3 us |
-| DR-2 the pulses don't fit at the fastest clock; a lost reset locks at full speed | pulsegen: phc = ck low delayed alike on both edges, pht about 40 ns, phr from pht's end until ck falls; vco capped at 2.5 f0 | rows `vco_fmax` (f at vctl = 0.25 V over the lock frequency, 1.3 to 2.5), `pg_reset` (reset at 5 MHz, at least 20 ns), `pg_gap` (gaps at least 3 ns) | vco_fmax 1.850 / 1.576 / 1.709 (bench vco); pg_reset 35.3 / 32.9 / 36.1 ns, pg_gap 6.44 / 6.72 / 6.57 ns (bench pulsegen) |
-| DR-3 supply ripple reaches every mirror copy through the Iref pin | fvc: Iref enters an NMOS diode near vss; the internal PMOS diode's gate line is low-passed to vdd (rppd, cap_cmim) | locked row `ripple` (bench ripple, 30 mVpp 3.3 MHz square on the supply) | ripple 0.81% typical, 0.63% fast on the schematic (sign-off run of commit cb29adc); slow stopped with timestep too small, pending; the row asks for the extracted core, which is pending (layout) |
-| DR-4 error figures that pass by their sign; a phase margin that passes by wrapping | measure/ prints lock_error_pct as an absolute value and fails on too few edges, a broken time axis or a garbled record; bench pm unwraps the phase (cph) and prints an error with no unity-gain crossing | tests/test_measure.py: `test_error_is_absolute_for_a_slow_clock`, `test_worst_deviation_in_both_orders`, `test_bad_records_fail`, `test_settling_never_reached_fails`; bench pm | tests pass in CI |
-| DR-5 the transfer switch has no gate drive at slow | fvc: S2 an NMOS of long channel (L = 1 um) with a half-size dummy | row `fvc_share` (at least 95% of C1's charge within pht, every corner) | fvc_share 99.96 / 99.90 / 99.98% (bench fvc) |
-| DR-6 the frequency-error budget left terms out | C1 sized so that it and its node's parasitics make 1 pF; phc edges through matched cells; div2 makes the half period | rows `pg_match` (1 ns, typical and fast), `pg_match_slow` (2 ns), `div2_duty` (50% within 0.1%), locked row `lock_error` at every corner | pg_match 0.012 / 0.019 / 0.007 ns (bench pulsegen); div2_duty 49.990% at typical (bench div2); lock_error 0.95 / 0.04 / 1.20% (bench loop); C1 node 1.000 / 1.105 / 0.900 pF against 1.0 / 1.1 / 0.9 (bench fvc); the 100 Meg beside the iref pin takes 0.44 to 0.54% of Iref, above the 0.3% share (docs/notes.md) |
-| DR-7 CI time did not fit | mc, drift and ripple start near lock (.ic on vctl and sum, bench/near_lock.sp); mc records 30 us; drift runs its five temperatures one after another (one core, as signoff counts it) | the CI run's time | not met: one microsecond of the whole loop takes 16 to 25 s of one core (the kit flip-flop needs trtol=1, docs/notes.md), so the sign-off run is several times the plan's 110 core-minutes; the sign-off run of commit cb29adc in CI took 94 minutes on 8 cores (within the 120-minute limit, three times the 30-minute aim) |
-| DR-8 the lock-time budget left out slewing and the floor | vco slope bounded at lock; floor at 0.2 f0 or more | rows `vco_slope` (1 to 2.5 /V), `vco_floor`, locked row `lock_time` (bench loop, from vctl's top rail) | vco_slope 2.15 / 1.89 / 1.96 /V (bench vco); lock_time 9.6 / 11.5 / 9.3 us (bench loop) |
-| DR-9 the ripple arithmetic was wrong; S had no budget | vco: starving mirrors kept out of triode at 1.08 V | row `vco_supply` (S = dlnT/dlnvdd at most 3), locked row `ripple` | vco_supply 0.41 / 0.77 / 0.68 (bench vco); ripple 0.81% typical, 0.63% fast, slow stopped by the simulator (sign-off run of commit cb29adc) |
-| DR-10 the pm bench could not give a valid figure | bench pm: DC closed by a bench-only 1 G across C2, loop broken at inn (Tian), the real load (C2, C1 through S2, S2's dummy, the vco gate, wire) kept, S2 open and closed, the worse printed | locked row `pm` | pm 79.6 / 88.4 / 71.3 deg (bench pm); the planted fault miller_small (Cc a decade small) reads -17.7 deg at typical in a scratch run and is a [[fault]] of the sign-off run |
-| DR-11 the supply-current shares didn't add up | block budgets 60 + 25 + 15 + 10 + 5 = 115 uA | rows `oa_idd`, `vco_idd`, `fvc_idd`, `pg_idd`, `div2_idd`; locked row `idd` on the whole loop | oa 45.9, vco 14.3, fvc 11.2, pulsegen 3.0, div2 0.5 uA at typical (block benches); the whole IP 70.6 uA (bench loop) |
-| DR-12 the drift shares exceed the 0.5% stretch | recorded: the stretch needs each share halved (a chopped op-amp, edge-matched drivers); not built | stretch row `drift_stretch`, printed, gates nothing | open |
+| finding | failing case | severity | fix | answered by |
+|---|---|---|---|---|
+| DR-1 ring can stop, loop never restarts | integrator starts high, starving current zero, no pht | high | vco floor current independent of vctl (f >= 0.2 f0 at vdd - 0.2 V) | row `vco_floor`; row `lock_time` (bench loop, power-up from vctl's top rail) |
+| DR-2 pulses don't fit at the fastest clock; lost reset locks at full speed | phr swallowed at 1.6 f0 | high | phc = ck low delayed alike on both edges; phr from pht's end until ck falls; vco capped at 2.5 f0 | rows `vco_fmax`, `pg_reset`, `pg_gap`; row `lock_time_low` (bench startup, power-up from vctl = 0, the ring at its maximum) |
+| DR-3 supply ripple through the Iref pin | 30 mV edges push 30 fC through every copy | high | Iref into an NMOS diode near vss; PMOS gate lines low-passed to vdd | locked row `ripple` (bench ripple, extracted core) |
+| DR-4 error figures that pass by their sign; pm that passes by wrapping | signed lock_error passes a slow loop | medium | absolute error figures; pm unwraps and fails without a crossing; measurement fails on too few edges | tests/test_measure.py (`test_error_is_absolute_for_a_slow_clock`, `test_worst_deviation_in_both_orders`, `test_bad_records_fail`, `test_settling_never_reached_fails`); bench pm |
+| DR-5 transfer switch without gate drive at slow | short-channel S2 shares 20% of C1's charge | high | S2 long channel (L = 1 um) with a half-size dummy | row `fvc_share` (bench fvc) |
+| DR-6 frequency-error budget left terms out | C1-node parasitics, duty, leakage, slow phc edges: 3.4 to 4% | high | C1 sized with its node's extracted parasitics to 1 pF; phc edges matched; div2 makes the half period | rows `pg_match`, `pg_match_slow`, `div2_duty`, locked rows `freq`, `lock_error`; row `balance` of signoff/core.toml (extracted core alone) |
+| DR-7 CI time did not fit | drift, mc and ripple from power-up | medium | near-lock starts with the supply up from an operating point (bench/near_lock.sp); records sized from the loop's settling | the CI run's printed wall and CPU time; not met, see DR-13 |
+| DR-8 lock-time budget left out slewing and the floor | slewing from the top rail at a 0.05 f0 floor | medium | vco slope bounded at lock; floor at 0.2 f0 | rows `vco_slope`, `vco_floor`, `lock_time`, `lock_time_low` |
+| DR-9 ripple arithmetic wrong; S had no budget | S not bounded | medium | S = dlnT/dlnvdd a vco row | row `vco_supply`; locked row `ripple` |
+| DR-10 pm bench could not give a valid figure | no DC path on sum; load removed by an ideal break | high | bench-only 10 Meg across C2; loop broken at inn; real load; both switch states | locked row `pm`; planted fault `miller_small` (Cc a decade small) must fail it |
+| DR-11 supply-current shares didn't add up | 112 against 110 uA | low | 115 uA | rows `oa_idd`, `vco_idd`, `fvc_idd`, `pg_idd`, `div2_idd`; locked row `idd` |
+| DR-12 drift shares exceed the 0.5% stretch | 1.1 to 1.3% of shares | low | none: the stretch needs a chopped op-amp and edge-matched drivers, not built | stretch row `drift_stretch` (printed, gates nothing) |
+| DR-13 CI budget failed in practice | 555 core-min, 89 min on 8 cores | high | kit flip-flop replaced by the project's divider; near-lock start with the supply up; mc and drift 14 us, ripple 32 us, loop 32 us (were 30 to 60 us); the cause of the step-control failure not found, trtol=1 kept | `.ci/run` prints wall and CPU time; doc/notes.md "Timestep too small in the whole loop"; pending row `ci_time` |
+| Own: the core was schematic | drift and ripple are specified on the extracted core | high | core drawn by layout/core.py (common-centroid C1/C2 with dummy ring, interdigitated pair and mirrors, S2 beside its dummy); its extracted netlist runs in every loop bench | signoff/core.toml: drc, lvs, row `balance`; planted fault `c1_strap_missing` (one C1 unit's strap left out) must fail lvs |
+| Own: the iref pin sits at 0.71 to 0.86 V | the bench's 100 Meg takes 0.44 to 0.54% of Iref, above the 0.3% share | medium | none: a pin near 0.5 V gave 1.3 to 2.3% mirror error (doc/notes.md, "Charge mirror error"); the loss stays inside lock_error's 3% | locked row `lock_error` |
+| Own: mc and drift averaged the settling tail | 20 to 30 us of a loop still settling | medium | near-lock start; mc prints window_drift_pct for each sample | bench mc (window_drift_pct); the short and long records compared once (doc/notes.md, "Near-lock start") |
+| Own: vco bench too short at ss with bcs passives | fewer than 11 edges at 0.70 and 0.85 V | medium | runs sized from the floor's period | doc/crossings.md |
+| Own: mirror fault not planted | a charge-branch mirror device of twice the width | medium | not built: the drawn PMOS mirror row must grow by two fingers, which the layout script's fixed floorplan does not hold | pending row `fault_mirror` |

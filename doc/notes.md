@@ -1,7 +1,9 @@
 # Design notes: failures met on the way
 
 Each entry is a design failure met while building rhotick, with its cause and its fix. Figures name the
-bench and corner that showed them (`signoff sim signoff/rhotick.toml BENCH --corner CORNER`, schematic).
+bench and corner that showed them (`signoff sim signoff/rhotick.toml BENCH --corner CORNER`, schematic,
+unless the entry says extracted). The drawn core's own failures are in `doc/layout-notes.md`; the crossings
+of the ranges in `doc/crossings.md`.
 
 ## Wire loads written as plain capacitors
 - Seen: the first top level and core wrote their wire loads as `C... cparasitic c=...`; ngspice reads a
@@ -146,3 +148,56 @@ bench and corner that showed them (`signoff sim signoff/rhotick.toml BENCH --cor
 - Fix so far: the ripple bench takes its quiet reference at 20 to 30 us (0.81% typical, 0.63% fast in
   the sign-off run). mc and drift still average 20 to 30 us of a 30 us record; a start that keeps C2's
   charge (bias up before the loop closes) is left open.
+
+## Timestep too small in the whole loop (not solved; trtol=1 stays)
+- Seen: with ngspice's default truncation-error control (trtol = 7), every whole-loop deck stops with
+  "Timestep too small ... trouble with node vs1" (the node between the bench's 0.5 ohm and 1 nH) within 1
+  to 12 us. Scratch runs of the loop deck at typical, 12 us from vctl's top rail, and of the near-lock
+  deck at all three corners, 6 to 20 us each, on 2026-12-23:
+  - trtol 7 with reltol 1e-4 (gear or trap), abstol 1e-10, vntol 1e-5, itl4 30 or 100, maxord 2, the
+    kit flip-flop's place taken by the project's own divider (below), the cap_cmim series resistor
+    removed, the 1 nH replaced by 1 mohm: all stop, at 3.8 to 10 us.
+  - Each block on an ideal copy of the supply in turn, the rest on the lead: all stop. Every block but
+    div2 on an ideal supply, div2 (flip-flop alone, its buffers on the ideal supply) on the lead: stops.
+  - The supply straight from an ideal source (no lead): runs through.
+  - 1 nF of domain decoupling at the pin or behind the lead, or a 1 ohm grid from a decoupled node:
+    runs through in some cases and stops in others (typical near-lock stopped at 8.7 and 11.5 us, the
+    last with trtol=1 too); a 0.5 or 1 ns step limit in place of 2 ns: stops at slow and fast.
+  - reltol 1e-3 (the default): the divider toggles wrongly or the clock stops, with either flip-flop.
+- What the records show: at the failing instant the flip-flop is static and its clock edge is just
+  beginning after a 2 ns step; Newton then fails at every smaller step down to 2.5e-21 s, so the failure is
+  not an edge too fast to resolve but a step from which the simulator does not recover. The node that it
+  names is only the first unknown of the supply path that fails the convergence test: with the lead
+  removed it names vdd instead.
+- What it costs: between edges the lead's 1 nH with the pin's few pF rings near 2.5 GHz with a Q near 30
+  (0.5 ohm), and each logic edge sets it ringing for 10 to 20 ns; with trtol=1 the simulator follows that
+  ringing in steps of 3 to 7 ps. The near-lock loop takes 4600 time points a microsecond, about 20 s of
+  one core (scratch runs at typical; 14 s from a power-up, where the ring is slow for a while). 1 nF at the
+  pin damps the tank (Q about 2) and halves the time points, but did not stop the failures, so the bench
+  keeps the plan's lead alone.
+- Left open: trtol=1 stays in `[spice] options`. It is a global setting that stands in for a cause not
+  found; the sign-off run is therefore well over the 30-minute aim (README, CI time).
+
+## Kit flip-flop in the loop
+- Seen: with reltol 1e-3 the kit's sg13g2_dfrbp_1 toggled wrongly in the loop (periods of 90 to 2000 ns
+  where 490 ns were right); its RESET_B came from a tiehi cell whose diode node floats, and its reset
+  stack holds nodes that float while their clock device is off.
+- Fix: div2 is the project's own static transmission-gate toggle flip-flop without reset, whose storage
+  nodes are each driven through a gate that is on from an always-driven inverter. At trtol=1 its loop
+  gives the same clock as the kit cell's to 0.1 ns (scratch loop runs at typical, 12 us, both cells); it
+  did not cure the timestep failure above. Bench div2 at the crossings: duty 50.004 to 50.006%, 0.39 to
+  0.65 uA (doc/crossings.md, first run).
+
+## Near-lock start
+- The earlier near-lock start set vctl and sum by .ic while the supply stood at zero, and lost C2's charge
+  during the ramp (entry "Near-lock start is not near lock" above).
+- Fix: mc, drift and ripple start with the supply, Iref and Vref at their full values from an operating
+  point solved with the loop's state set: vctl, sum, C1, the ring's nodes (one stage set against its
+  input, so it runs from the first step) and the divider's latches (bench/near_lock.sp). The loop then
+  removes about 0.16 of its error a cycle from the first cycle on (scratch runs at the three corners).
+- The first lock values of vctl were those of the vco bench (0.66 / 0.60 / 0.61 V); the clock then
+  started 9 to 15% from lock, since the ring's bias in the loop is not the vco bench's. The values are now
+  those at the end of 20 us near-lock runs (0.640 / 0.611 / 0.622 V; typical / slow / fast).
+- Records: mc and drift 14 us, the mean of the last 8 periods; ripple 12 us quiet, then 20 us of ripple;
+  loop 32 us from power-up; startup 20 us. Each mc sample prints window_drift_pct, the move of the clock
+  inside its averaged window.

@@ -1,0 +1,68 @@
+# Layout notes: the drawn core
+
+The core (`circuit/core.sp`: fvc, and the integrator with its op-amp and C2) is drawn by `layout/core.py`
+from the kit's PCells and judged by `signoff run signoff/core.toml`: the kit's DRC deck, Magic extraction
+against the schematic, and row `balance` (bench `bench/core.sp`) on the extracted netlist at the three
+corners. Each entry below is a failure met while drawing it: symptom, cause, fix.
+
+## Test cell: Metal1 and Metal2 minimum area
+- Symptom: on a first test cell of the row scheme, DRC M1.d (0.09 um2) on every gate contact pad and M2.d
+  (0.144 um2) on tracks with one via.
+- Cause: a 0.21 x 0.29 um Metal1 pad over a gate contact and Via1, and 0.3 um long Metal2 stubs.
+- Fix: gate pads 0.21 x 0.45 um, tracks and via pads at least 0.5 um long.
+
+## The script ended without a GDS and without a message
+- Symptom: `klayout -zz -r layout/core.py` returned 0, printed nothing and wrote no file.
+- Cause: the script's own short check stopped it with SystemExit, which KLayout ends on quietly.
+- Fix: the check raises RuntimeError, which KLayout prints with its line.
+
+## Columns of band 1 and band 2 on one lane
+- Symptom: the short check found four Metal3 columns of different nets on the same x in the channel
+  (sum/vctl, f1/sum, rz/phc, vss/rz), and the op-amp NMOS group's columns ran up through the input pair,
+  the op-amp PMOS group and the Miller capacitor stacked above it.
+- Cause: band 2's groups were stacked two high, and column positions were chosen group by group.
+- Fix: band 2's groups side by side (op-amp NMOS, input pair, op-amp PMOS, Miller capacitor, rppd bank), each
+  column on a lane of its own; the input pair's and the fvc PMOS group's supply columns moved.
+
+## DRC M4.c1 at a channel via
+- Symptom: Metal4 endcap enclosure of Via3 at (147, 61.3).
+- Cause: the op-amp's bias was named ib inside its group and ib_oa in the channel, so the via landed where no
+  track was drawn.
+- Fix: one name, ib_oa.
+
+## DRC M3.b at the filter capacitors' vdd tie
+- Symptom: Metal3 space or notch at (211.85, 97.6).
+- Cause: via pads 0.29 um wide on 0.3 um columns leave 5 nm steps, and the column from CF0's bottom plate
+  ended 0.6 um short of its via stack.
+- Fix: 0.3 um pads; the column ends on the stack.
+
+## LVS: the dummy units counted as capacitors
+- Symptom: 23 cap_cmim in the layout against 5 in the schematic, port vss with 18 bottom plates more.
+- Cause: each dummy's TopMetal1 tab was drawn on the inner side of its TopVia1, so its top plate was open
+  and the dummy was no shorted device.
+- Fix: the tab covers the via; all 18 dummies have both plates on vss and drop out.
+
+## LVS: sum, pyf and pcf in pieces
+- Symptom: unmatched nets sum (C2's top plates apart from S2 and the input pair), pyf and pcf (the filter
+  capacitors apart from the mirror gates), and CF1's bottom plate apart from vdd.
+- Cause: the array's sum column stopped 8 um above the switch group's column; the filter capacitors' columns
+  stopped above the PMOS group's; the Metal5 strap between CF0 and CF1 lay outside CF1.
+- Fix: the columns overlap the ones they meet; the strap lies where both plates are.
+
+## Balance 2.1 % low with C1 sized for the schematic
+- Symptom: the first extracted core balanced at 1.9576 MHz at typical (2.12 %), and C1's node measured
+  1.0296 pF on the ramp instead of 1.00 pF.
+- Cause: C1's units (2 x 491.3 fF) were sized for the schematic's 17.4 fF of node parasitics; the drawn node
+  carries 47 fF, 23.6 fF of it extracted wiring on c1 and most of the rest on the charge branch's node cn,
+  which tracks c1 while S1 is on and ran about 100 um from the fvc PMOS group to the switches.
+- Fix: the fvc PMOS group moved beside the switches (cn's wiring 23.6 to 17.2 fF, node 1.0231 pF), then
+  C1's units resized to 17.83 um (2 x 479.7 fF) for a node of 40.5 fF: 23.7 fF of extracted wiring on c1,
+  the rest junctions, overlaps and cn. The ramp on the extracted netlist reads 1.000 pF at typical and the
+  balance 2.0148 MHz (0.74 %).
+
+## Balance extrapolated at slow and fast
+- Symptom: with the bench clocked at 480 and 520 ns at every corner, both steps had one sign at slow (balance
+  near 550 ns) and at fast (near 450 ns), so the balance came from extrapolation, not interpolation.
+- Cause: the balance period scales with the corner's MIM factor, the periods did not.
+- Fix: the bench's periods are 480 and 520 ns times cmim_scale; the steps now change sign at every corner
+  (typical +2.56 / -3.71 mV, slow +3.12 / -2.83 mV, fast +2.65 / -3.56 mV a cycle).
