@@ -54,8 +54,8 @@ XMS1p cn phcb c1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u p
 XMS1b cn phcb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ S1b: cn near vss between charges
 
 * --- C1: two equal units, bottom plate on vss
-XC1a c1 vss cap_cmim w=17.83u l=17.83u    $ half of C1: 2 x 479.7 fF and the drawn node's 40.5 fF (23.7 fF extracted wiring on c1, the rest junctions, overlaps and cn) make 1.00 pF at typical
-XC1b c1 vss cap_cmim w=17.83u l=17.83u    $ half of C1, the array's other centre unit
+XC1a c1 vss cap_cmim w=18.045u l=18.045u  $ half of C1: 2 x 491.3 fF and the node's junctions and overlaps (about 12 fF) make 0.994 pF in the schematic that the loop benches simulate; the drawn node adds 23.7 fF of extracted wiring (1.02 pF, row balance of signoff/core.toml)
+XC1b c1 vss cap_cmim w=18.045u l=18.045u  $ half of C1, the array's other centre unit
 
 * --- S2 to sum, half-size dummy on the sum side; S3 reset
 XMS2 c1 pht sum vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u       $ S2: long channel (Vth about 0.2 V), shares within pht at slow

@@ -201,3 +201,25 @@ of the ranges in `doc/crossings.md`.
 - Records: mc and drift 14 us, the mean of the last 8 periods; ripple 12 us quiet, then 20 us of ripple;
   loop 32 us from power-up; startup 20 us. Each mc sample prints window_drift_pct, the move of the clock
   inside its averaged window.
+- Short record against long, once, at typical (scratch run of the mc deck, mismatch sample 1, schematic
+  core without wire loads, the lock values above, 20 us, 2026-12-23): the clock started at 514.7 ns, 5.7%
+  from this sample's lock of 487.0 ns, and closed about 0.13 of its error a cycle. The mean of the 8
+  periods ending at 14 us is 2.05081 MHz; of the 8 ending at 20 us, 2.05308 MHz: the short record reads
+  0.11% low, so its window has not settled to 0.05% (17 us would be needed from a 5.7% start). Since the
+  error is a fixed share of each sample's distance from the start, it shrinks sigma by about that share
+  of the spread, a few hundredths of a percent of a 1.1% sigma. Not met: pending row `mc_window`.
+
+## Extracted core in the loop
+- Seen: the sign-off run of 2026-12-23 with the extracted core in every loop bench (signoff/rhotick.toml with
+  core's layout key) took 1463 to 1593 s for each 32 us loop run and 836 to 982 s for each 14 us mc sample,
+  46 to 64 s of one core a microsecond, eight runs at a time on 8 cores: 2.3 to 2.7 times the schematic's.
+  The extracted core has 111 MOS where the schematic has 47 multi-finger devices, 58 rppd segments where it
+  has 8 folded resistors, and 821 wiring capacitors. The whole configuration would have needed about 900
+  core-minutes, past CI's 120-minute limit on 8 cores; the run was stopped after the three loop runs and 18
+  mc samples. Its loop figures (extracted core): freq 2.02138 MHz, lock_error 1.07 / 0.64 / 0.92%, lock_us
+  9.68 / 19.50 / 9.89 us, idd 70.9 / 64.9 / 78.2 uA (typical / slow / fast).
+- Fix so far: the loop benches simulate the schematic core; signoff/core.toml judges the drawn core alone
+  (DRC, LVS, row balance extracted). C1 is sized for the schematic (2 x 18.045 um, 0.994 pF with the node's
+  junctions), so the drawn node, with 23.7 fF of extracted wiring, is 1.02 pF.
+- Left open (pending row extracted_loop): an extraction that merges fingers and resistor segments, or a
+  faster simulation of the loop (entry "Timestep too small in the whole loop").
