@@ -100,19 +100,24 @@ Iref/(2 C1 Vref), bench core):
 |---|---|---|---|---|
 | balance: f_balance against Iref/(2 C1 Vref) | at most 3% | 0.74% (2.0148 MHz) | 0.19% (1.8147 MHz) | 0.59% (2.2353 MHz) |
 
-C1's units are sized so that they and the extracted parasitics of their node make 1.000 pF at typical
-(17.83 um squares; the node's extracted wiring is 23.7 fF). Every bench of `signoff/rhotick.toml` that
-instantiates core simulates this extracted netlist; the block benches fvc and pm include the converter and
-integrator schematics, which no longer carry estimated wire loads.
+The loop benches of `signoff/rhotick.toml` still simulate the schematic core: with the extracted core in the
+loop one microsecond took 46 to 64 s of one core (sign-off run of 2026-12-23 with the extracted core, stopped
+after its loop runs), past CI's 120-minute limit for the whole configuration (`doc/notes.md`, "Extracted core
+in the loop"). That run's loop figures, extracted core: freq 2.0214 MHz, lock_error 1.07 / 0.64 / 0.92%,
+lock_us 9.68 / 19.50 / 9.89 us, idd 70.9 / 64.9 / 78.2 uA (typical / slow / fast). C1's units (18.045 um
+squares) make 0.994 pF with the schematic node's junctions; the drawn node, with 23.7 fF of extracted
+wiring, is 1.02 pF. The balance figures above were taken with 17.83 um units (1.000 pF drawn) before this
+resizing; with 18.045 um units the sign-off run in CI (clean clone of commit d788a6a, 2026-12-23) read
+balance 1.56 to 2.52% over the three corners (worst at slow), within its 3%, and ended SIGNOFF PASS.
 
 ![the drawn core](doc/core_layout.png)
 
 Since the figures above, div2 is the project's own transmission-gate toggle flip-flop (the kit's had no
 convergence margin in the loop), and mc, drift and ripple start near lock with the supply up from an
-operating point. Design runs of this change (schematic fvc and pm benches, 2026-12-23): pm 80.1 deg and
-fvc_mirror 0.065%, C1 node 0.971 pF without its extracted wiring, at typical. The loop rows on the
-extracted core come from the sign-off run in CI; `doc/crossings.md` has the block benches at the
-crossings of the ranges (all rows met).
+operating point. Design runs of this change (schematic fvc and pm benches, 2026-12-23, with 17.83 um C1
+units): pm 80.1 deg and fvc_mirror 0.065% at typical. `doc/crossings.md` has the block benches at the
+crossings of the ranges (all rows met; the vco bench at ss transistors with bcs passives stopped, was mended, and met its rows on
+a scratch copy).
 
 The loop's power-up at typical (bench loop, schematic core, commit cb29adc; plot made by
 `scripts/plot_powerup.py` from that run's waveforms):

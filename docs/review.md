@@ -22,7 +22,7 @@ low (bookkeeping).
 | DR-11 supply-current shares didn't add up | 112 against 110 uA | low | 115 uA | rows `oa_idd`, `vco_idd`, `fvc_idd`, `pg_idd`, `div2_idd`; locked row `idd` |
 | DR-12 drift shares exceed the 0.5% stretch | 1.1 to 1.3% of shares | low | none: the stretch needs a chopped op-amp and edge-matched drivers, not built | stretch row `drift_stretch` (printed, gates nothing) |
 | DR-13 CI budget failed in practice | 555 core-min, 89 min on 8 cores | high | kit flip-flop replaced by the project's divider; near-lock start with the supply up; mc and drift 14 us, ripple 32 us, loop 32 us (were 30 to 60 us); the cause of the step-control failure not found, trtol=1 kept | `.ci/run` prints wall and CPU time; doc/notes.md "Timestep too small in the whole loop"; pending row `ci_time` |
-| Own: the core was schematic | drift and ripple are specified on the extracted core | high | core drawn by layout/core.py (common-centroid C1/C2 with dummy ring, interdigitated pair and mirrors, S2 beside its dummy); its extracted netlist runs in every loop bench | signoff/core.toml: drc, lvs, row `balance`; planted fault `c1_strap_missing` (one C1 unit's strap left out) must fail lvs |
+| Own: the core was schematic | drift and ripple are specified on the extracted core | high | core drawn by layout/core.py (common-centroid C1/C2 with dummy ring, interdigitated pair and mirrors, S2 beside its dummy); the extracted core in the loop is past CI's limit, so the loop benches still simulate the schematic core | signoff/core.toml: drc, lvs, row `balance` (extracted); planted fault `c1_strap_missing` (one C1 unit's strap left out) must fail lvs; pending row `extracted_loop` with the extracted loop's figures |
 | Own: the iref pin sits at 0.71 to 0.86 V | the bench's 100 Meg takes 0.44 to 0.54% of Iref, above the 0.3% share | medium | none: a pin near 0.5 V gave 1.3 to 2.3% mirror error (doc/notes.md, "Charge mirror error"); the loss stays inside lock_error's 3% | locked row `lock_error` |
 | Own: mc and drift averaged the settling tail | 20 to 30 us of a loop still settling | medium | near-lock start; mc prints window_drift_pct for each sample | bench mc (window_drift_pct); the short and long records compared once (doc/notes.md, "Near-lock start") |
 | Own: vco bench too short at ss with bcs passives | fewer than 11 edges at 0.70 and 0.85 V | medium | runs sized from the floor's period | doc/crossings.md |
