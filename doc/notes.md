@@ -223,3 +223,11 @@ of the ranges in `doc/crossings.md`.
   junctions), so the drawn node, with 23.7 fF of extracted wiring, is 1.02 pF.
 - Left open (pending row extracted_loop): an extraction that merges fingers and resistor segments, or a
   faster simulation of the loop (entry "Timestep too small in the whole loop").
+
+## Startup and ripple records too short (sign-off run of commit d788a6a)
+- Seen: bench startup (power-up from vctl = 0) at typical and slow: "the last period is outside the lock
+  band: the clock never settles". From 0 V the integrator slews vctl at the ring's fastest clock (306 ns
+  periods) and the clock reaches 2% of its lock only at about 17 us at typical, so a 20 us record has no
+  settled last 20 periods. Bench ripple at typical: "ripple record 20.0 us, under 20 us": 12 to 32 us is
+  20 us less a rounding.
+- Fix: startup records 34 us, ripple 32.5 us. Not run again before the end of this change.
