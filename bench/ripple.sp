@@ -1,5 +1,6 @@
 * rhotick ripple bench: peak period deviation under a 30 mVpp, 3.3 MHz square supply ripple with 2 ns edges
-* From near lock with the supply up (bench/near_lock.sp): quiet until 12 us, then ripple for 20.5 us (the measurement needs at least 20 us of it). The
+* From near lock with the supply up (bench/near_lock.sp): quiet until 12 us, then ripple for 20.5 us (the
+* measurement needs at least 20 us of it). The
 * mean of the last 8 quiet periods (8 to 12 us, where the loop has settled within a few hundredths of a
 * percent) is T_quiet; the measurement code (measure/) prints dev_pct = max |T_i/T_quiet - 1| over the
 * rippled periods. The deck prints the ripple seen at the IP's supply pin, peak to peak, so the record shows
