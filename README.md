@@ -87,6 +87,28 @@ kit's flip-flop in div2, records from a supply ramp) measured the rows that were
 
 The op-amp and pm figures at slow and fast were taken before the op-amp's repeated unit devices were rewritten as the fingers of one device; at typical both were run again after it and moved by under 0.1 dB, 0.1 MHz and 0.7 degree.
 
+### Sign-off run of commit d788a6a (schematic core, near-lock starts)
+
+`.ci/run` on a clean clone of commit d788a6a, 2026-12-23, with an empty HOME. `signoff/core.toml` ended
+SIGNOFF PASS. `signoff/rhotick.toml` ended SIGNOFF FAIL, for two reasons:
+- the ripple record (12 to 32 us) was 20 us less a rounding, under the measurement's 20 us, at typical and
+  fast;
+- the startup record (20 us) ended before the loop settled at typical and slow.
+
+Both records were lengthened in the next commits, and CI was not run again on them. The figures that this
+run measured, all from the schematic core:
+
+| row | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| freq | 2.00 MHz within 3% | **2.0317 MHz** | - | - | loop |
+| lock_error | at most 3% | 1.59% | 0.81% | 1.83% | loop |
+| lock_time (from vctl's top rail) | at most 60 us | 9.58 us | 11.49 us | 9.26 us | loop |
+| idd | at most 150 uA | 70.5 uA | - | - | loop |
+| sigma, 30 samples, 14 us near-lock records | at most 1.5% | **1.16%** (mean 2.0296 MHz, 1.978 to 2.091; window drift median 0.079%, largest 0.23%) | - | - | mc |
+| drift, -40 to 85 C | at most 2% (stretch 0.5%) | 0.189% | 0.741% | see CI printout | drift |
+| pm | at least 55 deg | 80.1 deg | 89.5 deg | 72.5 deg | pm |
+| ripple | at most 3% | record too short | stopped: timestep too small at 16.4 us | record too short | ripple |
+
 ### The drawn core
 
 The core (converter and integrator) is drawn by `layout/core.py` from the kit's PCells: 215.1 x 212.5 um,
