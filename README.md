@@ -95,7 +95,8 @@ SIGNOFF PASS. `signoff/rhotick.toml` ended SIGNOFF FAIL, for two reasons:
   fast;
 - the startup record (20 us) ended before the loop settled at typical and slow.
 
-Both records were lengthened in the next commits, and CI was not run again on them. The figures that this
+Every other binding row that has a bench was met (28 of 37 items). Both records were lengthened in the next
+commits, and CI was not run again on them. It took 49.0 min on 8 cores and 350.3 core-min. The figures that this
 run measured, all from the schematic core:
 
 | row | limit | typical | slow | fast | bench |
@@ -105,7 +106,7 @@ run measured, all from the schematic core:
 | lock_time (from vctl's top rail) | at most 60 us | 9.58 us | 11.49 us | 9.26 us | loop |
 | idd | at most 150 uA | 70.5 uA | - | - | loop |
 | sigma, 30 samples, 14 us near-lock records | at most 1.5% | **1.16%** (mean 2.0296 MHz, 1.978 to 2.091; window drift median 0.079%, largest 0.23%) | - | - | mc |
-| drift, -40 to 85 C | at most 2% (stretch 0.5%) | 0.189% | 0.741% | see CI printout | drift |
+| drift, -40 to 85 C | at most 2% (stretch 0.5%) | 0.189% | 0.741% | 0.359% | drift |
 | pm | at least 55 deg | 80.1 deg | 89.5 deg | 72.5 deg | pm |
 | ripple | at most 3% | record too short | stopped: timestep too small at 16.4 us | record too short | ripple |
 
