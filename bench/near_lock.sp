@@ -3,7 +3,9 @@
 * operating point is solved with the loop's state set by .ic, so no latch is left metastable and no charge
 * of C2 is lost to a supply ramp:
 *   vctl    the corner's lock value read at the end of 20 us near-lock runs of the loop (typical 1.2 V
-*           0.640 V, slow 1.08 V 0.611 V, fast 1.32 V 0.622 V); the corners are told apart by their supply
+*           0.640 V, slow 1.08 V 0.611 V, fast 1.32 V 0.622 V); the corners are told apart by their supply.
+*           The slow and fast values came from design runs whose fixture had a 1 nF decoupler at the pin,
+*           which this fixture does not have; a start a few mV off lock only lengthens the settling
 *   sum     Vref, where the integrator holds it
 *   c1      empty, the state at the start of a charge phase
 *   o1..o5  the ring, one node set against its input (o5 low with o4 low), so it runs from the first step

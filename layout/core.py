@@ -181,6 +181,24 @@ up = down
 
 
 # ---------------------------------------------------------------------------------------------------------
+def draw_rows(rows, cx, rail, rg):
+    """Wires each row's nets to their column tracks cx and its rail to both sides of the guard ring rg, draws
+    the rows, and ties the rail to the ring's sides."""
+    for r in rows:
+        for n, x in cx.items():
+            r.reach(n, x)
+        r.reach(rail, rg['x1'], rg['x2'])
+        r.draw()
+        for y in r.y_of(rail):
+            stack(rg['x1'], y, 1, 2, rail)
+            stack(rg['x2'], y, 1, 2, rail)
+
+
+def ys(rows, net):
+    """Every y at which the rows reach net."""
+    return sum((r.y_of(net) for r in rows), [])
+
+
 def fvc_nmos(x0, y0):
     """MN0, MN1, MN2 (4u/16u each as four 1u fingers) in three rows, common centroid: MN1 MN0 / MN2 MN2 /
     MN0 MN1 by finger pairs; the cascodes MN0c and MN1c (two 2u fingers each) above them."""
@@ -198,18 +216,11 @@ def fvc_nmos(x0, y0):
     rows.append(rc)
     rg = ring('p', x0, y0, x0 + 74.0, y0 + 19.5, 'vss')
     cx = {'nb': x0 + 69.2, 'nd': x0 + 69.8, 'pc': x0 + 70.4, 'py': x0 + 71.0, 'iref': x0 + 71.6}
-    for r in rows:
-        for n, x in cx.items():
-            r.reach(n, x)
-        r.reach('vss', rg['x1'], rg['x2'])
-        r.draw()
-        for y in r.y_of('vss'):
-            stack(rg['x1'], y, 1, 2, 'vss')
-            stack(rg['x2'], y, 1, 2, 'vss')
+    draw_rows(rows, cx, 'vss', rg)
     for n in ('nb', 'nd'):
-        col(n, cx[n], sum((r.y_of(n) for r in rows), []))
+        col(n, cx[n], ys(rows, n))
     for n in ('pc', 'py', 'iref'):
-        col(n, cx[n], sum((r.y_of(n) for r in rows), []) + [down(n)])
+        col(n, cx[n], ys(rows, n) + [down(n)])
     col('vss', x0 + 5.0, [('m1', rg['y1']), down('vss')])
 
 
@@ -242,24 +253,17 @@ def fvc_pmos(x0, y0):
     rows.append(rk)
     cx = {'py': x0 + 5.8, 'pyf': x0 + 38.0, 'pq': x0 + 38.6, 'pcf': x0 + 15.0}
     rg = ring('n', x0, y0, x0 + 57.0, y0 + 22.5, 'vdd')
-    for r in rows:
-        for n, x in cx.items():
-            r.reach(n, x)
-        r.reach('vdd', rg['x1'], rg['x2'])
-        r.draw()
-        for y in r.y_of('vdd'):
-            stack(rg['x1'], y, 1, 2, 'vdd')
-            stack(rg['x2'], y, 1, 2, 'vdd')
+    draw_rows(rows, cx, 'vdd', rg)
     for i, (s, d) in enumerate(cas):
         x = x0 + 2.0 + 7.0 * i
-        col(s, x + 1.2, sum((r.y_of(s) for r in rows), []))
+        col(s, x + 1.2, ys(rows, s))
         if d != 'py':
             col(d, x + 3.8, rk.y_of(d) + [down(d)])
-    col('py', cx['py'], sum((r.y_of('py') for r in rows), []) + [down('py')])
-    col('pq', cx['pq'], sum((r.y_of('pq') for r in rows), []) + [down('pq')])
+    col('py', cx['py'], ys(rows, 'py') + [down('py')])
+    col('pq', cx['pq'], ys(rows, 'pq') + [down('pq')])
     col('vdd', x0 + 50.0, [('m1', rg['y1']), down('vdd')])
     for n in ('pyf', 'pcf'):
-        col(n, cx[n], sum((r.y_of(n) for r in rows), []) + [down(n)])
+        col(n, cx[n], ys(rows, n) + [down(n)])
 
 
 def switches(x0, y0, xsum, xc1):
@@ -413,14 +417,7 @@ def oa_nmos(x0, y0):
     rg = ring('p', x0, y0, x0 + 76.0, y0 + 16.5, 'vss')
     cx = {'vctl': x0 + 38.4, 'vcp': x0 + 44.6, 'f1': x0 + 61.0, 'f2': x0 + 61.6, 'g7': x0 + 62.2,
           'o1': x0 + 62.8, 'vcn': x0 + 63.4, 'xn': x0 + 64.0, 'ib_oa': x0 + 72.0}
-    for r in (r1, r2):
-        for n, x in cx.items():
-            r.reach(n, x)
-        r.reach('vss', rg['x1'], rg['x2'])
-        r.draw()
-        for y in r.y_of('vss'):
-            stack(rg['x1'], y, 1, 2, 'vss')
-            stack(rg['x2'], y, 1, 2, 'vss')
+    draw_rows((r1, r2), cx, 'vss', rg)
     for n, x in cx.items():
         col(n, x, r1.y_of(n) + r2.y_of(n) + [up(n)])
     col('vss', x0 + 74.0, [('m1', rg['y2']), up('vss')])
@@ -442,14 +439,7 @@ def oa_pmos(x0, y0):
     rg = ring('n', x0, y0, x0 + 30.0, y0 + 22.1, 'vdd')
     cx = {'vbp': x0 + 14.0, 'tail': x0 + 8.8, 'vcn': x0 + 13.4, 'c7': x0 + 22.0, 'c8': x0 + 22.6,
           'g7': x0 + 25.0, 'vcp': x0 + 25.6, 'o1': x0 + 26.2, 'vctl': x0 + 26.8}
-    for r in (r1, r2):
-        for n, x in cx.items():
-            r.reach(n, x)
-        r.reach('vdd', rg['x1'], rg['x2'])
-        r.draw()
-        for y in r.y_of('vdd'):
-            stack(rg['x1'], y, 1, 2, 'vdd')
-            stack(rg['x2'], y, 1, 2, 'vdd')
+    draw_rows((r1, r2), cx, 'vdd', rg)
     for n in ('c7', 'c8'):
         col(n, cx[n], r1.y_of(n) + r2.y_of(n))
     for n in ('vbp', 'tail', 'vcn', 'g7', 'vcp', 'o1', 'vctl'):
