@@ -61,3 +61,11 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_ENV) klayout -zz -r scripts/plot_layout.py
+
+# datasheet-plots: the datasheet's curves (doc/powerup.png, freq_temp.png, ripple.png, pm.png) from the run
+# folders of the last `signoff run signoff/rhotick.toml` (build/signoff/rhotick); LABEL names that run.
+LABEL ?= the last sign-off run in build/signoff/rhotick, schematic core
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	$(PY) scripts/plot_datasheet.py build/signoff/rhotick --label "$(LABEL)"

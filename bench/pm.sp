@@ -86,6 +86,10 @@ let tdb_c = db(t_c)
 let tdb_o = db(t_o)
 let tph_c = 180 / pi * cph(t_c)
 let tph_o = 180 / pi * cph(t_o)
+* the loop gains, for the datasheet's plot (scripts/plot_datasheet.py)
+set wr_singlescale
+set wr_vecnames
+wrdata loopgain.txt tdb_c tph_c tdb_o tph_o
 let t0_c = tdb_c[0]
 let t0_o = tdb_o[0]
 echo "t0_closed_db = $&t0_c"
