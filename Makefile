@@ -8,7 +8,7 @@ PY      ?= python3
 B       ?= loop
 C       ?= typical
 
-.PHONY: loop test unit signoff bench pending crossings
+.PHONY: loop test unit signoff bench pending crossings flow
 
 loop:
 	signoff sim $(CONFIG) loop --corner typical
@@ -28,6 +28,11 @@ pending:
 
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+# flow: rtl/rhotick_ctrl.sv through the stock ORFS flow for ihp-sg13g2 (flow/run.sh) into build/flow; prints
+# slack, derate and violations (the sign-off run's bench flow runs the same script).
+flow:
+	bash flow/run.sh
 
 # crossings: each block bench once at each crossing of the specification's ranges, outside CI (which
 # crossings: bench/crossings.toml; figures: doc/crossings.md). A crossing is NAME:CONFIG:CORNER:VDD, VDD

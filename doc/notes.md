@@ -231,3 +231,19 @@ of the ranges in `doc/crossings.md`.
   settled last 20 periods. Bench ripple at typical: "ripple record 20.0 us, under 20 us": 12 to 32 us is
   20 us less a rounding.
 - Fix: startup records 34 us, ripple 32.5 us. Not run again before the end of this change.
+
+## The clock gate untimed in the stock flow
+- Failure: in the first runs of `flow/run.sh` the output gate `clk_gated = clk & gate_en` had no timing
+  check at all. OpenSTA infers a clock-gating check only on a gate that drives registers; this one drives
+  only a port, so a late or early `gate_en` (a short or split pulse) would have passed the flow unseen.
+- Fix: `flow/constraint.sdc` sets a data check on the gate's own pins (found from the net `gate_en`, with a
+  stop if that net has not exactly one load) with multicycle exceptions that pair the enable's falling-edge
+  launch with the gate's next rising edge (setup) and its own falling edge (hold). In the design run of
+  2026-12-23 it was timed: hold 0.38 ns (slow), 0.13 ns (fast).
+
+## The flow's derate read off the data part of the path
+- Failure: the first measurement of derate_pct timed only the data part of the worst path; on the hold path
+  that is a wire of 0.15 ps, and the ratio read 4.5 to 5.7%.
+- Fix: `flow/final_timing.tcl` times each corner's worst path from the clock edge through the tree with the
+  derates and again without them, and reads the ratio: 5.000% late and early in the design runs of
+  2026-12-23.
