@@ -74,3 +74,9 @@ LABEL ?= the last sign-off run in build/signoff/rhotick, schematic core
 
 datasheet-plots:
 	$(PY) scripts/plot_datasheet.py build/signoff/rhotick --label "$(LABEL)"
+
+# model-records: the model's temperature ramp (-40 to 85 C) and supply step (1.2 to 1.08 V) outside CI, from
+# block simulations at typical (scripts/model_records.py): doc/model_temp.png, doc/model_step.png
+.PHONY: model-records
+model-records:
+	$(PY) scripts/model_records.py --config $(CONFIG)

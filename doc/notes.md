@@ -247,3 +247,28 @@ of the ranges in `doc/crossings.md`.
 - Fix: `flow/final_timing.tcl` times each corner's worst path from the clock edge through the tree with the
   derates and again without them, and reads the ratio: 5.000% late and early in the design runs of
   2026-12-23.
+
+## Model bench: vco windows too short at slow
+- Failure: at slow the model bench stopped with "vco: 2 ring periods in 12.35 to 13.50 us, 3 needed".
+- Cause: the vco deck's measuring windows (bench/model_vco.sp) were sized from the typical corner's periods.
+- Fix: each window is 150 ns plus 4.5 of the longest period over the three corners.
+
+## Model bench: the transistor loop's record too short at slow
+- Failure: with a 14 us record the transistor loop at slow still rose 0.06% a period and read 1.82431 MHz,
+  so error_pct read 0.406%; with 20 us it read 1.82951 MHz and 0.121% (design runs of 2026-12-23).
+- Cause: the near-lock start at slow is about 7% from lock, and the loop removes about 0.16 of its error a
+  cycle. In those runs the first transfer lifted vctl from 0.611 to 0.636 V within 0.2 us; a likely cause is
+  that C1 starts empty while phc is already high, so the first charge is short (not tried: a start with ck
+  high). This bears on the pending item mc_window too.
+- Fix: the model bench records 20 us of the loop.
+
+## Model powered up from vctl = 0
+- Failure: the first model started its ring from vctl = 0 instead of the top rail of bench/loop.sp.
+- Cause: the block that held the power-up state waited for a change of pwr_up, which never came when pwr_up
+  was already 1 at time 0.
+- Fix: the ring's process sets the power-up state itself when pwr_up is 1.
+
+## Model temperature ramp read high
+- Failure: a 2 ms ramp from -40 to 85 C read about 0.02% high against the model's locked values.
+- Cause: the loop lags the ring's drift over a fast ramp.
+- Fix: the ramp lasts 20 ms (scripts/model_records.py); the lag is then about 0.002%.
