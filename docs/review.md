@@ -12,7 +12,7 @@ low (bookkeeping).
 | DR-1 ring can stop, loop never restarts | integrator starts high, starving current zero, no pht | high | vco floor current independent of vctl (f >= 0.2 f0 at vdd - 0.2 V) | row `vco_floor`; row `lock_time` (bench loop, power-up from vctl's top rail) |
 | DR-2 pulses don't fit at the fastest clock; lost reset locks at full speed | phr swallowed at 1.6 f0 | high | phc = ck low delayed alike on both edges; phr from pht's end until ck falls; vco capped at 2.5 f0 | rows `vco_fmax`, `pg_reset`, `pg_gap`; row `lock_time_low` (bench startup, power-up from vctl = 0, the ring at its maximum) |
 | DR-3 supply ripple through the Iref pin | 30 mV edges push 30 fC through every copy | high | Iref into an NMOS diode near vss; PMOS gate lines low-passed to vdd | locked row `ripple` (bench ripple, extracted core) |
-| DR-4 error figures that pass by their sign; pm that passes by wrapping | signed lock_error passes a slow loop | medium | absolute error figures; pm unwraps and fails without a crossing; measurement fails on too few edges | tests/test_measure.py (`test_error_is_absolute_for_a_slow_clock`, `test_worst_deviation_in_both_orders`, `test_bad_records_fail`, `test_settling_never_reached_fails`); bench pm |
+| DR-4 error figures that pass by their sign; pm that passes by wrapping | signed lock_error passes a slow loop | medium | absolute error figures; pm unwraps and fails without a crossing; measurement fails on too few edges | tests/test_measure.py (`test_error_is_absolute_for_a_slow_clock`, `test_worst_deviation_in_both_orders`, `test_bad_records_fail`, `test_settling_never_reached_fails`); bench pm; bench model prints error_pct = 100 abs(f_model/f_transistors - 1) |
 | DR-5 transfer switch without gate drive at slow | short-channel S2 shares 20% of C1's charge | high | S2 long channel (L = 1 um) with a half-size dummy | row `fvc_share` (bench fvc) |
 | DR-6 frequency-error budget left terms out | C1-node parasitics, duty, leakage, slow phc edges: 3.4 to 4% | high | C1 sized with its node's extracted parasitics to 1 pF; phc edges matched; div2 makes the half period | rows `pg_match`, `pg_match_slow`, `div2_duty`, locked rows `freq`, `lock_error`; row `balance` of signoff/core.toml (extracted core alone) |
 | DR-7 CI time did not fit | drift, mc and ripple from power-up | medium | near-lock starts with the supply up from an operating point (bench/near_lock.sp); records sized from the loop's settling | the CI run's printed wall and CPU time; not met, see DR-13 |
@@ -26,4 +26,7 @@ low (bookkeeping).
 | Own: the iref pin sits at 0.71 to 0.86 V | the bench's 100 Meg takes 0.44 to 0.54% of Iref, above the 0.3% share | medium | none: a pin near 0.5 V gave 1.3 to 2.3% mirror error (doc/notes.md, "Charge mirror error"); the loss stays inside lock_error's 3% | locked row `lock_error` |
 | Own: mc and drift averaged the settling tail | 20 to 30 us of a loop still settling | medium | near-lock start; mc prints window_drift_pct for each sample | bench mc (window_drift_pct); the short and long records compared once (doc/notes.md, "Near-lock start") |
 | Own: vco bench too short at ss with bcs passives | fewer than 11 edges at 0.70 and 0.85 V | medium | runs sized from the floor's period | doc/crossings.md |
-| Own: mirror fault not planted | a charge-branch mirror device of twice the width | medium | not built: the drawn PMOS mirror row must grow by two fingers, which the layout script's fixed floorplan does not hold | pending row `fault_mirror` |
+| Own: a mirror fault had to be planted | a charge-branch mirror device of twice the width | medium | planted as a patch on the schematic converter (tests/faults/mirror_wide.patch: MP1 at 16 um for 8 um); the loop benches simulate the schematic core, so the drawn core is not patched | fault `mirror_wide`, fails row `freq` (design run of 2026-12-23 at typical: 3.757 MHz); it moves the model's converter gain from 1.603 to 2.955 V/us (bench model, design run at typical) |
+| Own: the clock gate went untimed in the stock flow | the timer infers no gating check on an AND that drives only a port | medium | a data check with multicycle pairing on the gate's pins in flow/constraint.sdc (doc/notes.md, "The clock gate untimed in the stock flow") | bench flow (rows `flow_setup`, `flow_hold`) |
+| Own: the logic's count against the lock time | a ready flag that rises before the clock is locked | medium | 256 cycles; the logic bench checks on the model at five supply and temperature points that the clock is within 2% of final when ready rises | bench logic (row `logic_bench`: failures); fault `ready_short` (128 cycles) |
+| Own: the model's agreement with a measured balance point | a model with the op-amp offset and the step's balance assumed zero reads about 1.5% off | medium | the converter's gain, offset and the integrator's step offset measured at each corner by bench model | row `model` (error_pct, an absolute value: DR-4) |
