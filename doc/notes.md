@@ -272,3 +272,13 @@ of the ranges in `doc/crossings.md`.
 - Failure: a 2 ms ramp from -40 to 85 C read about 0.02% high against the model's locked values.
 - Cause: the loop lags the ring's drift over a fast ramp.
 - Fix: the ramp lasts 20 ms (scripts/model_records.py); the lag is then about 0.002%.
+
+## Jitter bench: the noise analysis found no operating point
+- Failure: the first runs of bench/jitter.sp (design runs of 2026-12-23) stopped with "Too many iterations
+  without convergence" in the noise analysis's own operating point, after `op` alone had needed dynamic gmin
+  stepping.
+- Cause: the ring's only DC solution is its metastable one, every stage at its trip point with the loop
+  gain of five stages around it; from the default start the solver wanders between the rails.
+- Fix: a .nodeset at vdd/2 on the five ring nodes starts the solver at that point; no tolerance was changed.
+  That operating point is also the one the estimate wants: a stage at its trip point is a stage in a
+  transition.
