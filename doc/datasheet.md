@@ -96,6 +96,33 @@ converter's voltage on C1 against the half period, the integrator's step C1/C2 w
 and the pulse widths. The bench `model` takes these from block simulations at each corner, runs the model
 to lock and the transistor loop near lock in the same run, and prints error_pct (row model).
 
+Design runs of the model bench (2026-12-23, `signoff sim signoff/rhotick.toml model`, schematic netlist for
+the blocks and the transistor loop; 20 us loop record):
+
+| corner | f model (MHz) | f transistors (MHz) | error_pct | vctl at lock, model / transistors (V) |
+|---|---|---|---|---|
+| typical | 2.03133 | 2.03096 | 0.019 | 0.6540 / 0.6512 |
+| slow | 1.83170 | 1.82951 | 0.121 | 0.5979 / 0.5961 |
+| fast | 2.26331 | 2.26237 | 0.041 | 0.5991 / 0.5998 |
+
+Parameters at typical from those runs: converter gain 1.603 V/us and offset -0.71 mV; integrator step ratio
+0.1984 (C1/C2) and step offset -6.11 mV (the balance point, measured: taken as zero it would put the model
+about 1.5% off); ring 7.400 / 5.821 / 4.966 / 4.101 / 3.238 / 1.486 MHz at vctl 0.25 / 0.45 / 0.55 / 0.65 /
+0.75 / 1.0 V; pulse edges d_fall 10.53 ns, d_rise 10.47 ns, gap 6.75 ns, pht 41.47 ns, gap 6.32 ns. With the
+planted fault mirror_wide (the charge mirror at twice the width) the converter gain reads 2.955 V/us, 84% up,
+and the clock 3.60 MHz on the model against 3.75 MHz on the transistors (design run at typical).
+
+Records on the model outside CI (`make model-records`, design run of 2026-12-23; parameters extracted by
+block simulations at typical process, 1.2 V, at -40, 27 and 85 C and at 1.08 V, interpolated in
+temperature): a 20 ms ramp from -40 to 85 C moves the clock by 0.115% against its 27 C value; a supply step
+from 1.2 to 1.08 V moves it from 2.0313 to 2.0232 MHz (-0.40%), with a peak of +3.5% about 0.5 us after the
+step, within 0.1% of final 9.8 us after it. These are model figures; no transistor supply step or ramp was
+run against them.
+
+![model, temperature ramp](model_temp.png)
+
+![model, supply step](model_step.png)
+
 ## Logic
 
 `rtl/rhotick_ctrl.sv`: ready rises after 256 rising clk edges from the synchronised release of rst_n and
