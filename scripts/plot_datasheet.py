@@ -67,7 +67,7 @@ def freq_temp(plt, args, missing: list[str]) -> None:
     for corner, vdd in CORNERS:
         freqs = {}
         for temp in TEMPS:
-            sub = f"m{-temp}" if temp < 0 else str(temp)
+            sub = "t" + (f"m{-temp}" if temp < 0 else str(temp))   # the drift bench's folder of each temperature
             try:
                 freqs[temp] = clock.frequency(periods(os.path.join(args.run, "spec", "drift", corner, sub), vdd),
                                               DRIFT_LAST)
@@ -102,8 +102,9 @@ def ripple(plt, args, missing: list[str]) -> None:
             missing.append(f"ripple {corner}: fewer than {RIPPLE_LAST} quiet periods")
             continue
         ref = sum(quiet) / len(quiet)
+        end = clock.read_record(os.path.join(args.run, "spec", "ripple", corner, "clk.txt")).time[-1]
         ax.plot([1e6 * t for t, _ in pers], [100 * (p / ref - 1) for _, p in pers], ".-", ms=1.5, lw=0.6,
-                label=corner)
+                label=f"{corner} (record ends at {1e6 * end:.1f} us)")
     ax.axvline(1e6 * RIPPLE_FROM, color="grey", lw=0.5, ls=":")
     ax.set_xlabel("time (us); dotted: the 30 mVpp, 3.3 MHz ripple starts")
     ax.set_ylabel("T_i / T_quiet - 1 (%)")
