@@ -282,3 +282,16 @@ of the ranges in `doc/crossings.md`.
 - Fix: a .nodeset at vdd/2 on the five ring nodes starts the solver at that point; no tolerance was changed.
   That operating point is also the one the estimate wants: a stage at its trip point is a stage in a
   transition.
+
+## Near-lock start: the vctl values moved to the locked ones (one attempt on mc_window, not taken)
+- Run: bench mc at slow with two mismatch samples (`signoff sim signoff/rhotick.toml mc --corner slow
+  --samples 2`, schematic netlist, 2026-12-24), once as committed and once on a scratch copy whose
+  bench/near_lock.sp starts vctl at the locked values that the model bench read (0.651 / 0.596 / 0.600 V for
+  0.640 / 0.611 / 0.622 V).
+- Figures: window_drift_pct 0.269 to 0.365% as committed, 0.200 to 0.303% with the locked values; freq_mhz
+  1.7956 to 1.7971 and 1.7977 to 1.7990 MHz.
+- Reading: the start value of vctl is not the main cause. The loop removes about 0.15 of its error a cycle at
+  slow (g = (C1/C2) Vref |dlnf/dvctl| = 0.198 x 0.4 x 1.89), so 0.2 to 0.3% left after 20 to 28 cycles
+  means a start about 7% from lock: the kick of the first, short charge phase (C1 starts empty while phc is
+  already high) is the larger term. Next: start with ck high and the pulse generator in its reset state,
+  so the first charge is a whole half period. Not committed: the change was not run through CI.
