@@ -195,6 +195,20 @@ falling edge. The bench `logic` drives it from the model in Icarus (`bench/logic
 `bench/reset_tb.sv`: reset_unknowns), and `flow/run.sh` takes it through the stock OpenROAD flow for
 ihp-sg13g2 (rows flow_setup, flow_hold, flow_derate, flow_route).
 
+Does the count cover the lock? In the sign-off run of commit d5eb9e1 the logic bench ran the model from
+power-up at five supply and temperature points (1.08, 1.2 and 1.32 V); the model's default parameters are the
+typical corner's and carry no temperature terms, so those points differ in supply only. The model locked in
+8.5 to 12.8 us and ready rose at 128 to 131 us, 118 us later or more (lock_margin_us 117.72). On the
+transistors (same run, schematic) the loop locked within 11.5 us from vctl's top rail and 22.1 us from 0 V
+(rows lock_time and lock_time_low), while the clock ran at most about 3.45 MHz (bench startup, fast): 256
+cycles then take 74 us or more, above every measured lock time and above the specification's 60 us bound.
+
+The flow's timing (same run): the clock is constrained at 200 ns, the fastest it runs while locking, with
+a 5% derate early and late at the kit's slow and fast corners. The worst setup slack, 19.65 ns, is that of
+the 20 ns bound on rst_n's path to the synchroniser (the worst inside the clock domain is about 99 ns, read
+in the design runs of `flow/run.sh`); the worst hold slack is 0.078 ns at fast. A reset asserted while clk is
+high cuts the clk_gated pulse in flight: the gate drops with the asynchronous reset.
+
 ## Curves
 
 The curves below are drawn by `scripts/plot_datasheet.py` (`make datasheet-plots`) from the records of the
