@@ -14,8 +14,9 @@
 //     20 periods, 200 cycles later), and the lock time, after which every period is within 2% of that value,
 //     ends before ready: lock_margin_us is the smallest margin over the corners.
 // The corners are the model's supply and temperature (the specification's three, and the two crossed
-// ones); the model has no process input. A corner that does not finish before the time-out counts as a
-// failure. Prints failures = N and informative figures.
+// ones); the model has no process input, and its default parameters (the typical corner's) carry no
+// temperature terms, so the points differ in supply only. A corner that does not finish before the time-out
+// counts as a failure. Prints failures = N and informative figures.
 `timescale 1ns / 1ps
 
 module logic_check #(
