@@ -1,6 +1,6 @@
 // rhotick_model: real-number model of the whole frequency-locked loop (vco, div2, pulsegen, fvc, integrator).
 //
-// The loop, one clock cycle at a time (circuit/rhotick.sp; the equations of the plan's Loop section):
+// The loop, one clock cycle at a time (circuit/rhotick.sp; the equations of "rhotick: architecture", section Loop):
 //   ring      f_ring = f_pts(vctl) * exp(ks (vdd - vdd0) + kt1 (T - t0) + kt2 (T - t0)^2)
 //             ln f_pts is piecewise linear between the ring's measured points and constant beyond the end
 //             points (below the lowest the V-to-I device is off; above the highest the floor current runs
