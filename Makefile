@@ -1,6 +1,7 @@
 # rhotick: the main job and the tests.
 #   make loop                 the whole loop on transistors at typical, from power-up: prints the locked frequency
-#   make test                 the measurement tests, the drawn core (layout), then `signoff run` on each configuration in signoff/
+#   make test                 the measurement tests, the drawn core (layout) and its extraction, then `signoff run` on each
+#                             configuration in signoff/
 #   make bench B=vco C=slow   one bench at one corner while designing
 CONFIG  := signoff/rhotick.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,7 +14,7 @@ C       ?= typical
 loop:
 	signoff sim $(CONFIG) loop --corner typical
 
-test: unit layout signoff
+test: unit extract signoff
 
 unit:
 	$(PY) -m pytest -q tests
@@ -59,10 +60,17 @@ crossings:
 # layout: the drawn core (layout/core.py, the kit's PCells) into build/layout/core.gds; layout-png: its picture
 # doc/core_layout.png from that GDS (scripts/plot_layout.py). `signoff run signoff/core.toml` judges the GDS.
 KLAYOUT_ENV := KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout
-.PHONY: layout layout-png
+.PHONY: layout layout-png extract
 
 layout:
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py
+
+# extract: Magic's extraction of the drawn core (`signoff extract`, build/extracted/core.spice) and its reduction
+# for the loop's benches (layout/reduce_pex.py: fingers and resistor segments merged, every capacitor kept) into
+# build/extracted/core_reduced.spice, the core that signoff/rhotick.toml simulates.
+extract: layout
+	signoff extract signoff/core.toml core
+	$(PY) layout/reduce_pex.py
 
 layout-png: layout
 	$(KLAYOUT_ENV) klayout -zz -r scripts/plot_layout.py

@@ -2,7 +2,7 @@
 
 A command bench. For each temperature it writes a deck of the kit's corner header ($SIGNOFF_HEADER, with
 its .temp replaced), the cells' netlist ($SIGNOFF_NETLIST) and the body of the mc bench (the IP in its
-fixture, started near lock with the supply up, 14 us), runs ngspice in a folder of its own under $SIGNOFF_DIR, and reads the
+fixture, started near lock with the supply up, 30 clock periods), runs ngspice in a folder of its own under $SIGNOFF_DIR, and reads the
 clock with the measurement code. It prints freq_<T>_mhz for each temperature and
 drift_pct = 100 * max |f(T)/f(27 C) - 1|, and exits non-zero when any simulation or measurement fails.
 """
@@ -47,11 +47,18 @@ def deck(header: str, netlist: str, body: list[str], temp: int) -> str:
     if replaced != 1:
         sys.exit(f"drift: the corner header has {replaced} .temp lines, expected one")
     lines.append(f".include {netlist}")
+    ended = 0
     for line in body:                                   # the deck runs in a folder of its own
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
             line = f".include {os.path.join(ROOT, words[1])}"
+        if line.strip().lower() == ".end":
+            # bench/near_lock.sp picks the start's vctl by the temperature tnl; the last .param wins
+            lines.append(f".param tnl={temp}")
+            ended += 1
         lines.append(line)
+    if ended != 1:
+        sys.exit(f"drift: the mc deck has {ended} .end lines, expected one")
     return "\n".join(lines) + "\n"
 
 

@@ -17,8 +17,9 @@ rhotick jitter bench: an estimate of the clock's period jitter from .noise of th
 * Prints i_starve_ua, sy_white (S_y at 1 MHz, 1/Hz), jitter_ps (sigma_T of one clk period) and
 * jitter_ppm (sigma_T / T0 in ppm).
 *
-* vctl is held at the corner's lock value (as in bench/near_lock.sp, told apart by the supply); Iref 1.6 uA
-* into ib with 100 Meg beside it.
+* vctl is held at 0.640 / 0.611 / 0.622 V (typical / slow / fast, told apart by the supply), the loop's locked
+* values in the near-lock runs of the schematic core (2026-12-23); the loop with the drawn core locks at
+* 0.664 / 0.611 / 0.616 V (bench/near_lock.sp). Iref 1.6 uA into ib with 100 Meg beside it.
 .param vctl_lock = {vdd < 1.14 ? 0.611 : (vdd > 1.26 ? 0.622 : 0.640)}
 Vsup vdd 0 {vdd} ac 1
 * The ring's operating point is its metastable one, every stage at its trip point (the point of a

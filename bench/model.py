@@ -12,7 +12,7 @@ A command bench. At the corner that signoff sets, it
      bench/model_tb.sv in Icarus and runs the model from power-up to lock at the corner's supply and
      temperature;
   4. simulates the transistor loop near lock (the body of bench/mc.sp, as bench/drift.py does, at the corner's
-     own temperature, with a 20 us record in place of 14 us and vctl written too; the mean of the last 8
+     own temperature, with a 20 us record in place of its 30 periods and vctl written too; the mean of the last 8
      periods);
 and prints the parameters, f_model_mhz, f_transistor_mhz and error_pct = 100 |f_model/f_transistor - 1|, with
 model_vctl_v and transistor_vctl_v (vctl at lock) and transistor_window_drift_pct (the second half of the
@@ -42,7 +42,7 @@ sys.path.insert(0, ROOT)
 from measure import clock  # noqa: E402
 
 LAST = 8                # periods averaged for the transistor loop's locked frequency, as in the mc bench
-LOOP_US = 20            # the transistor loop's record: the mc bench's 14 us left the slow corner 0.33% short
+LOOP_US = 20            # the transistor loop's record: a 14 us record left the slow corner 0.33% short
                         # of lock (the near-lock start is 7% off there, the loop removes 0.16 of it a cycle;
                         # design run of this bench at slow, 2026-12-23)
 MODEL_LAST = 20         # periods averaged for the model's locked frequency
@@ -167,7 +167,7 @@ def converter(folder: str, vdd: float) -> dict[str, float]:
         pht_r = clock.crossings(t, col(f"pht_{copy}"), vdd / 2, rising=True)
         pht_f = clock.crossings(t, col(f"pht_{copy}"), vdd / 2, rising=False)
         phr_r = clock.crossings(t, col(f"phr_{copy}"), vdd / 2, rising=True)
-        c1 = col(f"xc{copy}.xfvc.c1")
+        c1 = col(f"xc{copy}.xfvc_c1")                 # the extracted core's name of C1's node
         vctl = col(f"vctl_{copy}")
         if len(falls) < CYCLES[-1] + 2:
             raise BenchError(f"converter copy {copy}: {len(falls)} clock falls, {CYCLES[-1] + 2} needed")
@@ -236,8 +236,8 @@ def model(folder: str, params: dict[str, float], vdd: float, temp: float, costs:
 
 # --- 4. the transistor loop near lock ---------------------------------------------------------------------------
 def loop_body() -> list[str]:
-    """bench/mc.sp's body, 20 us in place of 14 us, with vctl written beside the clock."""
-    edits = {"tran 0.5n 14u 0 2n": f"tran 0.5n {LOOP_US}u 0 2n",
+    """bench/mc.sp's body, 20 us in place of its 30 periods, with vctl written beside the clock."""
+    edits = {"tran 0.5n $&tstop 0 2n": f"tran 0.5n {LOOP_US}u 0 2n",
              "save v(clk) i(vsup)": "save v(clk) i(vsup) v(xdut.vctl)",
              "wrdata clk.txt v(clk) i(vsup)": "wrdata clk.txt v(clk) i(vsup) v(xdut.vctl)"}
     body, done = [], set()

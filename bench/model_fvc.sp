@@ -15,6 +15,7 @@
 * bench/model.py reads model_fvc.txt: V_C1 at the end of each charge phase, vctl's step per cycle and the
 * phase edges; from the two periods it gives the converter's gain and offset against the half period and the
 * integrator's step ratio and offset (the converter's balance point, measured).
+* The core is its extracted netlist (signoff/rhotick.toml), where C1's node is xfvc_c1.
 .param t0=20n ta={480n*cmim_scale} tb={520n*cmim_scale}
 
 * ================= copy a: T = ta
@@ -71,15 +72,15 @@ XWb8 phtb_b 0 cparasitic c=10f
 XWb9 phr_b 0 cparasitic c=10f
 XWb10 phrb_b 0 cparasitic c=2f
 
-.ic v(vctl_a)=0.6 v(xca.sum)=0.4 v(xca.xfvc.c1)=0 v(vctl_b)=0.6 v(xcb.sum)=0.4 v(xcb.xfvc.c1)=0
+.ic v(vctl_a)=0.6 v(xca.sum)=0.4 v(xca.xfvc_c1)=0 v(vctl_b)=0.6 v(xcb.sum)=0.4 v(xcb.xfvc_c1)=0
 
 .control
-save v(ck_a) v(phc_a) v(pht_a) v(phr_a) v(xca.xfvc.c1) v(vctl_a) v(ck_b) v(phc_b) v(pht_b) v(phr_b) v(xcb.xfvc.c1) v(vctl_b)
+save v(ck_a) v(phc_a) v(pht_a) v(phr_a) v(xca.xfvc_c1) v(vctl_a) v(ck_b) v(phc_b) v(pht_b) v(phr_b) v(xcb.xfvc_c1) v(vctl_b)
 * four cycles of copy b at the slow corner's factor (1.1), 20 ns + 4 x 572 ns, and 50 ns more: the first
 * cycle carries the start from the operating point, the next three are read
 tran 0.5n 2.36u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata model_fvc.txt v(ck_a) v(phc_a) v(pht_a) v(phr_a) v(xca.xfvc.c1) v(vctl_a) v(ck_b) v(phc_b) v(pht_b) v(phr_b) v(xcb.xfvc.c1) v(vctl_b)
+wrdata model_fvc.txt v(ck_a) v(phc_a) v(pht_a) v(phr_a) v(xca.xfvc_c1) v(vctl_a) v(ck_b) v(phc_b) v(pht_b) v(phr_b) v(xcb.xfvc_c1) v(vctl_b)
 .endc
 .end

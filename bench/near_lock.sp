@@ -2,18 +2,30 @@
 * and Vref stand at their full values from the operating point on (.param up=1 of bench/fixture.sp), and the
 * operating point is solved with the loop's state set by .ic, so no latch is left metastable and no charge
 * of C2 is lost to a supply ramp:
-*   vctl    the corner's lock value read at the end of 20 us near-lock runs of the loop (typical 1.2 V
-*           0.640 V, slow 1.08 V 0.611 V, fast 1.32 V 0.622 V); the corners are told apart by their supply.
-*           The slow and fast values came from design runs whose fixture had a 1 nF decoupler at the pin,
-*           which this fixture does not have; a start a few mV off lock only lengthens the settling
+*   vctl    the loop's locked value at the corner's process and supply and at the temperature tnl (the
+*           corner's own; bench/drift.py sets each of its temperatures): a quadratic in tnl through the
+*           values that bench/lock_vctl.py read at -40, 0, 27, 55 and 85 C (`signoff sim
+*           signoff/rhotick.toml lockv --corner CORNER`, extracted core, 2026-12-24; residuals under
+*           0.25 mV). The corners are told apart by their supply. A sample with mismatch starts off its own
+*           lock by its mismatch alone.
 *   sum     Vref, where the integrator holds it
-*   c1      empty, the state at the start of a charge phase
+*   c1      empty: the converter's reset phase (phr) holds it there while ck is high
 *   o1..o5  the ring, one node set against its input (o5 low with o4 low), so it runs from the first step
-*   div2    q low, ck4 high: the slave holds q, the master holds d = not q
-* With ck low (q low) the pulse generator's phc is high and its latch is set; its delay cells are static
-* and need no .ic.
+*   div2    q high (ck high), ck4 high: the slave has passed mb = 0 to q; ck4 falls within the ring's
+*           first stage delay, the master takes d = 0, and at the next rising edge of ck4, one ring half
+*           period later, q and ck fall
+* With ck high from the operating point on, the pulse generator stands in its reset phase (phr high, phc and
+* pht low; its delay cells are static and need no .ic). ck's first fall then starts a whole charge phase of
+* one ring period, as every later cycle does. (A start with ck low and phc high charged C1 only until the
+* first edge of ck4, a fraction of a period: a short first charge that set the clock some 7% off lock;
+* doc/notes.md, "Near-lock start: the first charge phase".)
+* The core is its extracted netlist (signoff/rhotick.toml), where the converter's node c1 is xfvc_c1.
 .param up=1
-.param vctl0 = {vdd < 1.14 ? 0.611 : (vdd > 1.26 ? 0.622 : 0.640)}
-.ic v(xdut.vctl)={vctl0} v(xdut.xcore.sum)=0.4 v(xdut.xcore.xfvc.c1)=0
+.param tnl = {vdd < 1.14 ? -40 : (vdd > 1.26 ? 85 : 27)}
+.param dtl = {tnl - 27}
+.param vctl0 = {1m * (vdd < 1.14 ? 681.72 + 1.0309*dtl - 3.49e-4*dtl*dtl
++                            : (vdd > 1.26 ? 600.80 + 0.2049*dtl + 9.94e-4*dtl*dtl
++                                          : 664.01 + 0.4724*dtl + 3.63e-4*dtl*dtl))}
+.ic v(xdut.vctl)={vctl0} v(xdut.xcore.sum)=0.4 v(xdut.xcore.xfvc_c1)=0
 .ic v(xdut.xvco.o1)={vdd} v(xdut.xvco.o2)=0 v(xdut.xvco.o3)={vdd} v(xdut.xvco.o4)=0 v(xdut.xvco.o5)=0
-.ic v(xdut.xdiv.q)=0 v(xdut.xdiv.s)={vdd} v(xdut.xdiv.m)=0 v(xdut.xdiv.mb)={vdd} v(xdut.xdiv.d)={vdd}
+.ic v(xdut.xdiv.q)={vdd} v(xdut.xdiv.s)=0 v(xdut.xdiv.m)={vdd} v(xdut.xdiv.mb)=0 v(xdut.xdiv.d)=0

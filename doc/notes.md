@@ -178,6 +178,37 @@ of the ranges in `doc/crossings.md`.
 - Left open: trtol=1 stays in `[spice] options`. It is a global setting that stands in for a cause not
   found; the sign-off run is therefore well over the 30-minute aim (README, CI time).
 
+## Timestep too small in the whole loop: a NaN that every retry starts from (cause narrowed; trtol=1 stays)
+- Runs: scratch copies of the mc deck at typical (mismatch sample 1, near-lock start, schematic core), 3 us
+  and 14 us, ngspice's default trtol (7) unless said, 2026-12-24.
+- What fails: with `set ngdebug` the failing point prints "non-convergence, node vs1 is nan" at each retry.
+  The step is not too small for an edge: the Newton solution holds a NaN, and the smaller steps never leave
+  it. ngspice starts an OSDI device's iteration (the kit's PSP103 and r3_cmc are OSDI models) from the last
+  solution vector, and after a failed attempt that vector is the failed iterate, where the built-in models
+  would restart from their stored states. Once one iterate is not finite, every retry begins there. The
+  last accepted point before the failure (0.925 us) holds no node out of its rails; the ring's last stage
+  and its output inverter were mid-edge.
+- Where it needs the supply's impedance:
+  - The supply ideal at the pin (the lead's 0.5 ohm and 1 nH as 0 V sources): 14 us ran through, at 7.9 s
+    of one core a microsecond (trtol=1 with the lead: 20 s).
+  - The lead in, 0.5 ohm without the 1 nH: stopped at 1.45 us; 5 ohm: 1.19 us; 1 mohm: 3 us ran.
+  - Only the vco on the lead (every other block and the clock load on an ideal copy): stopped at 1.3 us.
+    With the vco's bias, its ring or its output inverter moved to the ideal copy as well, 14 us ran; with
+    its four dummy gate loads moved instead, it stopped at 10.3 us. The failure follows any change of the
+    step sequence, as a divergence does, not one device.
+  - Not cured, all with the lead: the rppd (r3_cmc) replaced by ideal resistors of the same value (0.13 us);
+    KLU in place of the sparse solver (0.42 us); trap (0.82 us); rshunt 1e9 (0.38 us); gmin 1e-10
+    (0.67 us); 1 nF with 0.1 ohm at the pin (7.0 us); trtol 5 (0.16 us).
+- With trtol=1 and KLU the 14 us ran with the plan's lead (320 s, 4760 time points a microsecond), with
+  1 nF and 0.1 ohm at the pin (207 s, 3040 points a microsecond) and with 100 pF and 1 ohm (259 s). The
+  time-point histogram of the lead's run (3 us): 7030 of its 11890 steps are 1 to 10 ps long and cover 35 ns
+  of the 2.5 us, the lead's ringing after each edge.
+- Left open: the divergence itself is inside the simulator and the kit's models. trtol=1 keeps the steps
+  short at the edges, and so the iterates near the solution; it stays in `[spice] options`. A decoupler at
+  the pin would save about a third of the time, but the earlier runs with 1 nF still stopped at random
+  instants (entry above), so the benches keep the plan's lead. The CI time stays over its aim (pending row
+  ci_time).
+
 ## Kit flip-flop in the loop
 - Seen: with reltol 1e-3 the kit's sg13g2_dfrbp_1 toggled wrongly in the loop (periods of 90 to 2000 ns
   where 490 ns were right); its RESET_B came from a tiehi cell whose diode node floats, and its reset
@@ -218,11 +249,25 @@ of the ranges in `doc/crossings.md`.
   core-minutes, past CI's 120-minute limit on 8 cores; the run was stopped after the three loop runs and 18
   mc samples. Its loop figures (extracted core): freq 2.02138 MHz, lock_error 1.07 / 0.64 / 0.92%, lock_us
   9.68 / 19.50 / 9.89 us, idd 70.9 / 64.9 / 78.2 uA (typical / slow / fast).
-- Fix so far: the loop benches simulate the schematic core; signoff/core.toml judges the drawn core alone
-  (DRC, LVS, row balance extracted). C1 is sized for the schematic (2 x 18.045 um, 0.994 pF with the node's
-  junctions), so the drawn node, with 23.7 fF of extracted wiring, is 1.02 pF.
-- Left open (pending row extracted_loop): an extraction that merges fingers and resistor segments, or a
-  faster simulation of the loop (entry "Timestep too small in the whole loop").
+- First fix (commit d788a6a): the loop benches simulated the schematic core, and signoff/core.toml judged
+  the drawn core alone (DRC, LVS, row balance extracted). C1 is sized for the schematic (2 x 18.045 um,
+  0.994 pF with the node's junctions), so the drawn node, with 23.7 fF of extracted wiring, is 1.02 pF.
+- Cause of the cost, found later (scratch runs of the mc deck at typical, 3 us, trtol=1, 2026-12-24): the
+  schematic core ran in 59 s, Magic's extraction in 112 s, of which the sparse solver's factorisation was
+  the largest growth: the 691 wiring capacitors between signal nets make the matrix denser (factor time
+  18 s against 2.4 s, with fingers and segments already merged). With KLU (`klu` in `[spice] options`) the
+  factorisation takes 3 s and the clock's edges agree with the sparse solver's within 0.01 ns.
+- Fix: every loop bench simulates the drawn core, Magic's extraction reduced by layout/reduce_pex.py
+  (`make extract`): 111 MOS fingers as 40 devices, 58 rppd segments as 6 resistors, 691 wiring capacitors of
+  1258 fF kept (parallel ones added). signoff matches it against the schematic and Magic's capacitance.
+  The 3 us run took 62 s with KLU (the schematic core 59 s). The reduction drops the contact resistance of
+  each joint of a resistor's segments (140 ohm, 0.6% of the longest); the converter's balance on bench core
+  reads 1.9689 MHz with Magic's netlist and 1.9687 MHz with the reduced one (typical). In the loop, 12 us from
+  the same start (mc deck, typical, sample 1, KLU, scratch runs): Magic's netlist 565 s, the reduced one
+  389 s; the last 8 periods' mean 1.96599 and 1.96266 MHz, both still settling, 508.4 and 508.6 ns when
+  extrapolated at 0.84 a cycle: 0.04% apart.
+- The drawn core's clock is about 3% lower than the schematic's (mc sample 1 at typical: 1.963 MHz against
+  2.03 MHz), mostly C1's node: the balance bench reads 1.023 pF on the drawn node.
 
 ## Startup and ripple records too short (sign-off run of commit d788a6a)
 - Seen: bench startup (power-up from vctl = 0) at typical and slow: "the last period is outside the lock
