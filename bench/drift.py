@@ -53,8 +53,9 @@ def deck(header: str, netlist: str, body: list[str], temp: int) -> str:
         if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
             line = f".include {os.path.join(ROOT, words[1])}"
         if line.strip().lower() == ".end":
-            # bench/near_lock.sp picks the start's vctl by the temperature tnl; the last .param wins
-            lines.append(f".param tnl={temp}")
+            # bench/near_lock.sp picks the start's vctl by the temperature tnl, so every start is within 0.3%
+            # of lock (bench/lock_vctl.py) and 30 periods settle it; the last .param wins
+            lines.append(f".param tnl={temp} nper=30")
             ended += 1
         lines.append(line)
     if ended != 1:

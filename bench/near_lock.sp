@@ -5,9 +5,9 @@
 *   vctl    the loop's locked value at the corner's process and supply and at the temperature tnl (the
 *           corner's own; bench/drift.py sets each of its temperatures): a quadratic in tnl through the
 *           values that bench/lock_vctl.py read at -40, 0, 27, 55 and 85 C (`signoff sim
-*           signoff/rhotick.toml lockv --corner CORNER`, extracted core, 2026-12-24; residuals under
-*           0.25 mV). The corners are told apart by their supply. A sample with mismatch starts off its own
-*           lock by its mismatch alone.
+*           signoff/rhotick.toml lockv --corner CORNER`, extracted core, 2026-12-24; slow from a second
+*           run started from the first run's fit; residuals under 0.25 mV). The corners are told apart by
+*           their supply. A mismatch sample starts off its own lock by the ring's mismatch alone
 *   sum     Vref, where the integrator holds it
 *   c1      empty: the converter's reset phase (phr) holds it there while ck is high
 *   o1..o5  the ring, one node set against its input (o5 low with o4 low), so it runs from the first step
@@ -23,7 +23,7 @@
 .param up=1
 .param tnl = {vdd < 1.14 ? -40 : (vdd > 1.26 ? 85 : 27)}
 .param dtl = {tnl - 27}
-.param vctl0 = {1m * (vdd < 1.14 ? 681.72 + 1.0309*dtl - 3.49e-4*dtl*dtl
+.param vctl0 = {1m * (vdd < 1.14 ? 682.41 + 1.0385*dtl - 3.87e-4*dtl*dtl
 +                            : (vdd > 1.26 ? 600.80 + 0.2049*dtl + 9.94e-4*dtl*dtl
 +                                          : 664.01 + 0.4724*dtl + 3.63e-4*dtl*dtl))}
 .ic v(xdut.vctl)={vctl0} v(xdut.xcore.sum)=0.4 v(xdut.xcore.xfvc_c1)=0

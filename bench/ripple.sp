@@ -5,13 +5,16 @@
 * percent) is T_quiet; the measurement code (measure/) prints dev_pct = max |T_i/T_quiet - 1| over the
 * rippled periods. The deck prints the ripple seen at the IP's supply pin, peak to peak, so the record shows
 * that the lead passes it in full.
+* Step limit 0.5 ns, four steps on each 2 ns ripple edge: with 2 ns (the other loop benches' limit) ngspice
+* stopped at slow with "timestep too small" 1 to 19 us into the ripple in five runs; with 0.5 ns, or with
+* trtol 0.5 in its place, it ran through (doc/notes.md, "Ripple bench at slow stopped").
 .param tramp=1u ripple_pp=30m tripple=12u
 .include circuit/rhotick.sp
 .include bench/fixture.sp
 .include bench/near_lock.sp
 .control
 save v(clk) i(vsup) v(vdd)
-tran 0.5n 32.5u 0 2n
+tran 0.5n 32.5u 0 0.5n
 meas tran vpin_max max v(vdd) from=20u to=31u
 meas tran vpin_min min v(vdd) from=20u to=31u
 let pin_ripple_mv = 1000*(vpin_max - vpin_min)

@@ -136,8 +136,16 @@ of the ranges in `doc/crossings.md`.
   9.6 us into the ripple, with "Timestep too small ... trouble with node vs1" (the node between the
   bench's 0.5 ohm and 1 nH), although `trtol=1` is set; typical (0.81%) and fast (0.63%) ran through.
 - Cause: the same simulator convergence failure as "Flip-flop beside the supply inductance", met here
-  at a 2 ns ripple edge; not resolved.
-- Left open: row ripple stays in signoff/pending for slow.
+  at a 2 ns ripple edge (entry "Timestep too small in the whole loop: a NaN that every retry starts from").
+- Later runs at slow stopped the same way 1.1 us (design run, extracted core), 4.4 us (sign-off runs of
+  commits d788a6a and d5eb9e1, schematic core) and 18.7 us (`signoff sim ... ripple --corner slow`,
+  reduced extracted core with KLU, 2026-12-24) into the ripple.
+- Fix: the ripple deck limits its step to 0.5 ns, four steps on each 2 ns edge of the ripple. Scratch runs
+  of that last deck at slow (2026-12-24): with a 0.5 ns step limit it ran through in 1093 s (dev_pct
+  0.80%); with trtol 0.5 in place of 1 and the 2 ns limit, also through, in 1216 s (0.84%). One run each: the
+  failure is a divergence that moves with the step sequence, so a limit that ran once is evidence, not a
+  proof; the sign-off run shows whether it holds at every corner. The ripple at the pin reads 44 mVpp in
+  both: the lead's ringing at each edge adds to the 30 mVpp source, so the pin sees the ripple in full.
 
 ## Near-lock start is not near lock
 - Seen: bench ripple at typical (design run, quiet reference at 10 to 20 us) read 4.08% because the clock
@@ -340,3 +348,28 @@ of the ranges in `doc/crossings.md`.
   means a start about 7% from lock: the kick of the first, short charge phase (C1 starts empty while phc is
   already high) is the larger term. Next: start with ck high and the pulse generator in its reset state,
   so the first charge is a whole half period. Not committed: the change was not run through CI.
+
+## Near-lock start: the first charge phase, and vctl by temperature (mc_window, attempt 2)
+- Cause found: the near-lock start set ck low with phc already high, so C1 charged only until the ring's
+  first edge, a fraction of a period: the first transfer then moved vctl as if the clock were far off.
+  Later runs also showed that a vctl taken at the corner's temperature does not suit the drift bench's other
+  temperatures: at slow the lock moves 1.04 mV a degree, and from the corner's value the -40 to 85 C starts
+  were 0.1 to 19% off lock (drift bench of the sign-off run of commit d5eb9e1: up to 16% at fast).
+- Fix (bench/near_lock.sp): the operating point has ck high, so the pulse generator stands in its reset
+  phase and ck's first fall starts a whole charge phase; vctl is the locked value at the corner and the
+  temperature tnl, a quadratic through the values that bench/lock_vctl.py (bench lockv, no row) read at the
+  five temperatures on the extracted core; bench/drift.py sets tnl for each temperature.
+- Runs (`signoff sim`, reduced extracted core, 2026-12-24):
+  - lockv at slow, started from the fitted values: every start within 0.25% of lock; the last 8 periods of
+    18 us moved by 0.003% at most. The locked clock: 1.77503 MHz at -40 C, 1.78411 at 27 C and 1.78797 at
+    85 C: 0.51% drift at slow, settled (the sign-off run of commit d5eb9e1 read 0.74% from unsettled
+    windows).
+  - mc at slow, two samples, ck-high start, 14 us: window_drift_pct 0.13 and 0.23% (against 0.27 to 0.37%
+    before), the samples starting 4.3 and 6.8% off lock; vctl started at 0.611 V, the lock of the run
+    without mismatch at -40 C. mc at typical, two samples, 30 periods, vctl from the fit: 0.034 and 0.051%.
+  - mc at typical, four samples, 40 periods with vctl written: the samples started 3.5, 5.6, -4.0 and 3.5%
+    off their own lock, although vctl started at the lock of the run without mismatch: the ring's mismatch
+    moves its frequency at a given vctl by several percent, and the loop takes that out. The means of the 8
+    periods ending at period 30 were 0.026 to 0.039% from those ending at period 38.
+- Records: mc 36 periods (from an 11% start, the largest expected in 30 samples, the window's mean is within
+  0.05% of lock at slow); drift 30 periods (starts within 0.3%).
