@@ -83,6 +83,38 @@ def printed(row: dict, corner: str) -> str | None:
     return None
 
 
+EXTRACTED: dict[str, set[str]] = {}   # bench -> the cells it simulates from their extracted netlist, set by main
+
+
+def extracted_cells(config: str) -> dict[str, set[str]]:
+    """For each bench of the configuration, which of the cells that the configuration gives an extracted netlist
+    ([[cell]] with `extracted` or `layout`) it simulates: a command bench's `cell` list, or a deck that includes
+    circuit/rhotick.sp (every block) or instantiates the cell by name. signoff's values.csv names the netlist
+    'schematic' for a bench where only some cells are extracted (its notes list the ones simulated without
+    layout), so the tables name the extracted cells from the configuration."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    drawn = {c["name"] for c in data.get("cell", []) if c.get("extracted") or c.get("layout")}
+    out: dict[str, set[str]] = {}
+    for bench in data.get("bench", []):
+        if "deck" in bench:
+            with open(os.path.join(ROOT, bench["deck"]), encoding="utf-8") as handle:
+                text = handle.read()
+            whole = re.search(r"^\.include\s+circuit/rhotick\.sp\s*$", text, re.M | re.I)
+            used = {c for c in drawn if whole or re.search(rf"^x\S*\s.*\s{c}(\s|$)", text, re.M | re.I)}
+        else:
+            used = drawn & set(bench.get("cell", []))
+        out[bench["name"]] = used
+    return out
+
+
+def netlist_of(row: dict, net: str) -> str:
+    cells = EXTRACTED.get(row.get("figure", "").partition(".")[0], set())
+    if net == "schematic" and cells:
+        return f"extracted {', '.join(sorted(cells))}, other blocks schematic"
+    return net
+
+
 def table_line(row: dict, values: dict) -> str:
     cells, nets = [], set()
     corners = row.get("corners", ["typical"] if "samples" in row else list(CORNERS))   # mismatch: at typical
@@ -92,7 +124,7 @@ def table_line(row: dict, values: dict) -> str:
         elif (row["name"], corner) in values:
             value, net = values[(row["name"], corner)]
             cells.append(fmt(value))
-            nets.add(net)
+            nets.add(netlist_of(row, net))
         elif printed(row, corner):
             cells.append(f"{fmt(printed(row, corner))} (not judged)")
         else:
@@ -163,6 +195,7 @@ def main() -> int:
     args = parser.parse_args()
     global RUN
     RUN = args.run
+    EXTRACTED.update(extracted_cells(os.path.join(ROOT, "signoff", "rhotick.toml")))
 
     values = {}
     with open(os.path.join(args.run, "spec", "values.csv"), newline="", encoding="utf-8") as handle:

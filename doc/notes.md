@@ -373,3 +373,21 @@ of the ranges in `doc/crossings.md`.
     periods ending at period 30 were 0.026 to 0.039% from those ending at period 38.
 - Records: mc 36 periods (from an 11% start, the largest expected in 30 samples, the window's mean is within
   0.05% of lock at slow); drift 30 periods (starts within 0.3%).
+
+## Sign-off run of commit c28a955: its cost, and the power-up benches' operating point
+- Seen: `.ci/run` on a clean clone took 102.0 minutes on 8 cores and 611.3 core-minutes (commit d5eb9e1:
+  73.4 and 438.9). Core-seconds of its benches: mc 14012 (30 samples of 18 us, 467 s each: 26 s of one
+  core a microsecond with eight runs at a time), drift 6761, ripple 3290, startup 3012, model 2391, loop
+  2075, fvc 1542, vco 1420, pulsegen 504. The schematic-only block benches vco and fvc took 20 to 30% more
+  than in the run of commit d5eb9e1 with the same decks, so part of the growth is the machine's load; the
+  rest is mc's longer record (36 periods for 14 us), the extracted core (about 1.06 times the schematic's
+  cost in a quiet run) and the ripple deck's 0.5 ns step limit. The faults check took 22 minutes after the
+  spec check, most of it mirror_wide's loop run alone (its clock at 3.7 MHz has twice the edges).
+- Not fixed: pending row ci_time. The record lengths follow from the loop's 0.16 to 0.18 of its error
+  removed a cycle and the ring's mismatch (mc samples start 3.5 to 5.6% off); a smaller C2 would shorten
+  every record, and was not tried.
+- Seen in the same run: signoff noted for the benches loop and startup, the two power-ups, "an operating
+  point converged only by ngspice's transient fallback, so a node may float or be unsettled". Both start
+  with the supply source at 0 V and vctl set by .ic to its rail (loop) or to 0 V (startup). Not examined
+  further; their figures (lock_time, lock_time_low, freq, lock_error, idd) come from the record after the
+  supply ramp.
