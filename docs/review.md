@@ -24,7 +24,7 @@ low (bookkeeping).
 | DR-13 CI budget failed in practice | 555 core-min, 89 min on 8 cores | high | kit flip-flop replaced by the project's divider; near-lock start with the supply up; records sized in periods; KLU; the step-control failure narrowed to a Newton iterate that goes non-finite at an edge and that every retry starts from (OSDI models start from the last iterate); trtol=1 kept, so the loop costs about 20 s of one core a microsecond | `.ci/run` prints wall and CPU time; doc/notes.md "Timestep too small in the whole loop: a NaN that every retry starts from"; pending row `ci_time` |
 | Own: the core was schematic in the loop | drift and ripple are specified on the extracted core; Magic's extraction in the loop cost 2.3 to 2.7 times the schematic | high | core drawn by layout/core.py (common-centroid C1/C2 with dummy ring, interdigitated pair and mirrors, S2 beside its dummy); every loop bench simulates its extraction with fingers and resistor segments merged and every capacitor kept (layout/reduce_pex.py, `make extract`), with KLU for the denser matrix: about the schematic's cost | signoff's match of that netlist against the schematic and Magic's capacitance (the `extracted` key of core); the locked rows on the extracted core in the sign-off run; signoff/core.toml: drc, lvs, row `balance`; planted fault `c1_strap_missing` must fail lvs; Magic's netlist against the reduced one in the loop, 0.04% apart (doc/notes.md, "Extracted core in the loop") |
 | Own: the iref pin sits at 0.71 to 0.86 V | the bench's 100 Meg takes 0.44 to 0.54% of Iref, above the 0.3% share | medium | none: a pin near 0.5 V gave 1.3 to 2.3% mirror error (doc/notes.md, "Charge mirror error"); the loss stays inside lock_error's 3% | locked row `lock_error` |
-| Own: mc and drift averaged the settling tail | 20 to 30 us of a loop still settling; a first charge phase cut short set the clock 7% off; drift's starts 0.1 to 19% off at the other temperatures | medium | ck-high start; vctl at the lock of the corner and temperature (bench lockv); mc 36 periods, drift 30; mc prints window_drift_pct for each sample | bench mc (window_drift_pct, every sample of the sign-off run); lockv at slow (every start within 0.25%); 40-period mc records at typical (doc/notes.md, "Near-lock start: the first charge phase"); pending row `mc_window` until a sign-off run shows it |
+| Own: mc and drift averaged the settling tail | 20 to 30 us of a loop still settling; a first charge phase cut short set the clock 7% off; drift's starts 0.1 to 19% off at the other temperatures | medium | ck-high start; vctl at the lock of the corner and temperature (bench lockv); mc 36 periods, drift 30; mc prints window_drift_pct for each sample | bench mc (window_drift_pct, every sample of the sign-off run); lockv at slow (every start within 0.25%); 40-period mc records at typical (doc/notes.md, "Near-lock start: the first charge phase"); sign-off run of commit c28a955: window_drift_pct 0.048% at most over 30 samples, drift starts within 0.1% |
 | Own: vco bench too short at ss with bcs passives | fewer than 11 edges at 0.70 and 0.85 V | medium | runs sized from the floor's period | doc/crossings.md |
 | Own: a mirror fault had to be planted | a charge-branch mirror device of twice the width | medium | planted as a patch on the schematic converter and the drawn core alike (tests/faults/mirror_wide.patch: MP1 at 16 um for 8 um, two more finger pairs in the mirror's rows; the fault's build reruns `make extract`) | fault `mirror_wide`, fails row `freq`; in a design run of bench model at typical (extracted core, 2026-12-24) its transistor loop locked at 3.734 MHz and the model's converter gain moved from 1.549 to 2.913 V/us |
 | Own: the clock gate went untimed in the stock flow | the timer infers no gating check on an AND that drives only a port | medium | a data check with multicycle pairing on the gate's pins in flow/constraint.sdc (doc/notes.md, "The clock gate untimed in the stock flow") | bench flow (rows `flow_setup`, `flow_hold`) |
