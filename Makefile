@@ -66,7 +66,7 @@ layout:
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py
 
 # extract: Magic's extraction of the drawn core (`signoff extract`, build/extracted/core.spice) and its reduction
-# for the loop's benches (layout/reduce_pex.py: fingers and resistor segments merged, every capacitor kept) into
+# for the loop's benches (layout/reduce_pex.py: fingers and resistor segments merged, the wiring capacitance kept) into
 # build/extracted/core_reduced.spice, the core that signoff/rhotick.toml simulates.
 extract: layout
 	signoff extract signoff/core.toml core

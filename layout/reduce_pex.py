@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reduce the drawn core's extracted netlist for the loop's benches: fewer elements, the same devices and capacitance.
+"""Reduce the drawn core's extracted netlist for the loop's benches: fewer elements, the same devices and wiring.
 
 Magic writes the core (build/extracted/core.spice, from `signoff extract signoff/core.toml core`) finger
 by finger and segment by segment: 111 MOS where the schematic has 47 devices, 58 rppd segments where it
@@ -13,11 +13,12 @@ has 8 resistors, and 821 wiring capacitors. In the loop that costs 46 to 64 s of
   contact ends of rzspec / w (70 ohm at w = 0.5 um), so a merged chain loses the 140 ohm of each joint:
   0.6% of the longest resistors (24 and 6 segments) and 1.3% of the op-amp's 2-segment nulling resistor.
   What that does to the loop is measured in doc/notes.md ("Extracted core in the loop");
-  a capacitor on a removed joint goes half to each end of the merged resistor;
+  a capacitor on a removed joint goes half to each end of the merged resistor (a half that would join an end
+  to itself is left out: 1.9 fF of Magic's 1259.6 fF in the drawn core);
 - capacitors between the same two nodes are added; a capacitor with both ends on one node is left out,
   and so is a cap_cmim with both plates on one node (the array's shorted dummies).
 
-Every net that remains keeps Magic's name, and the total wiring capacitance is kept. The result is
+Every net that remains keeps Magic's name. The result is
 build/extracted/core_reduced.spice, which signoff/rhotick.toml names as core's extracted netlist (signoff
 matches it against the schematic and against Magic's capacitance). Generated, not committed.
 

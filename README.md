@@ -85,7 +85,7 @@ Every loop bench (loop, startup, mc, drift, ripple and the transistor loop of mo
 `layout/core.py` (215.1 x 212.5 um: C1's two units and C2's ten in one common-centroid array inside 18
 dummies, the op-amp's input pair and the mirrors interdigitated, S2 beside its dummy), extracted by Magic
 (`signoff extract`) and reduced by `layout/reduce_pex.py` (`make extract`: fingers and resistor segments
-merged, every wiring capacitor kept), which signoff matches against the schematic and Magic's capacitance.
+merged, the wiring capacitance kept), which signoff matches against the schematic and Magic's capacitance.
 The other blocks are schematics with estimated wire loads. signoff's own table names every figure's netlist
 'schematic' where only the core is extracted; the table above names the extracted cell from the
 configuration. `signoff/core.toml` judges the drawn core alone (DRC, LVS and its row balance).

@@ -99,7 +99,7 @@ core-minutes (`signoff/pending`, ci_time).
 
 Every loop bench (loop, startup, mc, drift, ripple and the transistor loop of model) simulates the drawn core,
 as the rows drift and ripple require: Magic's extraction of `layout/core.py`, reduced by
-`layout/reduce_pex.py` (fingers and resistor segments merged, every wiring capacitor kept), which signoff
+`layout/reduce_pex.py` (fingers and resistor segments merged, the wiring capacitance kept), which signoff
 matches against the schematic and against Magic's capacitance; the other blocks are schematics with
 estimated wire loads. signoff's values.csv names these figures' netlist 'schematic' where only the core is
 extracted; the tables here name the extracted cell from the configuration. The drawn core is also judged

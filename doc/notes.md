@@ -266,8 +266,9 @@ of the ranges in `doc/crossings.md`.
   18 s against 2.4 s, with fingers and segments already merged). With KLU (`klu` in `[spice] options`) the
   factorisation takes 3 s and the clock's edges agree with the sparse solver's within 0.01 ns.
 - Fix: every loop bench simulates the drawn core, Magic's extraction reduced by layout/reduce_pex.py
-  (`make extract`): 111 MOS fingers as 40 devices, 58 rppd segments as 6 resistors, 691 wiring capacitors of
-  1258 fF kept (parallel ones added). signoff matches it against the schematic and Magic's capacitance.
+  (`make extract`): 111 MOS fingers as 40 devices, 58 rppd segments as 6 resistors, 821 wiring capacitors as
+  691 (parallel ones added), 1257.8 of Magic's 1259.6 fF. signoff matches it against the schematic and Magic's
+  capacitance.
   The 3 us run took 62 s with KLU (the schematic core 59 s). The reduction drops the contact resistance of
   each joint of a resistor's segments (140 ohm, 0.6% of the longest); the converter's balance on bench core
   reads 1.9689 MHz with Magic's netlist and 1.9687 MHz with the reduced one (typical). In the loop, 12 us from

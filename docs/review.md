@@ -22,7 +22,7 @@ low (bookkeeping).
 | DR-11 supply-current shares didn't add up | 112 against 110 uA | low | 115 uA | rows `oa_idd`, `vco_idd`, `fvc_idd`, `pg_idd`, `div2_idd`; locked row `idd` |
 | DR-12 drift shares exceed the 0.5% stretch | 1.1 to 1.3% of shares | low | none: the stretch needs a chopped op-amp and edge-matched drivers, not built | stretch row `drift_stretch` (printed, gates nothing) |
 | DR-13 CI budget failed in practice | 555 core-min, 89 min on 8 cores | high | kit flip-flop replaced by the project's divider; near-lock start with the supply up; records sized in periods; KLU; the step-control failure narrowed to a Newton iterate that goes non-finite at an edge and that every retry starts from (OSDI models start from the last iterate); trtol=1 kept, so the loop costs about 20 s of one core a microsecond | `.ci/run` prints wall and CPU time; doc/notes.md "Timestep too small in the whole loop: a NaN that every retry starts from"; pending row `ci_time` |
-| Own: the core was schematic in the loop | drift and ripple are specified on the extracted core; Magic's extraction in the loop cost 2.3 to 2.7 times the schematic | high | core drawn by layout/core.py (common-centroid C1/C2 with dummy ring, interdigitated pair and mirrors, S2 beside its dummy); every loop bench simulates its extraction with fingers and resistor segments merged and every capacitor kept (layout/reduce_pex.py, `make extract`), with KLU for the denser matrix: about the schematic's cost | signoff's match of that netlist against the schematic and Magic's capacitance (the `extracted` key of core); the locked rows on the extracted core in the sign-off run; signoff/core.toml: drc, lvs, row `balance`; planted fault `c1_strap_missing` must fail lvs; Magic's netlist against the reduced one in the loop, 0.04% apart (doc/notes.md, "Extracted core in the loop") |
+| Own: the core was schematic in the loop | drift and ripple are specified on the extracted core; Magic's extraction in the loop cost 2.3 to 2.7 times the schematic | high | core drawn by layout/core.py (common-centroid C1/C2 with dummy ring, interdigitated pair and mirrors, S2 beside its dummy); every loop bench simulates its extraction with fingers and resistor segments merged and the wiring capacitance kept (layout/reduce_pex.py, `make extract`), with KLU for the denser matrix: about the schematic's cost | signoff's match of that netlist against the schematic and Magic's capacitance (the `extracted` key of core); the locked rows on the extracted core in the sign-off run; signoff/core.toml: drc, lvs, row `balance`; planted fault `c1_strap_missing` must fail lvs; Magic's netlist against the reduced one in the loop, 0.04% apart (doc/notes.md, "Extracted core in the loop") |
 | Own: the iref pin sits at 0.71 to 0.86 V | the bench's 100 Meg takes 0.44 to 0.54% of Iref, above the 0.3% share | medium | none: a pin near 0.5 V gave 1.3 to 2.3% mirror error (doc/notes.md, "Charge mirror error"); the loss stays inside lock_error's 3% | locked row `lock_error` |
 | Own: mc and drift averaged the settling tail | 20 to 30 us of a loop still settling; a first charge phase cut short set the clock 7% off; drift's starts 0.1 to 19% off at the other temperatures | medium | ck-high start; vctl at the lock of the corner and temperature (bench lockv); mc 36 periods, drift 30; mc prints window_drift_pct for each sample | bench mc (window_drift_pct, every sample of the sign-off run); lockv at slow (every start within 0.25%); 40-period mc records at typical (doc/notes.md, "Near-lock start: the first charge phase"); sign-off run of commit c28a955: window_drift_pct 0.048% at most over 30 samples, drift starts within 0.1% |
 | Own: vco bench too short at ss with bcs passives | fewer than 11 edges at 0.70 and 0.85 V | medium | runs sized from the floor's period | doc/crossings.md |
