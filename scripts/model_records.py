@@ -15,7 +15,8 @@ and the model's locked frequency at -40, 27 and 85 C is printed beside the ramp'
     python3 scripts/model_records.py [--config signoff/rhotick.toml] [--out build/model_records] [--doc doc]
 
 The run folders and the traces stay in --out; the plots need matplotlib (without it they are skipped and
-said so). Figures are from the model, with parameters from the schematic netlist.
+said so). Figures are from the model, with parameters from the netlists that the configuration names (in
+signoff/rhotick.toml the core is its extracted netlist).
 """
 
 from __future__ import annotations

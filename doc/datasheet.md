@@ -180,12 +180,12 @@ gap 6.15 ns. With the planted fault mirror_wide (the charge mirror at twice the 
 schematic) the converter gain reads 2.913 V/us, 88% up, and the clock 3.484 MHz on the model against 3.734 MHz
 on the transistors (design run of bench model at typical, extracted core, 2026-12-24).
 
-Records on the model outside CI (`make model-records`, design run of 2026-12-23 on the schematic core;
-parameters extracted by block simulations at typical process, 1.2 V, at -40, 27 and 85 C and at 1.08 V, interpolated in
-temperature): a 20 ms ramp from -40 to 85 C moves the clock by 0.115% against its 27 C value; a supply step
-from 1.2 to 1.08 V moves it from 2.0313 to 2.0232 MHz (-0.40%), with a peak of +3.5% about 0.5 us after the
-step, within 0.1% of final 9.8 us after it. These are model figures; no transistor supply step or ramp was
-run against them.
+Records on the model outside CI (`make model-records`, design run of 2026-12-24 after the sign-off run of
+commit c28a955; parameters extracted by block simulations on the extracted core at typical process, 1.2 V,
+at -40, 27 and 85 C and at 1.08 V, interpolated in temperature): a 20 ms ramp from -40 to 85 C moves the
+clock by 0.113% against its 27 C value (1.97015 to 1.97251 MHz); a supply step from 1.2 to 1.08 V moves it
+from 1.97238 to 1.9635 MHz (-0.45%), with a peak of +3.46% about 0.5 us after the step, within 0.1% of final
+9.6 us after it. These are model figures; no transistor supply step or ramp was run against them.
 
 ![model, temperature ramp](model_temp.png)
 
