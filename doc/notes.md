@@ -392,3 +392,14 @@ of the ranges in `doc/crossings.md`.
   with the supply source at 0 V and vctl set by .ic to its rail (loop) or to 0 V (startup). Not examined
   further; their figures (lock_time, lock_time_low, freq, lock_error, idd) come from the record after the
   supply ramp.
+
+## A smaller C2 against the records' length (design runs only; the circuit keeps 5 pF)
+- Why: every record of the loop benches is set by the loop's settling, 0.16 to 0.18 of the error removed a
+  cycle with C2 = 5 pF, and the records are most of CI's time (pending row ci_time).
+- Runs (scratch clone, schematic core, C2 as five units, 2.5 pF, 2026-12-24): pm 84.6 deg at typical and
+  77.8 deg at fast (72.5 with 5 pF); mc at typical, two samples, 40 periods: the error fell by 0.63 to 0.68 a
+  cycle (0.82 with 5 pF), window_drift_pct 0.0004 and 0.0009%; loop at slow from vctl's top rail: lock
+  13.4 us (11.5 with 5 pF; the clock overshoots by 3% and comes back), lock_error 0.69%.
+- Reading: half the cycles to settle, so the mc, drift and ripple records could be about half as long. Not
+  taken: it redraws the common-centroid capacitor array (C1's two units with five of C2's), and every row
+  would have to be run again on the extracted core.
