@@ -4,8 +4,11 @@ A command bench with no row: `signoff sim signoff/rhotick.toml lockv --corner CO
 writes the drift bench's deck (bench/drift.py: the corner header at that temperature, the cells' netlist and
 the body of the mc bench, started near lock) with an 18 us record that also writes vctl, and runs the five in
 parallel (LOCKV_JOBS, default 5). It prints vctl_<T>_mv, the mean of vctl over the last 8 clock periods, and
-freq_<T>_mhz. From a start within 15% the loop's error is below 0.01% of that after 36 cycles (0.16 of it
-removed a cycle), so 18 us reads the locked value to a fraction of a millivolt.
+freq_<T>_mhz. The loop removes about 0.16 of its error a cycle, so 18 us (36 cycles) leaves 0.2% of the
+start's error: from the corner's own vctl at the other temperatures (up to 19% off at slow) the first runs'
+last 8 periods still moved by up to 0.26%, a millivolt or so of vctl; run again from the fitted table, every
+start was within 0.25% and they moved by 0.003% at most (doc/notes.md, "Near-lock start: the first charge
+phase").
 """
 
 from __future__ import annotations
@@ -48,9 +51,7 @@ def run(folder: str, text: str) -> tuple[float, float] | str:
     vdd = float(drift.env("SIGNOFF_VDD"))
     edges = clock.crossings(record.time, record.column("v(clk)"), vdd / 2)
     t0, t1 = edges[-1 - LAST], edges[-1]
-    keep = [(t, v) for t, v in zip(record.time, record.column("v(xdut.vctl)")) if t0 <= t <= t1]
-    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(keep, keep[1:]))
-    return freq, area / (t1 - t0)
+    return freq, clock.mean_over(record.time, record.column("v(xdut.vctl)"), t0, t1)
 
 
 def main() -> int:

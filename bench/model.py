@@ -43,8 +43,8 @@ from measure import clock  # noqa: E402
 
 LAST = 8                # periods averaged for the transistor loop's locked frequency, as in the mc bench
 LOOP_US = 20            # the transistor loop's record: a 14 us record left the slow corner 0.33% short
-                        # of lock (the near-lock start is 7% off there, the loop removes 0.16 of it a cycle;
-                        # design run of this bench at slow, 2026-12-23)
+                        # of lock when the near-lock start was 7% off there (design run of this bench at slow,
+                        # 2026-12-23); the start is now within 0.25% (bench/near_lock.sp), and 20 us stays
 MODEL_LAST = 20         # periods averaged for the model's locked frequency
 MODEL_TSTOP_US = 60     # the model's record from power-up
 VREF = 0.4              # V, the bench's reference (bench/fixture.sp, bench/model_fvc.sp)
