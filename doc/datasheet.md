@@ -243,6 +243,7 @@ The drawn core (`layout/core.py`, 215.1 x 212.5 um; picture by `scripts/plot_lay
 ## Open items
 
 `signoff/pending` lists every figure not met yet and every part not built, with its reason; the sign-off
-run prints it. At the sign-off run of commit c28a955: CI is over its time aim; signoff's table names the
+run prints it. At the sign-off run of commit c28a955: CI is over its time aim; the stretch row drift_stretch
+is missed at slow (0.507%); signoff's table names the
 extracted-core figures 'schematic' (a tool row). The plots and tables above are generated from one sign-off
 run by `make datasheet-plots` and `scripts/datasheet_table.py`.
