@@ -1,18 +1,24 @@
 vco bench: ring frequency against vctl, lock point, slope at lock, supply sensitivity, current
-* The vco with its real load: div2, whose clk drives a kit buffer and 50 fF. Supply through 0.5 ohm
-* and 1 nH, ramped over 0.5 us (the ring and the flip-flop start from the ramp, no operating point).
+* The vco with its real load: div2, whose clk drives a kit buffer and 50 fF. The supply is the SoC's
+* shared domain, as bench/fixture.sp feeds the whole IP: the source through the package lead (0.5 ohm,
+* 1 nH) to the domain's decoupling (1 nF with 0.1 ohm), then 1 ohm of grid to the pin; ramped over
+* 0.5 us (the ring and the flip-flop start from the ramp, no operating point).
 * Time step at most 2 ns: with 10 ns steps the flip-flop's edges stopped the run (timestep too small).
 * ib: 1.6 uA from vdd into the pin, ramped with the supply as the converter's mirror is, 100 Meg and
 * 1 pF beside it. vctl through 10 kohm.
-* Each point is a short transient; the ring frequency is 10 periods of ck4 after 1.2 us of settling.
+* Each point is a short transient; the ring frequency is 5 periods of ck4 after 1.2 us of settling (a
+* transient run has no device noise, so 5 periods read what 10 did within 0.01%).
 * f0 = 4 MHz / cmim_scale, the ring's lock frequency at the corner's MIM cap.
 * Figures: fmax_ratio = f(0.25 V)/f0, floor_ratio = f(vdd - 0.2 V)/f0, vctl_lock_v (f = f0, by
 * interpolation of ln f between the two points around f0), slope_per_v = |dlnf/dvctl| at lock (runs at
 * vctl_lock -/+ 25 mV), s_supply = |dlnT/dlnvdd| at lock (runs at 0.98 and 1.02 vdd), idd_ua = mean
-* supply current at lock over the 10 periods: vco, its 1.6 uA ib and div2 with its buffers.
+* supply current at lock over the 5 periods: vco, its 1.6 uA ib and div2 with its buffers.
 Vsup vsup 0 PWL(0 0 0.5u {vdd})
 Rsup vsup vdd1 0.5
-Lsup vdd1 vdd 1n
+Lsup vdd1 vdom 1n
+Rdec vdom vdec 0.1
+Cdec vdec 0 1n
+Rgrid vdom vdd 1
 Iib vdd ib PWL(0 0 0.5u 1.6u)
 Rib ib 0 100Meg
 Cib ib 0 1p
@@ -76,7 +82,7 @@ let tper = 250e-9
 let vnom = -1
 let cms = -1
 * order of the runs: 0.25 V first (it reads vdd and cmim_scale), then vdd - 0.2 V (the floor, the slowest
-* the ring runs), then 0.4 to 0.85 V, each run long enough for 11 periods at 1.1 times the floor's period
+* the ring runs), then 0.4 to 0.85 V, each run long enough for 6 periods at 1.1 times the floor's period
 let ord = vector(6)
 let ord[1] = 5
 let ord[2] = 1
@@ -88,14 +94,14 @@ while i < npt
   let k = ord[i]
   let vv = vc[k]
   alter vctl_src dc = $&vv
-* the first run: 11 periods of 1.6 times 250 ns; at vdd - 0.2 V 11 periods at 0.15 f0 (under the row's
-* 0.2 f0, so a low floor still reads as a figure); between them 11 periods at 1.1 times the floor's
-  let tstop = 1.5e-6 + 11*1.6*tper
+* the first run: 6 periods of 1.6 times 250 ns; at vdd - 0.2 V 6 periods at 0.15 f0 (under the row's
+* 0.2 f0, so a low floor still reads as a figure); between them 6 periods at 1.1 times the floor's
+  let tstop = 1.5e-6 + 6*1.6*tper
   if k eq 5
-    let tstop = 1.5e-6 + 11*cms/(0.15*4e6)
+    let tstop = 1.5e-6 + 6*cms/(0.15*4e6)
   end
   if i > 1
-    let tstop = 1.5e-6 + 11*1.1/fr[5]
+    let tstop = 1.5e-6 + 6*1.1/fr[5]
   end
   tran 1n $&tstop 0 2n
   if k eq 0
@@ -107,10 +113,10 @@ while i < npt
   let t1 = -1
   let t11 = -1
   meas tran t1 when v(ck4)=$&half rise=1 td=1.2u
-  meas tran t11 when v(ck4)=$&half rise=11 td=1.2u
+  meas tran t11 when v(ck4)=$&half rise=6 td=1.2u
   if t1 > 0
     if t11 > t1
-      let tper = (t11 - t1)/10
+      let tper = (t11 - t1)/5
       let fr[k] = 1/tper
     else
       let nerr = nerr + 1
@@ -161,7 +167,7 @@ if vlock < 0
 end
 echo "vctl_lock_v = $&vlock"
 * at lock: current and the frequency check, then -/+ 25 mV for the slope
-let tstop = 1.5e-6 + 11*1.3*(1/f0)
+let tstop = 1.5e-6 + 6*1.3*(1/f0)
 alter vctl_src dc = $&vlock
 * 1 ns steps in this run: at the slow corner a 2 ns run at one lock value stopped in the supply ramp
 * (timestep too small at the supply lead, 0.38 us into the ramp); the 1 ns run there went through
@@ -169,7 +175,7 @@ tran 0.5n $&tstop 0 1n
 let t1 = -1
 let t11 = -1
 meas tran t1 when v(ck4)=$&half rise=1 td=1.2u
-meas tran t11 when v(ck4)=$&half rise=11 td=1.2u
+meas tran t11 when v(ck4)=$&half rise=6 td=1.2u
 let idd_ok = 0
 if t1 > 0
   if t11 > t1
@@ -195,10 +201,10 @@ while j < 2
   let t1 = -1
   let t11 = -1
   meas tran t1 when v(ck4)=$&half rise=1 td=1.2u
-  meas tran t11 when v(ck4)=$&half rise=11 td=1.2u
+  meas tran t11 when v(ck4)=$&half rise=6 td=1.2u
   if t1 > 0
     if t11 > t1
-      let fsl[j] = 10/(t11 - t1)
+      let fsl[j] = 5/(t11 - t1)
       let slope_ok = slope_ok + 1
     end
   end
@@ -224,10 +230,10 @@ while j < 2
   let t1 = -1
   let t11 = -1
   meas tran t1 when v(ck4)=$&hs rise=1 td=1.2u
-  meas tran t11 when v(ck4)=$&hs rise=11 td=1.2u
+  meas tran t11 when v(ck4)=$&hs rise=6 td=1.2u
   if t1 > 0
     if t11 > t1
-      let tsu[j] = (t11 - t1)/10
+      let tsu[j] = (t11 - t1)/5
       let s_ok = s_ok + 1
     end
   end

@@ -1,20 +1,31 @@
 * vco: five-stage current-starved ring, 4 MHz at lock, running faster as vctl falls (Kvco < 0).
-* Ports: vdd vss vctl (integrator output, V-to-I gate) ib (1.6 uA sourced into the pin by the
-* converter) ck4 (ring clock to div2).
+* Ports: vdd vss vctl (integrator output) ib (1.6 uA sourced into the pin by the converter) ck4 (ring
+* clock to div2).
+*
+* Input filter. vctl reaches the V-to-I gate vg through rppd and a cap_cmim to vss, a pole near 0.6 MHz:
+* the op-amp's output follows vdd at the supply ripple's 3.3 MHz, and the ring, with its steep slope, turns
+* vctl's mean over a period into period (the plan's design review, DR-18). The pole passes the
+* integrator's once-a-cycle step within the cycle (tau 265 ns against 500 ns), and the gate draws no DC.
 *
 * Bias. ib enters an NMOS diode. Two matched degenerated NMOS followers turn voltages into currents:
-* A (gate vctl) sinks I_A = (vctl - Vgs_A)/Ra from a PMOS diode (pv); B (gate vx = ib x Rx, a fixed
-* internal voltage) sinks I_B = (vx - Vgs_B)/Rb from node y. At y a copy of ib (I0', 0.92 uA) and I_B
+* A (gate vg) sinks I_A = (vg - Vgs_A)/Ra from a PMOS diode (pv); B (gate vx = ib x Rx, a fixed
+* internal voltage) sinks I_B = (vx - Vgs_B)/Rb from node y. At y a copy of ib (I0', 1.44 uA) and I_B
 * are sunk and the PMOS copy of I_A is sourced: the PMOS diode pr at y carries I0' + I_B - I_A, and
 * none once I_A exceeds I0' + I_B. That remainder and a floor current (ib / 4, independent of vctl,
 * DR-1) add in the NMOS diode nst; pst is its PMOS twin. nst and pst gate the starving devices of
 * every stage, so the ring current is I0' + I_B - I_A + I_floor: vctl up, ring slower.
+* Slope (the architecture, Loop gain per cycle; DR-14): the loop removes g = 0.08 /V x |dlnf/dvctl| of its
+* error a cycle, so the ring's slope at lock sets how fast every record settles. |dlnf/dvctl| is
+* (1/(Ra + 1/gm_A)) over the ring current at lock; Ra of 450 squares (about 117 kohm) gives about 4.6 /V at
+* typical and 4.1 /V at fast, where the ring's lock current is largest (g 0.33 to 0.39).
+* Range: at vctl = 0.25 V A is nearly off, so the ring's maximum is I0' + I_B + I_floor, 1.8 to 2.2 times
+* its lock current; with the slope above that puts the lock 0.2 to 0.3 V above 0.25 V (0.52 V typical,
+* 0.54 V slow, 0.44 V fast in a DC study of the ring current, 2026-12-24, schematic), inside the op-amp's
+* output range, and the maximum under 2.5 f0 (DR-2) and over 1.6 f0 (DR-21).
 * Why B: the threshold of A moves the curve along vctl by about 0.19 V between the slow and fast
-* corners; B's threshold moves I_B by the same voltage over Rb (Rb < Ra), so the lock point stays
-* between 0.6 and 0.66 V at the three corners (0.41 to 0.67 V with A alone), and the ring's maximum,
-* I0' + I_B + I_floor (vctl below A's threshold), rises at the fast corner, where the ring needs more
-* current for 4 MHz. The maximum stays bounded (DR-2): vx and Rb are fixed, so I_B is; at vctl = 0
-* the ring current is 1.7 to 2.0 times its lock value at the three corners (DC), under 2.5.
+* corners; B's threshold moves I_B by the same voltage over Rb, so the lock point moves by 0.1 V over the
+* three corners where A alone would move it twice as far, and the ring's maximum rises at the fast corner,
+* where the ring needs more current for 4 MHz.
 * The stage delay is C times the swing to the next stage's threshold over the starved current, so
 * the period follows C (cap_cmim, tracking C1's corner) and barely follows vdd (DR-9).
 .subckt vco vdd vss vctl ib ck4
@@ -23,9 +34,9 @@
 * ib diode: long channel (l=4u) for matching with its copies; W/L = 1/2 puts the pin near 0.3 V
 * (above 0.15 V at fast, below vdd - 0.4 V at slow).
 XMib ib ib vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* I0': a 0.575 copy of ib (0.92 uA), sunk from the subtraction node y; with I_B it sets the ring's
+* I0': a 0.9 copy of ib (1.44 uA), sunk from the subtraction node y; with I_B it sets the ring's
 * maximum and, against I_A, the lock point.
-XMn0 y ib vss vss sg13_lv_nmos w=1.15u l=4u ng=1 ad=0.391p as=0.391p pd=2.98u ps=2.98u
+XMn0 y ib vss vss sg13_lv_nmos w=1.8u l=4u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 * 1:1 copy of ib into the PMOS diode p0, the reference of the floor and of vx.
 XMnf p0 ib vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * p0: PMOS diode of four 2u/2u fingers; the floor copy is one such finger (ib / 4 = 0.4 uA), so the
@@ -41,17 +52,21 @@ XRx vx vss vss rppd w=0.5u l=490u
 XCvx vx vss cap_cmim w=5u l=5u
 
 * --- V-to-I (A), threshold replica (B) and subtraction ----------------------------------------------
-* A: wide (W/L = 4) so its Vgs stays near threshold; I_A = (vctl - Vgs_A)/Ra.
-XMv pv vctl rs vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* Ra: rppd, 1120 squares, about 290 kohm: |dlnf/dvctl| near 2 /V at lock.
-XRdeg rs vss vss rppd w=0.5u l=560u
+* Input filter: rppd, 510 squares (about 133 kohm), and a 36.5u x 36.5u cap_cmim (about 2 pF, bottom
+* plate on vss), a pole near 0.6 MHz.
+XRf vctl vg vss rppd w=0.5u l=255u
+XCf vg vss cap_cmim w=36.5u l=36.5u
+* A: wide (W/L = 4) so its Vgs stays near threshold and 1/gm small beside Ra; I_A = (vg - Vgs_A)/Ra.
+XMv pv vg rs vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Ra: rppd, 450 squares, about 117 kohm: |dlnf/dvctl| near 4.6 /V at lock at typical (above).
+XRdeg rs vss vss rppd w=0.5u l=225u
 * B: the geometry of A, so its Vgs tracks A's; gate at vx, drain on y.
 XMB y vx rb vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* Rb: rppd, 680 squares, about 177 kohm; less than Ra, so I_B gains at the fast corner what the
-* ring's lock current and A's lower threshold ask for (I_B about 0.7 uA slow, 1.1 uA typical,
-* 1.5 uA fast).
-XRb rb vss vss rppd w=0.5u l=340u
-* pv: PMOS diode taking I_A; wide (W/L = 8) for a small Vsg, so pv stays high enough for rs.
+* Rb: rppd, 600 squares, about 156 kohm; with I0' it sets the ring's maximum (I_B about 1.2 uA at
+* typical), and its threshold term lifts I_B at the fast corner, whose ring needs more current.
+XRb rb vss vss rppd w=0.5u l=300u
+* pv: PMOS diode taking I_A (up to about 6 uA at vdd - 0.2 V); wide (W/L = 8) for a small Vsg, so pv
+* stays high enough for rs.
 XMpv pv pv vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * 1:1 copy of I_A into y.
 XMpy y pv vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
