@@ -2,7 +2,7 @@
 
 A command bench. For each temperature it writes a deck of the kit's corner header ($SIGNOFF_HEADER, with
 its .temp replaced), the cells' netlist ($SIGNOFF_NETLIST) and the body of the mc bench (the IP in its
-fixture, started near lock with the supply up, 30 clock periods), runs ngspice in a folder of its own under $SIGNOFF_DIR, and reads the
+fixture, started near lock with the supply up, 12 clock periods), runs ngspice in a folder of its own under $SIGNOFF_DIR, and reads the
 clock with the measurement code. It prints freq_<T>_mhz for each temperature and
 drift_pct = 100 * max |f(T)/f(27 C) - 1|, and exits non-zero when any simulation or measurement fails.
 """
@@ -54,8 +54,9 @@ def deck(header: str, netlist: str, body: list[str], temp: int) -> str:
             line = f".include {os.path.join(ROOT, words[1])}"
         if line.strip().lower() == ".end":
             # bench/near_lock.sp picks the start's vctl by the temperature tnl, so every start is within 0.3%
-            # of lock (bench/lock_vctl.py) and 30 periods settle it; the last .param wins
-            lines.append(f".param tnl={temp} nper=30")
+            # of lock (bench/lock_vctl.py): 5 cycles at g = 0.34 bring that within 0.05%, and 4 more are the
+            # settled window, so 12 periods; the last .param wins
+            lines.append(f".param tnl={temp} nper=12")
             ended += 1
         lines.append(line)
     if ended != 1:

@@ -2,13 +2,12 @@
 
 A command bench with no row: `signoff sim signoff/rhotick.toml lockv --corner CORNER`. For each temperature it
 writes the drift bench's deck (bench/drift.py: the corner header at that temperature, the cells' netlist and
-the body of the mc bench, started near lock) with an 18 us record that also writes vctl, and runs the five in
+the body of the mc bench, started near lock) with a 12 us record that also writes vctl, and runs the five in
 parallel (LOCKV_JOBS, default 5). It prints vctl_<T>_mv, the mean of vctl over the last 8 clock periods, and
-freq_<T>_mhz. The loop removes about 0.16 of its error a cycle, so 18 us (36 cycles) leaves 0.2% of the
-start's error: from the corner's own vctl at the other temperatures (up to 19% off at slow) the first runs'
-last 8 periods still moved by up to 0.26%, a millivolt or so of vctl; run again from the fitted table, every
-start was within 0.25% and they moved by 0.003% at most (doc/notes.md, "Near-lock start: the first charge
-phase").
+freq_<T>_mhz. The loop removes 0.34 to 0.38 of its error a cycle (the ring's slope of 4.3 to 4.7 /V, bench vco),
+so 12 us (24 cycles) leaves 5e-5 of the start's error: a start 20% off ends within 0.01%. The table of
+bench/near_lock.sp was read by this bench from starts at the vco bench's lock point (doc/notes.md, "Lock vctl
+table for the steeper ring").
 """
 
 from __future__ import annotations
@@ -23,7 +22,7 @@ import drift  # noqa: E402
 from measure import clock  # noqa: E402
 
 LAST = 8
-RECORD = "18u"
+RECORD = "12u"
 
 
 def body() -> list[str]:

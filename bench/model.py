@@ -3,7 +3,7 @@ the transistor loop's, at the corner.
 
 A command bench. At the corner that signoff sets, it
   1. simulates the vco with div2 (bench/model_vco.sp): the ring frequency at six control voltages and the
-     supply slope at 0.65 V;
+     supply slope at 0.50 V;
   2. simulates the pulse generator and core at two clock periods with real clock edges through a kit buffer
      (bench/model_fvc.sp): V_C1 at the end of the charge phase against the half period (gain and offset),
      the integrator's step per cycle against V_C1 (step ratio and offset: the balance point, measured), and
@@ -48,7 +48,7 @@ LOOP_US = 20            # the transistor loop's record: a 14 us record left the 
 MODEL_LAST = 20         # periods averaged for the model's locked frequency
 MODEL_TSTOP_US = 60     # the model's record from power-up
 VREF = 0.4              # V, the bench's reference (bench/fixture.sp, bench/model_fvc.sp)
-SETTLE = 150e-9         # settling after each step of the vco deck
+SETTLE = 2e-6           # settling after each step of the vco deck (its input filter, bench/model_vco.sp)
 FIRST_WINDOW = 1.2e-6   # the vco deck's first window starts after the supply ramp and the ring's start
 CYCLES = (1, 2, 3)      # converter cycles read (cycle 0 starts from the operating point)
 SETTINGS = re.compile(r"vdd0|t0|vref|vco_v[0-9]")   # parameters that the corner and the decks set: in
@@ -127,7 +127,7 @@ def first_after(edges: list[float], t: float, what: str) -> float:
 
 # --- 1. ring ----------------------------------------------------------------------------------------------------
 def ring(folder: str, vdd: float, body: list[str]) -> dict[str, float]:
-    """Ring (ck4) frequency at each vctl point, MHz, and the supply slope dln f/dvdd at the point v4."""
+    """Ring (ck4) frequency at each vctl point, MHz, and the supply slope dln f/dvdd at the point v3."""
     par = params_of(body)
     try:
         points = [par["v1"], par["v2"], par["v3"], par["v4"], par["v5"], vdd - par["vfloor"]]

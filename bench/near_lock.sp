@@ -5,9 +5,9 @@
 *   vctl    the loop's locked value at the corner's process and supply and at the temperature tnl (the
 *           corner's own; bench/drift.py sets each of its temperatures): a quadratic in tnl through the
 *           values that bench/lock_vctl.py read at -40, 0, 27, 55 and 85 C (`signoff sim
-*           signoff/rhotick.toml lockv --corner CORNER`, extracted core, 2026-12-24; slow from a second
-*           run started from the first run's fit; residuals under 0.25 mV). The corners are told apart by
-*           their supply. A mismatch sample starts off its own lock by the ring's mismatch alone
+*           signoff/rhotick.toml lockv --corner CORNER`, extracted core, ring of slope 4.3 to 4.7 /V,
+*           2026-12-24; residuals under 0.1 mV, 0.05% of frequency). The corners are told apart by their
+*           supply. A mismatch sample starts off its own lock by the ring's mismatch alone
 *   sum     Vref, where the integrator holds it
 *   c1      empty: the converter's reset phase (phr) holds it there while ck is high
 *   o1..o5  the ring, one node set against its input (o5 low with o4 low), so it runs from the first step
@@ -23,9 +23,9 @@
 .param up=1
 .param tnl = {vdd < 1.14 ? -40 : (vdd > 1.26 ? 85 : 27)}
 .param dtl = {tnl - 27}
-.param vctl0 = {1m * (vdd < 1.14 ? 682.41 + 1.0385*dtl - 3.87e-4*dtl*dtl
-+                            : (vdd > 1.26 ? 600.80 + 0.2049*dtl + 9.94e-4*dtl*dtl
-+                                          : 664.01 + 0.4724*dtl + 3.63e-4*dtl*dtl))}
+.param vctl0 = {1m * (vdd < 1.14 ? 557.12 + 0.1233*dtl - 2.30e-4*dtl*dtl
++                            : (vdd > 1.26 ? 458.88 - 0.2437*dtl + 3.63e-4*dtl*dtl
++                                          : 517.53 - 0.1264*dtl + 8.96e-5*dtl*dtl))}
 .ic v(xdut.vctl)={vctl0} v(xdut.xcore.sum)=0.4 v(xdut.xcore.xfvc_c1)=0
 .ic v(xdut.xvco.o1)={vdd} v(xdut.xvco.o2)=0 v(xdut.xvco.o3)={vdd} v(xdut.xvco.o4)=0 v(xdut.xvco.o5)=0
 .ic v(xdut.xdiv.q)={vdd} v(xdut.xdiv.s)=0 v(xdut.xdiv.m)={vdd} v(xdut.xdiv.mb)=0 v(xdut.xdiv.d)=0

@@ -47,7 +47,7 @@ module rhotick_model (
   // --- ring: frequency of ck4 at NPT control voltages, supply and temperature slopes
   real vco_v [NPT] = '{0.25, 0.45, 0.55, 0.65, 0.75, 1.0};                     // vctl, V
   real vco_f [NPT] = '{7.40036, 5.82122, 4.96645, 4.10072, 3.23832, 1.48557};  // ring, MHz
-  real vco_ks  = -0.350412;  // dln f / dvdd at 0.65 V, 1/V (runs at 0.98 and 1.02 vdd)
+  real vco_ks  = -0.350412;  // dln f / dvdd next to lock (bench point v3), 1/V (runs at 0.98 and 1.02 vdd)
   real vco_kt1 = 0.0;        // dln f / dT, 1/C (0: the bench extracts at its corner's temperature only)
   real vco_kt2 = 0.0;        // 1/C^2
 

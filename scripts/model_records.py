@@ -6,7 +6,7 @@ The model's parameters against temperature and supply come from the model bench'
 `signoff sim CONFIG model --corner typical --at ...` at -40, 27 and 85 C on 1.2 V and at 27 C on 1.08 V, one
 run at a time. Each converter parameter is the quadratic in temperature through its three values, with the
 slope between 1.2 and 1.08 V as its supply coefficient; the ring's temperature terms are those of its point
-at 0.65 V (next to lock), its supply slope the chord between 1.2 and 1.08 V at that point.
+at 0.50 V (next to lock), its supply slope the chord between 1.2 and 1.08 V at that point.
 The model (model/rhotick.sv in bench/model_tb.sv, Icarus) then runs
   temp  from power-up at -40 C, 1.2 V; the temperature ramps to 85 C from 60 us to 20060 us;
   step  from power-up at 27 C, 1.2 V; the supply steps to 1.08 V at 40 us; 90 us in all;
@@ -35,7 +35,7 @@ TEMPS = (-40.0, 27.0, 85.0)
 VDD = 1.2
 VDD_LOW = 1.08
 CONVERTER = ("conv_gain", "conv_offset", "step_ratio", "step_offset")
-RING_POINT = 3          # vco_v3 = 0.65 V
+RING_POINT = 2          # vco_v2 = 0.50 V
 RAMP = (60.0, 20060.0)  # us: from once the model has settled at -40 C; over 20 ms the loop lags the
                         # ring's temperature drift by 0.002%, over 2 ms it lagged by 0.02%
 STEP_AT = 40.0          # us: the model is within 0.001% of lock by then
