@@ -403,3 +403,49 @@ of the ranges in `doc/crossings.md`.
 - Reading: half the cycles to settle, so the mc, drift and ripple records could be about half as long. Not
   taken: it redraws the common-centroid capacitor array (C1's two units with five of C2's), and every row
   would have to be run again on the extracted core.
+
+## The loop removed a sixth of its error a cycle: the ring's slope raised (DR-14)
+- Seen: g = (C1/C2) x Vref x |dlnf/dvctl| = 0.08 /V x 1.9 to 2.1 /V = 0.15 to 0.17, so every loop record
+  needed 25 to 36 cycles to settle to 0.05%, and the sign-off run of commit c28a955 took 611 core-minutes.
+- Cause: the V-to-I device's degeneration (Ra, 1120 squares of rppd) set the ring's slope at lock; C1, C2
+  and Vref are the specification's.
+- Fix (circuit/vco.sp): Ra 450 squares, I0' 0.9 of ib (was 0.575), Rb 600 squares (was 680). A DC study of
+  the ring current against vctl (scratch deck, schematic vco, 2026-12-24) showed the trade: with Ra alone
+  lowered, the lock fell to 0.33 V at fast, where the V-to-I device still conducts at 0.25 V and the ring's
+  maximum came to 1.33 of its lock current (row vco_fmax: 1.6 at least, DR-21); raising I0' moves the lock
+  to 0.44 to 0.54 V and the maximum to 1.8 to 2.2 times the lock current. A narrower V-to-I device (1u/2u,
+  1u/4u) lowered the slope through its 1/gm and did not move the lock, since B tracks it.
+- Bench vco on the new ring (design runs, schematic, 2026-12-24):
+
+  | corner | vctl at lock | slope /V | fmax_ratio | floor_ratio | S | idd uA |
+  |---|---|---|---|---|---|---|
+  | typical | 0.508 | 4.72 | 2.23 | 0.371 | 0.35 | 15.9 |
+  | slow | 0.544 | 4.38 | 2.03 | 0.394 | 0.89 | 12.9 |
+  | fast | 0.434 | 4.28 | 1.86 | 0.318 | 0.66 | 20.9 |
+
+  g = 0.08 /V x slope: 0.38 / 0.35 / 0.34.
+- An rppd (510 squares) and a 2 pF cap_cmim to vss now filter vctl at the V-to-I gate, a pole near 0.6 MHz,
+  against the op-amp output's ripple (DR-18); the integrator's once-a-cycle step passes within the cycle
+  (tau about 0.27 us against 0.5 us). The model's vco deck settles 2 us after each step for it.
+
+## Bench vco: 'timestep too small' once on the SoC domain's supply
+- Seen: the first run of bench vco with the supply fed as the SoC's domain (lead, 1 nF with 0.1 ohm, 1 ohm of
+  grid; design run at typical, 2026-12-24) stopped at the 0.85 V point with "Timestep too small ... trouble
+  with node vdd1" (between the lead's 0.5 ohm and 1 nH), with trtol=1; slow and fast ran through.
+- After the bench was cut to 5 periods a point (shorter runs, so another step sequence) all three corners ran
+  through (3.4 min each, 2.8 to 2.9 core-minutes). This is evidence that the failure moves with the step
+  sequence (the divergence of "Timestep too small in the whole loop: a NaN that every retry starts from"),
+  not a cure; the sign-off run shows whether it holds.
+
+## Lock vctl table for the steeper ring
+- Seen: the near-lock starts' vctl table (0.60 to 0.68 V) was the old ring's; on the new ring it would have
+  started the loop 40% or more off lock.
+- Fix: bench lockv at the three corners (design runs, extracted core, 2026-12-24, 12 us records, starts at
+  the vco bench's lock with a guessed temperature slope, up to 5% off): vctl at lock 547.9 / 557.1 / 563.5 mV
+  (slow at -40, 27, 85 C), 526.4 / 517.5 / 510.5 mV (typical), 476.8 / 458.9 / 446.0 mV (fast); quadratic
+  fits in bench/near_lock.sp with residuals under 0.1 mV. Locked frequencies of those runs: 1.7749 MHz at
+  slow and -40 C (2.37% under Iref/(2 C1 Vref) with C1 x 1.1; the old loop bench's 1.87% read an unsettled
+  window, DR-24), 1.9735 MHz at typical, 2.1891 MHz at fast and 85 C.
+- Cost: the 15 runs took 81 core-minutes with the bare lead (about 26 s of one core a microsecond, eight
+  machines' worth of runs at once on 8 cores); 35,000 of the 61,000 time steps of the typical 27 C record
+  were 1 to 10 ps long, the lead's ringing after each edge (DR-15).
