@@ -446,6 +446,6 @@ of the ranges in `doc/crossings.md`.
   fits in bench/near_lock.sp with residuals under 0.1 mV. Locked frequencies of those runs: 1.7749 MHz at
   slow and -40 C (2.37% under Iref/(2 C1 Vref) with C1 x 1.1; the old loop bench's 1.87% read an unsettled
   window, DR-24), 1.9735 MHz at typical, 2.1891 MHz at fast and 85 C.
-- Cost: the 15 runs took 81 core-minutes with the bare lead (about 26 s of one core a microsecond, eight
-  machines' worth of runs at once on 8 cores); 35,000 of the 61,000 time steps of the typical 27 C record
+- Cost: the 15 runs took 81 core-minutes with the bare lead (about 26 s of one core a microsecond, with 15 runs and other
+  design runs sharing 8 cores); 35,000 of the 61,000 time steps of the typical 27 C record
   were 1 to 10 ps long, the lead's ringing after each edge (DR-15).
