@@ -12,7 +12,7 @@ A command bench. At the corner that signoff sets, it
      bench/model_tb.sv in Icarus and runs the model from power-up to lock at the corner's supply and
      temperature;
   4. simulates the transistor loop near lock (the body of bench/mc.sp, as bench/drift.py does, at the corner's
-     own temperature, with a 20 us record in place of its 30 periods and vctl written too; the mean of the last 8
+     own temperature, with a 7 us record in place of its 20 periods and vctl written too; the mean of the last 8
      periods);
 and prints the parameters, f_model_mhz, f_transistor_mhz and error_pct = 100 |f_model/f_transistor - 1|, with
 model_vctl_v and transistor_vctl_v (vctl at lock) and transistor_window_drift_pct (the second half of the
@@ -42,9 +42,9 @@ sys.path.insert(0, ROOT)
 from measure import clock  # noqa: E402
 
 LAST = 8                # periods averaged for the transistor loop's locked frequency, as in the mc bench
-LOOP_US = 20            # the transistor loop's record: a 14 us record left the slow corner 0.33% short
-                        # of lock when the near-lock start was 7% off there (design run of this bench at slow,
-                        # 2026-12-23); the start is now within 0.25% (bench/near_lock.sp), and 20 us stays
+LOOP_US = 7             # the transistor loop's record: the near-lock start is within 0.1% of lock
+                        # (bench/near_lock.sp), the loop removes 0.34 to 0.38 of its error a cycle, so 5 cycles
+                        # settle it to 0.05% and the averaged window follows; 14 periods at the slow corner
 MODEL_LAST = 20         # periods averaged for the model's locked frequency
 MODEL_TSTOP_US = 60     # the model's record from power-up
 VREF = 0.4              # V, the bench's reference (bench/fixture.sp, bench/model_fvc.sp)
@@ -236,7 +236,7 @@ def model(folder: str, params: dict[str, float], vdd: float, temp: float, costs:
 
 # --- 4. the transistor loop near lock ---------------------------------------------------------------------------
 def loop_body() -> list[str]:
-    """bench/mc.sp's body, 20 us in place of its 30 periods, with vctl written beside the clock."""
+    """bench/mc.sp's body, LOOP_US in place of its nper periods, with vctl written beside the clock."""
     edits = {"tran 0.5n $&tstop 0 2n": f"tran 0.5n {LOOP_US}u 0 2n",
              "save v(clk) i(vsup)": "save v(clk) i(vsup) v(xdut.vctl)",
              "wrdata clk.txt v(clk) i(vsup)": "wrdata clk.txt v(clk) i(vsup) v(xdut.vctl)"}
