@@ -1,13 +1,18 @@
 """Command line: read a bench's waveform and print its figures as `name = number`.
 
-    python3 -m measure loop   [--file F] [--vdd V] [--cmim-scale S] [--iref A] [--vref V]
+    python3 -m measure loop   [--file F] [--vdd V] [--cmim-scale S] [--iref A] [--vref V] [--start T]
     python3 -m measure mc     [--file F] [--vdd V] [--last N]
     python3 -m measure ripple [--file F] [--vdd V] [--last N] --ripple-from T
 
 Defaults come from the environment that signoff sets for a bench's post script: the waveform is
 $SIGNOFF_DIR/clk.txt, vdd is $SIGNOFF_VDD and the cap corner's factor is $SIGNOFF_CMIM_SCALE.
 The waveform holds `v(clk)` and, for the supply current, `i(vsup)` (ngspice's sign: negative when
-the source delivers current). Exit status 1, with the reason on stderr, when a figure can't be had.
+the source delivers current). Every locked frequency is the mean of a settled window
+(clock.settled_frequency). Exit status 1, with the reason on stderr, when a figure can't be had.
+
+    loop    freq_mhz, window_drift_pct, lock_error_pct, lock_us, g (the loop gain per cycle), idd_ua
+    mc      freq_mhz, window_drift_pct
+    ripple  f_quiet_mhz, dev_pct
 """
 
 from __future__ import annotations
@@ -19,7 +24,8 @@ import sys
 from measure import clock
 
 C1_NOMINAL = 1e-12   # the specification's C1
-LAST = 20            # periods averaged for the locked frequency and current (loop; --last for mc and ripple)
+LAST = 4             # settled periods averaged for the locked frequency and current (loop; --last for mc and
+                     # ripple): a transient run carries no device noise, and a settled loop repeats its period
 LOCK_BAND = 0.02     # lock: every later period within 2 % of final
 
 
@@ -36,7 +42,8 @@ def parse(argv: list[str]) -> argparse.Namespace:
     parser.add_argument("--cmim-scale", type=float, default=env_float("SIGNOFF_CMIM_SCALE"))
     parser.add_argument("--iref", type=float, default=1.6e-6)
     parser.add_argument("--vref", type=float, default=0.4)
-    parser.add_argument("--last", type=int, default=LAST, help="periods averaged (mc, ripple's quiet reference)")
+    parser.add_argument("--last", type=int, default=LAST,
+                        help="settled periods averaged (mc, ripple's quiet reference)")
     parser.add_argument("--start", type=float, default=0.0, help="start of the supply ramp, s")
     parser.add_argument("--ripple-from", type=float, default=None, help="ripple start, s")
     parser.add_argument("--ripple-min", type=float, default=20e-6, help="least ripple record, s")
@@ -51,37 +58,40 @@ def parse(argv: list[str]) -> argparse.Namespace:
     return args
 
 
+def ripple_figures(args: argparse.Namespace, record: clock.Record,
+                   pers: list[tuple[float, float]]) -> list[tuple[str, float]]:
+    if args.ripple_from is None:
+        raise clock.MeasureError("ripple needs --ripple-from")
+    quiet = [p for p in pers if p[0] <= args.ripple_from]
+    t_quiet = 1.0 / clock.settled_frequency(quiet, args.last)
+    stop = record.time[-1]
+    if stop - args.ripple_from < args.ripple_min:
+        raise clock.MeasureError(
+            f"ripple record {1e6 * (stop - args.ripple_from):.1f} us, under {1e6 * args.ripple_min:.0f} us")
+    dev = clock.peak_deviation(pers, t_quiet, args.ripple_from, stop)
+    out = [("f_quiet_mhz", 1e-6 / t_quiet), ("dev_pct", 100.0 * dev)]
+    return out
+
+
 def figures(args: argparse.Namespace) -> list[tuple[str, float]]:
     record = clock.read_record(args.file)
     clk = record.column("v(clk)")
     edges = clock.crossings(record.time, clk, args.vdd / 2, rising=True)
     pers = clock.periods(edges)
     if args.bench == "ripple":
-        if args.ripple_from is None:
-            raise clock.MeasureError("ripple needs --ripple-from")
-        quiet = [p for p in pers if p[0] <= args.ripple_from]
-        t_quiet = 1.0 / clock.frequency(quiet, args.last)
-        stop = record.time[-1]
-        if stop - args.ripple_from < args.ripple_min:
-            raise clock.MeasureError(
-                f"ripple record {1e6 * (stop - args.ripple_from):.1f} us, under {1e6 * args.ripple_min:.0f} us")
-        dev = clock.peak_deviation(pers, t_quiet, args.ripple_from, stop)
-        return [("f_quiet_mhz", 1e-6 / t_quiet), ("dev_pct", 100.0 * dev)]
+        return ripple_figures(args, record, pers)
     last = LAST if args.bench == "loop" else args.last
-    freq = clock.frequency(pers, last)
-    out = [("freq_mhz", freq * 1e-6)]
-    if args.bench == "mc":
-        # How far the clock still moved inside the averaged window: the second half's mean frequency against
-        # the first half's. A record long enough for the loop to settle shows a few hundredths of a percent.
-        half = last // 2
-        drift = clock.frequency(pers, half) / clock.frequency(pers[:-half], last - half) - 1.0
-        out.append(("window_drift_pct", 100.0 * abs(drift)))
+    freq = clock.settled_frequency(pers, last)
+    # How far the clock still moved inside the averaged window: the second half's mean frequency against
+    # the first half's, at most clock.SETTLE_TOL, or the figure above has failed.
+    out = [("freq_mhz", freq * 1e-6), ("window_drift_pct", 100.0 * abs(clock.window_drift(pers, last)))]
     if args.bench == "loop":
         if args.cmim_scale is None:
             raise clock.MeasureError("loop needs --cmim-scale or $SIGNOFF_CMIM_SCALE")
         ideal = args.iref / (2 * C1_NOMINAL * args.cmim_scale * args.vref)
         out.append(("lock_error_pct", 100.0 * abs(freq / ideal - 1.0)))
         out.append(("lock_us", 1e6 * clock.lock_time(pers, 1.0 / freq, LOCK_BAND, args.start)))
+        out.append(("g", clock.loop_gain(pers, 1.0 / freq, LOCK_BAND)))
         start, stop = pers[-LAST][0] - pers[-LAST][1], pers[-1][0]
         drawn = -clock.mean_over(record.time, record.column("i(vsup)"), start, stop)
         if drawn <= 0:

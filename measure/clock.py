@@ -1,16 +1,27 @@
-"""Clock measurement for rhotick: periods, frequency, lock time and period deviation.
+"""Clock measurement for rhotick: periods, frequency, lock time, loop gain and period deviation.
 
 Reads the waveform that a bench writes with ngspice's `wrdata` (with `wr_singlescale` and
 `wr_vecnames` set: a header line of names, then rows of `time value [value ...]`), finds the
 clock's threshold crossings by linear interpolation, and computes the figures of the
 specification. Every error figure is an absolute value. A record that is missing, garbled, has
-a broken time axis or too few edges raises MeasureError: it never yields a figure.
+a broken time axis or too few edges raises MeasureError: it never yields a figure. A locked
+frequency is read only from a settled window (the plan's design review, DR-24): one whose two
+halves agree within SETTLE_TOL.
 """
 
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+
+# A settled window: the mean frequency of its second half within 0.05 % of its first half's (DR-24).
+SETTLE_TOL = 5e-4
+# The loop gain per cycle is fitted over the periods whose error |T_n/T_final - 1| lies in [GAIN_LOW,
+# GAIN_HIGH]: under 1.5 % the loop is in its small-signal range, and under 0.1 % the final period's own
+# uncertainty (a settled window may still move by 0.05 %) is a sizeable part of the error.
+GAIN_HIGH = 0.015
+GAIN_LOW = 0.001
+GAIN_POINTS = 4      # least run of settling periods for the fit
 
 
 class MeasureError(Exception):
@@ -93,6 +104,75 @@ def frequency(pers: list[tuple[float, float]], last: int) -> float:
     return len(window) / sum(window)
 
 
+def window_drift(pers: list[tuple[float, float]], last: int) -> float:
+    """Signed drift inside the window of the last `last` periods: the mean frequency of its second half
+    (the last last//2 periods) over that of its first half, minus 1."""
+    need(pers, last, "periods")
+    if last < 2:
+        raise MeasureError(f"a window of {last} periods has no halves")
+    half = last // 2
+    return frequency(pers, half) / frequency(pers[:-half], last - half) - 1.0
+
+
+def settled_frequency(pers: list[tuple[float, float]], last: int, tol: float = SETTLE_TOL) -> float:
+    """Mean frequency of the last `last` periods, in Hz, from a settled window only.
+
+    Raises MeasureError when the window's second half differs from its first by more than `tol` in mean
+    frequency: the clock is still moving, and its mean is no locked frequency.
+    """
+    drift = window_drift(pers, last)
+    if abs(drift) > tol:
+        raise MeasureError(
+            f"the window of the last {last} periods has not settled: its second half's mean frequency is "
+            f"{100 * drift:+.4f}% against its first half's (at most {100 * tol:.2f}%)")
+    return frequency(pers, last)
+
+
+def loop_gain(pers: list[tuple[float, float]], final_period: float, band: float) -> float:
+    """The loop gain per cycle g, read from the record's settling (the architecture, Loop gain per cycle).
+
+    The loop is first order in discrete time: the period error e_n = T_n/final_period - 1 shrinks as
+    e_{n+1} = (1 - g) e_n. After the clock first comes within `band`, the run of consecutive periods whose
+    |e_n| lies in [GAIN_LOW, GAIN_HIGH] is fitted, ln|e_n| against n by least squares: g = 1 - exp(slope).
+    The run must hold at least GAIN_POINTS periods and decay monotonically (every |e_n| below the one
+    before it, no change of sign), and g must lie in (0, 2); otherwise MeasureError.
+    """
+    errors = [p / final_period - 1.0 for _, p in pers]
+    entry = next((i for i, e in enumerate(errors) if abs(e) <= band), None)
+    if entry is None:
+        raise MeasureError("the clock never comes within the lock band")
+    first = next((i for i in range(entry, len(errors)) if abs(errors[i]) <= GAIN_HIGH), len(errors))
+    run = []
+    for e in errors[first:]:
+        if not GAIN_LOW <= abs(e) <= GAIN_HIGH:
+            break
+        run.append(e)
+    if len(run) < GAIN_POINTS:
+        raise MeasureError(
+            f"too few settling periods: {len(run)} with |T/T_final - 1| from {100 * GAIN_HIGH:g}% to "
+            f"{100 * GAIN_LOW:g}% after the clock comes within the lock band, where at least {GAIN_POINTS} "
+            f"are needed")
+    for k in range(1, len(run)):
+        if (run[k] > 0) != (run[0] > 0):
+            raise MeasureError(
+                f"the record does not settle geometrically: the period error changes sign "
+                f"({100 * run[k - 1]:+.3f}% then {100 * run[k]:+.3f}%)")
+        if abs(run[k]) >= abs(run[k - 1]):
+            raise MeasureError(
+                f"the record does not settle geometrically: the period error does not fall "
+                f"({100 * run[k - 1]:+.3f}% then {100 * run[k]:+.3f}%)")
+    n = len(run)
+    xs = range(n)
+    ys = [math.log(abs(e)) for e in run]
+    x_mean, y_mean = (n - 1) / 2, sum(ys) / n
+    slope = (sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys))
+             / sum((x - x_mean) ** 2 for x in xs))
+    g = 1.0 - math.exp(slope)
+    if not 0.0 < g < 2.0:
+        raise MeasureError(f"the record does not settle geometrically: fitted g = {g:.4g}, outside (0, 2)")
+    return g
+
+
 def lock_time(pers: list[tuple[float, float]], final_period: float, band: float, start: float) -> float:
     """Time from `start` until every later period lies within `band` of final_period.
 
@@ -134,3 +214,4 @@ def mean_over(time: list[float], value: list[float], start: float, stop: float) 
     if covered < 0.99 * (stop - start):
         raise MeasureError("averaging window lies outside the record")
     return total / (stop - start)
+

@@ -26,7 +26,7 @@ def run(bench, name, *extra, capsys):
 
 def test_known_frequency(capsys):
     # 2.000 MHz: a factor of 2 (half periods, both edges) would read 4 or 1 MHz.
-    status, fig, _ = run("loop", "steady_2mhz.txt", "--cmim-scale", "1.0", capsys=capsys)
+    status, fig, _ = run("loop", "settle_above_g35.txt", "--cmim-scale", "1.0", capsys=capsys)
     assert status == 0
     assert fig["freq_mhz"] == pytest.approx(2.0, rel=1e-6)
     assert fig["lock_error_pct"] == pytest.approx(0.0, abs=1e-4)
@@ -35,7 +35,7 @@ def test_known_frequency(capsys):
 
 def test_lock_point_follows_cap_corner(capsys):
     # With C1 10 % large the lock point is 2/1.1 MHz, so the same 2 MHz clock is 10 % fast.
-    status, fig, _ = run("loop", "steady_2mhz.txt", "--cmim-scale", "1.1", capsys=capsys)
+    status, fig, _ = run("loop", "settle_above_g35.txt", "--cmim-scale", "1.1", capsys=capsys)
     assert status == 0
     assert fig["lock_error_pct"] == pytest.approx(10.0, rel=1e-6)
 
@@ -49,8 +49,8 @@ def test_error_is_absolute_for_a_slow_clock(capsys):
 
 
 def test_lock_time_on_rising_edges(capsys):
-    # The first 500 ns period starts at the 21st rising edge: 100 ns + 20 * 600 ns = 12.1 us.
-    # Falling edges would give 12.25 us.
+    # The first period within 2 % (1.9 % long) starts at the 21st rising edge: 100 ns + 20 * 600 ns =
+    # 12.1 us. Falling edges would give 12.25 us.
     status, fig, _ = run("loop", "step_600_500.txt", "--cmim-scale", "1.0", capsys=capsys)
     assert status == 0
     assert fig["lock_us"] == pytest.approx(12.1, abs=1e-3)
@@ -108,7 +108,7 @@ def test_wrong_sign_supply_current_fails(capsys):
 @pytest.mark.parametrize(
     "name, reason",
     [
-        ("too_few_edges.txt", "periods where at least 20"),
+        ("too_few_edges.txt", "3 periods where at least 4"),
         ("garbled_text.txt", "not a number"),
         ("time_backwards.txt", "time runs backwards"),
         ("truncated_row.txt", "fields where the header has"),
@@ -138,13 +138,121 @@ def test_settling_never_reached_fails():
 
 
 def test_mc_window_drift(capsys):
-    # A steady clock moves by nothing inside the averaged window. In the 600 to 500 ns step, a window of the
-    # last 48 periods holds 8 of 600 ns and 16 of 500 ns in its first half and 24 of 500 ns in its second:
-    # the halves' frequencies differ by 12800/12000 - 1 = 6.667 %, whose sign is dropped.
-    status, fig, _ = run("mc", "steady_2mhz.txt", "--last", "8", capsys=capsys)
+    # A steady clock moves by nothing inside the averaged window; the last four periods of settled_0p03 are
+    # 500.15, 500.15, 500 and 500 ns: the halves differ by 0.03 %, under the 0.05 % of a settled window.
+    status, fig, _ = run("mc", "steady_2mhz.txt", capsys=capsys)
     assert status == 0
     assert fig["freq_mhz"] == pytest.approx(2.0, rel=1e-6)
     assert fig["window_drift_pct"] == pytest.approx(0.0, abs=1e-6)
-    status, fig, _ = run("mc", "step_600_500.txt", "--last", "48", capsys=capsys)
+    status, fig, _ = run("mc", "settled_0p03.txt", capsys=capsys)
     assert status == 0
-    assert fig["window_drift_pct"] == pytest.approx(100 * (12800 / 12000 - 1), rel=1e-6)
+    assert fig["window_drift_pct"] == pytest.approx(0.03, rel=1e-6)
+    assert fig["freq_mhz"] == pytest.approx(1e-6 * 4 / (2 * 500.15e-9 + 2 * 500e-9), rel=1e-6)
+
+
+def test_mc_fails_a_window_that_has_not_settled(capsys):
+    # In the 600 to 500 ns step a window of the last 48 periods holds periods of 600 ns in its first half.
+    status, fig, err = run("mc", "step_600_500.txt", "--last", "48", capsys=capsys)
+    assert status == 1
+    assert fig == {}
+    assert "has not settled" in err
+
+
+# --- settled windows (the plan's design review, DR-24) --------------------------------------------------------
+
+
+def window(halves):
+    """(end, period) pairs of consecutive periods."""
+    t, pers = 0.0, []
+    for p in halves:
+        t += p
+        pers.append((t, p))
+    return pers
+
+
+@pytest.mark.parametrize("first, second", [(1.0007, 1.0), (1.0, 1.0007), (0.9993, 1.0), (1.0, 0.9993)])
+def test_unequal_halves_fail_in_both_orders(first, second):
+    # Halves 0.07 % apart, the first slower or faster than the second: over the 0.05 % of a settled window.
+    pers = window([1.0] * 10 + [first, first, second, second])
+    with pytest.raises(clock.MeasureError, match="has not settled"):
+        clock.settled_frequency(pers, 4)
+    assert abs(clock.window_drift(pers, 4)) == pytest.approx(0.0007, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(1.0003, 1.0), (1.0, 1.0003)])
+def test_halves_within_tolerance_pass_in_both_orders(first, second):
+    pers = window([1.0] * 10 + [first, first, second, second])
+    assert clock.settled_frequency(pers, 4) == pytest.approx(4 / (2 * first + 2 * second), rel=1e-12)
+
+
+def test_settle_tolerance_is_five_hundredths_of_a_percent():
+    assert clock.SETTLE_TOL == 5e-4
+
+
+@pytest.mark.parametrize("name, sign", [("still_settling_above.txt", "+"), ("still_settling_below.txt", "-")])
+def test_loop_still_settling_fails_from_both_sides(name, sign, capsys):
+    # The last four periods 0.159, 0.103, 0.067 and 0.044 % off the final one, on the slow or the fast side:
+    # the halves differ by 0.117 %. No figure is printed: lock_us would take its final period from them.
+    status, fig, err = run("loop", name, "--cmim-scale", "1.0", capsys=capsys)
+    assert status == 1
+    assert fig == {}
+    assert f"is {sign}0.11" in err and "has not settled" in err
+
+
+def test_loop_prints_window_drift(capsys):
+    status, fig, _ = run("loop", "settle_below_g35.txt", "--cmim-scale", "1.0", capsys=capsys)
+    assert status == 0
+    assert fig["window_drift_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+# --- the loop gain per cycle (the architecture, Loop gain per cycle) -----------------------------------------
+
+
+@pytest.mark.parametrize("g", [0.35, 0.55])
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_loop_gain_of_a_geometric_settling(g, side, capsys):
+    # Periods T_final (1 + e_n), e_{n+1} = (1 - g) e_n, from 5 % (g = 0.35) or 6.42 % (g = 0.55) long or
+    # short. A fit off by a factor of 2 (or reading 1 - g) is far outside the tolerance.
+    status, fig, _ = run("loop", f"settle_{side}_g{round(100 * g)}.txt", "--cmim-scale", "1.0", capsys=capsys)
+    assert status == 0
+    assert fig["g"] == pytest.approx(g, abs=1e-4)
+    assert fig["freq_mhz"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_loop_gain_lock_time_is_inside_the_record(capsys):
+    # From 5 % long with g = 0.35 the periods are 5, 3.25, 2.11 and 1.37 % long: the fourth is the first
+    # within 2 %, and the lock instant is the rising edge that starts it.
+    status, fig, _ = run("loop", "settle_above_g35.txt", "--cmim-scale", "1.0", capsys=capsys)
+    assert status == 0
+    start = 100e-9 + sum(500e-9 * (1 + 0.05 * 0.65 ** k) for k in range(3))
+    assert fig["lock_us"] == pytest.approx(1e6 * start, abs=1e-5)
+
+
+@pytest.mark.parametrize(
+    "name, reason",
+    [
+        ("gain_constant_offset.txt", "does not settle geometrically"),
+        ("gain_growing.txt", "does not settle geometrically"),
+        ("gain_sign_change.txt", "does not settle geometrically"),
+        ("gain_too_fast.txt", "too few settling periods: 2"),
+        ("steady_2mhz.txt", "too few settling periods: 0"),
+    ],
+)
+def test_records_without_geometric_settling_fail(name, reason, capsys):
+    status, fig, err = run("loop", name, "--cmim-scale", "1.0", capsys=capsys)
+    assert status == 1
+    assert fig == {}
+    assert reason in err
+
+
+def test_loop_gain_directly():
+    # Three points in range are too few; four give g; a fitted g at the edge of (0, 2) is refused.
+    final = 1.0
+    pers = window([1.0 + 0.012 * 0.5 ** k for k in range(4)] + [1.0] * 4)
+    assert clock.loop_gain(pers, final, 0.02) == pytest.approx(0.5, abs=1e-9)
+    pers = window([1.0 + 0.012 * 0.5 ** k for k in range(3)] + [1.0] * 4)
+    with pytest.raises(clock.MeasureError, match="too few settling periods: 3"):
+        clock.loop_gain(pers, final, 0.02)
+    with pytest.raises(clock.MeasureError, match="never comes within the lock band"):
+        clock.loop_gain(window([1.05] * 5), final, 0.02)
+
