@@ -3,7 +3,8 @@
 A command bench. For each temperature it writes a deck of the kit's corner header ($SIGNOFF_HEADER, with
 its .temp replaced), the cells' netlist ($SIGNOFF_NETLIST) and the body of the mc bench (the IP in its
 fixture, started near lock with the supply up, 30 clock periods), runs ngspice in a folder of its own under $SIGNOFF_DIR, and reads the
-clock with the measurement code. It prints freq_<T>_mhz for each temperature and
+clock with the measurement code: the mean frequency of the last 4 periods, which fails when the window has
+not settled. It prints freq_<T>_mhz for each temperature and
 drift_pct = 100 * max |f(T)/f(27 C) - 1|, and exits non-zero when any simulation or measurement fails.
 """
 
@@ -22,7 +23,7 @@ from measure import clock  # noqa: E402
 
 TEMPS = (-40, 0, 27, 55, 85)
 JOBS = 1                     # ngspice runs at once: signoff counts this command as one job, one core
-LAST = 8                     # periods averaged for each locked frequency, as in the mc bench
+LAST = 4                     # settled periods averaged for each locked frequency, as in the mc bench
 FATAL = re.compile(r"^(Error|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)", re.I | re.M)
 
 
@@ -80,7 +81,7 @@ def run(folder: str, text: str) -> tuple[float | None, str]:
         record = clock.read_record(os.path.join(folder, "clk.txt"))
         vdd = float(env("SIGNOFF_VDD"))
         pers = clock.periods(clock.crossings(record.time, record.column("v(clk)"), vdd / 2))
-        return clock.frequency(pers, LAST), ""
+        return clock.settled_frequency(pers, LAST), ""
     except clock.MeasureError as error:
         return None, str(error)
 

@@ -3,8 +3,8 @@
 A command bench with no row: `signoff sim signoff/rhotick.toml lockv --corner CORNER`. For each temperature it
 writes the drift bench's deck (bench/drift.py: the corner header at that temperature, the cells' netlist and
 the body of the mc bench, started near lock) with an 18 us record that also writes vctl, and runs the five in
-parallel (LOCKV_JOBS, default 5). It prints vctl_<T>_mv, the mean of vctl over the last 8 clock periods, and
-freq_<T>_mhz. The loop removes about 0.16 of its error a cycle, so 18 us (36 cycles) leaves 0.2% of the
+parallel (LOCKV_JOBS, default 5). It prints vctl_<T>_mv, the mean of vctl over the last 4 clock periods, and
+freq_<T>_mhz, their mean frequency, from a settled window only (the measurement code's settled_frequency). The loop removes about 0.16 of its error a cycle, so 18 us (36 cycles) leaves 0.2% of the
 start's error: from the corner's own vctl at the other temperatures (up to 19% off at slow) the first runs'
 last 8 periods still moved by up to 0.26%, a millivolt or so of vctl; run again from the fitted table, every
 start was within 0.25% and they moved by 0.003% at most (doc/notes.md, "Near-lock start: the first charge
@@ -22,7 +22,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import drift  # noqa: E402
 from measure import clock  # noqa: E402
 
-LAST = 8
+LAST = 4                  # periods of the vctl mean: the drift bench's settled window, where drift.run reads freq
 RECORD = "18u"
 
 

@@ -3,11 +3,11 @@
 * corner's locked value, so a sample starts off its own lock by the ring's mismatch alone: 3.5 to 5.6% in
 * four samples at typical (design run of 2026-12-24), about 11% for the largest of 30. The loop removes about
 * 0.18 of its frequency error each cycle (0.16 at slow), so after 28 cycles 0.004 of the start is left
-* (0.008 at slow), and the mean of the last 8 periods is within 0.05% of lock from an 11% start. The record
+* (0.008 at slow), and the mean of the last 4 periods is within 0.05% of lock from an 11% start. The record
 * is 36 periods of the corner's ideal clock, nper x 0.5 us x cmim_scale (18 us at typical, 19.8 us at slow,
 * 16.2 us at fast); bench/drift.py, whose starts are within 0.3% of lock, sets nper to 30. The measurement
-* code (measure/) prints freq_mhz, the mean of the last 8 periods, and window_drift_pct, how far the clock
-* still moved inside that window.
+* code (measure/) prints freq_mhz, the mean of the last 4 periods, and window_drift_pct, how far the clock
+* still moved inside that window; it fails a window whose halves differ by more than 0.05%.
 .param nper = 36
 .csparam tstop = {nper * 2 * 1p * cmim_scale * 0.4 / 1.6u}
 .param tramp=1u ripple_pp=0 tripple=1

@@ -12,8 +12,8 @@ A command bench. At the corner that signoff sets, it
      bench/model_tb.sv in Icarus and runs the model from power-up to lock at the corner's supply and
      temperature;
   4. simulates the transistor loop near lock (the body of bench/mc.sp, as bench/drift.py does, at the corner's
-     own temperature, with a 20 us record in place of its 30 periods and vctl written too; the mean of the last 8
-     periods);
+     own temperature, with a 20 us record in place of its 30 periods and vctl written too; the mean of the last 4
+     periods, from a settled window only);
 and prints the parameters, f_model_mhz, f_transistor_mhz and error_pct = 100 |f_model/f_transistor - 1|, with
 model_vctl_v and transistor_vctl_v (vctl at lock) and transistor_window_drift_pct (the second half of the
 averaged periods against the first, as the mc bench prints it).
@@ -41,7 +41,7 @@ sys.path.insert(0, ROOT)
 
 from measure import clock  # noqa: E402
 
-LAST = 8                # periods averaged for the transistor loop's locked frequency, as in the mc bench
+LAST = 4                # settled periods averaged for the transistor loop's locked frequency, as in the mc bench
 LOOP_US = 20            # the transistor loop's record: a 14 us record left the slow corner 0.33% short
                         # of lock when the near-lock start was 7% off there (design run of this bench at slow,
                         # 2026-12-23); the start is now within 0.25% (bench/near_lock.sp), and 20 us stays
@@ -254,9 +254,8 @@ def loop_body() -> list[str]:
 def transistors(folder: str, vdd: float) -> dict[str, float]:
     record = clock.read_record(os.path.join(folder, "clk.txt"))
     pers = clock.periods(clock.crossings(record.time, record.column("v(clk)"), vdd / 2))
-    freq = clock.frequency(pers, LAST)
-    half = LAST // 2
-    drift = clock.frequency(pers, half) / clock.frequency(pers[:-half], LAST - half) - 1.0
+    freq = clock.settled_frequency(pers, LAST)
+    drift = clock.window_drift(pers, LAST)
     start, stop = pers[-LAST][0] - pers[-LAST][1], pers[-1][0]
     vctl = clock.mean_over(record.time, record.column("v(xdut.vctl)"), start, stop)
     return {"f_transistor_mhz": freq * 1e-6, "transistor_window_drift_pct": 100 * abs(drift),

@@ -25,9 +25,9 @@ from measure import clock  # noqa: E402
 
 CORNERS = (("typical", 1.2), ("slow", 1.08), ("fast", 1.32))
 TEMPS = (-40, 0, 27, 55, 85)          # the drift bench's temperatures (bench/drift.py)
-DRIFT_LAST = 8                        # periods averaged at each temperature, as in the drift bench
+DRIFT_LAST = 4                        # settled periods averaged at each temperature, as in the drift bench
 RIPPLE_FROM = 12e-6                   # the ripple bench's ripple start (bench/ripple.sp)
-RIPPLE_LAST = 8                       # quiet periods averaged for the reference, as in its post line
+RIPPLE_LAST = 4                       # quiet periods averaged for the reference, as in its post line
 
 
 def periods(folder: str, vdd: float) -> list[tuple[float, float]]:
@@ -72,8 +72,8 @@ def freq_temp(plt, args, missing: list[str]) -> None:
         for temp in TEMPS:
             sub = "t" + (f"m{-temp}" if temp < 0 else str(temp))   # the drift bench's folder of each temperature
             try:
-                freqs[temp] = clock.frequency(periods(os.path.join(args.run, "spec", "drift", corner, sub), vdd),
-                                              DRIFT_LAST)
+                pers = periods(os.path.join(args.run, "spec", "drift", corner, sub), vdd)
+                freqs[temp] = clock.settled_frequency(pers, DRIFT_LAST)
             except clock.MeasureError as error:
                 missing.append(f"drift {corner} {temp} C: {error}")
         if 27 in freqs and len(freqs) > 1:
