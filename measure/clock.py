@@ -11,6 +11,7 @@ halves agree within SETTLE_TOL.
 
 from __future__ import annotations
 
+import bisect
 import math
 from dataclasses import dataclass
 
@@ -215,3 +216,60 @@ def mean_over(time: list[float], value: list[float], start: float, stop: float) 
         raise MeasureError("averaging window lies outside the record")
     return total / (stop - start)
 
+
+def value_at(time: list[float], value: list[float], t: float) -> float:
+    """value at time t, linearly interpolated between the record's samples."""
+    if not time[0] <= t <= time[-1]:
+        raise MeasureError(f"time {t:.6g} s lies outside the record")
+    i = bisect.bisect_left(time, t)
+    if time[i] == t:
+        return value[i]
+    t0, t1 = time[i - 1], time[i]
+    return value[i - 1] + (value[i] - value[i - 1]) * (t - t0) / (t1 - t0)
+
+
+def peak_to_peak(time: list[float], value: list[float], start: float, stop: float) -> float:
+    """max - min of the samples in [start, stop]."""
+    window = [v for t, v in zip(time, value) if start <= t <= stop]
+    need(window, 2, "samples in the peak-to-peak window")
+    return max(window) - min(window)
+
+
+def period_means(time: list[float], value: list[float], pers: list[tuple[float, float]]) -> list[float]:
+    """Time average of value over each period (from the edge that starts it to the edge that ends it)."""
+    return [mean_over(time, value, end - period, end) for end, period in pers]
+
+
+def charge_samples(time: list[float], phase: list[float], value: list[float],
+                   threshold: float) -> list[tuple[float, float, float]]:
+    """(end, value at the end, length) of each whole phase pulse: a rise of `phase` through `threshold`
+    and its next fall. The end is the fall's crossing, where `value` is interpolated."""
+    rises = crossings(time, phase, threshold, rising=True)
+    falls = crossings(time, phase, threshold, rising=False)
+    out = []
+    for fall in falls:
+        i = bisect.bisect_left(rises, fall)
+        if i == 0:
+            continue                      # the record starts inside this pulse
+        out.append((fall, value_at(time, value, fall), fall - rises[i - 1]))
+    return out
+
+
+def plateau_step(time: list[float], value: list[float], first: float, period: float, edge: float,
+                 start: float, stop: float) -> float:
+    """Mean step between the plateaus of a square wave that starts high at `first`, with edges of `edge`.
+
+    For each whole cycle of the square inside [start, stop], the means of value over the middle half of its
+    high plateau (first + k·period + edge to first + k·period + period/2) and of its low plateau (a half
+    period later); returns the mean of the high plateaus' means minus the mean of the low ones'.
+    """
+    plateau = period / 2 - edge
+    highs, lows = [], []
+    k = max(0, math.ceil((start - first) / period - 1e-9))
+    while first + (k + 1) * period <= stop:
+        for offset, out in ((0.0, highs), (period / 2, lows)):
+            a = first + k * period + offset + edge + plateau / 4
+            out.append(mean_over(time, value, a, a + plateau / 2))
+        k += 1
+    need(highs, 1, "whole cycles of the square wave")
+    return sum(highs) / len(highs) - sum(lows) / len(lows)

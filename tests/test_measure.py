@@ -256,3 +256,47 @@ def test_loop_gain_directly():
     with pytest.raises(clock.MeasureError, match="never comes within the lock band"):
         clock.loop_gain(window([1.05] * 5), final, 0.02)
 
+
+# --- the ripple's split figures (the plan's design review, DR-18) ----------------------------------------------
+
+RIPPLE_FROM = repr(100e-9 + 30 * 500e-9 + 1e-9)
+
+
+def test_ripple_split_figures(capsys):
+    # vctl: a 20 mV square whose periods' means are 4 mV low and 2 mV high in turn; C1 at the end of each
+    # charge window follows the window (253 ns: +4.8 mV, 247.5 ns: -4 mV), so the converter's own error is
+    # nothing; the pin: a 30 mV square whose edges overshoot by 8 mV.
+    status, fig, _ = run("ripple", "ripple_split.txt", "--ripple-from", RIPPLE_FROM, "--ripple-min", "10e-6",
+                         capsys=capsys)
+    assert status == 0
+    assert fig["f_quiet_mhz"] == pytest.approx(2.0, rel=1e-6)
+    assert fig["dev_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert fig["vctl_pp_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert fig["vctl_mean_mv"] == pytest.approx(4.0, rel=1e-6)
+    assert fig["c1_dev_mv"] == pytest.approx(4.8, rel=1e-6)
+    assert fig["conv_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert fig["pin_ripple_mv"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_ripple_converter_error(capsys):
+    # The same record with 2 mV more on C1 at the end of one 250 ns window: 0.5 % of its 400 mV.
+    status, fig, _ = run("ripple", "ripple_split_conv.txt", "--ripple-from", RIPPLE_FROM, "--ripple-min", "10e-6",
+                         capsys=capsys)
+    assert status == 0
+    assert fig["conv_err_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert fig["c1_dev_mv"] == pytest.approx(4.8, rel=1e-6)
+
+
+def test_ripple_without_split_columns_prints_the_old_figures(capsys):
+    status, fig, _ = run("ripple", "dev_long_short.txt", "--ripple-from", RIPPLE_FROM, "--ripple-min", "10e-6",
+                         capsys=capsys)
+    assert status == 0
+    assert set(fig) == {"f_quiet_mhz", "dev_pct"}
+
+
+def test_plateau_step_skips_the_overshoot():
+    # A square of 1 and 0 with spikes of a tenth of a half period after its edges: the middle halves of its
+    # plateaus read 1 - 0 exactly, where its max - min is 5.
+    time = [0.0, 0.05, 0.1, 0.5, 0.55, 0.6, 1.0, 1.05, 1.1, 1.5, 1.55, 1.6, 2.0]
+    value = [1.0, 3.0, 1.0, 1.0, -2.0, 0.0, 0.0, 3.0, 1.0, 1.0, -2.0, 0.0, 0.0]
+    assert clock.plateau_step(time, value, 0.0, 1.0, 0.0, 0.0, 2.0) == pytest.approx(1.0)

@@ -105,6 +105,51 @@ def write_pwl(name, columns, stop, step=50e-9):
     write(name, zip(times, *values), header="time " + " ".join(columns))
 
 
+def ripple_split(name, extra):
+    """A ripple record with the split columns: 70 clock periods of 500 ns from 100 ns, the ripple from the
+    31st edge + 1 ns (15.101 us) on, where the clock's periods stay 500 ns.
+
+    vctl: 660 mV, from 15.5 us 650 mV, and in each period from the 32nd on 670 mV for 150 ns and 300 ns in
+    turn from 5 ns after its rising edge: the square's peak to peak is 20 mV and a period's mean is 4 mV low
+    (150 ns) or 2 mV high (300 ns), the one from 15.1 to 15.6 us 2 mV low.
+    phc: a charge window 260 ns after each rising edge, 250 ns long, and under the ripple 253, 247.5, 250
+    and 251 ns in turn from the 32nd period on. C1 rises at 1.6 V/us (Iref/C1) from phc's rise to its fall,
+    holds for 40 ns and is emptied: 400 mV at the end of a quiet window, 404.8 mV at 253 ns and 396 mV at
+    247.5 ns. `extra`: V_C1 added at the end of the 34th period's window (one of 250 ns).
+    vdd: 1.2 V, from the ripple start a 3.3 MHz square of 1.215 and 1.185 V with 2 ns edges, each edge
+    overshooting by 8 mV for 6 ns: 30 mV plateau to plateau, 46 mV peak to peak.
+    """
+    t_ripple = 100e-9 + 30 * 500e-9 + 1e-9
+    rises = regular(500e-9, 71)
+    stop = rises[-1] + 400e-9
+    clk = pulses([(r, r + 200e-9) for r in rises], 0.0, VDD)
+    vctl = [(0.0, 0.66), (rises[30] + 400e-9 - EDGE / 2, 0.66), (rises[30] + 400e-9 + EDGE / 2, 0.65)]
+    for k in range(31, 70):
+        a = rises[k] + 5e-9
+        b = a + (150e-9 if k % 2 else 300e-9)
+        vctl += [(a - EDGE / 2, 0.65), (a + EDGE / 2, 0.67), (b - EDGE / 2, 0.67), (b + EDGE / 2, 0.65)]
+    windows, c1 = [], [(0.0, 0.0)]
+    for k in range(70):
+        width = 250e-9 if k < 31 else (253e-9, 247.5e-9, 250e-9, 251e-9)[(k - 31) % 4]
+        a = rises[k] + 260e-9
+        b = a + width
+        windows.append((a, b))
+        top = 1.6e6 * width + (extra if k == 33 else 0.0)
+        c1 += [(a, 0.0), (b, top), (b + 40e-9, top), (b + 42e-9, 0.0)]
+    phc = pulses(windows, 0.0, VDD)
+    period = 1 / 3.3e6
+    vdd = [(0.0, 1.2), (t_ripple, 1.2)]
+    k = 0
+    while t_ripple + (k + 1) * period < stop:
+        t0 = t_ripple + k * period
+        for t_edge, level, over in ((t0, 1.215, 0.008), (t0 + period / 2, 1.185, -0.008)):
+            vdd += [(t_edge + 2e-9, level), (t_edge + 4e-9, level + over), (t_edge + 8e-9, level)]
+            vdd.append((t_edge + period / 2, level))
+        k += 1
+    write_pwl(name, {"v(clk)": clk, "v(xdut.vctl)": vctl, "v(xdut.xcore.xfvc_c1)": c1, "v(xdut.phc)": phc,
+                     "v(vdd)": vdd}, stop)
+
+
 def main():
     # 1. A steady 2.000 MHz clock, 30 % high: 60 rising edges.
     rises = regular(500e-9, 60)
@@ -149,6 +194,11 @@ def main():
     for name, pers in cases.items():
         rises = from_periods(pers + tail)
         write(name, clock_rows(rises, 200e-9, rises[-1] + 400e-9))
+
+    # The ripple split records: the converter following its window exactly, and with 2 mV (0.5 % of V_C1)
+    # of its own in one cycle.
+    ripple_split("ripple_split.txt", 0.0)
+    ripple_split("ripple_split_conv.txt", 0.002)
 
     # 3. and 4. Ripple-like records: 30 quiet 500 ns periods, then two disturbed periods, long then
     #    short (510 ns, 485 ns) and short then long, then 30 quiet periods again. The worst
