@@ -123,7 +123,8 @@ Each `signoff run` ends with its verdict line: only **SIGNOFF PASS** is signed o
   Icarus: `bench/logic_tb.sv`, `bench/reset_tb.sv`); `bench/jitter.sp`, the jitter estimate from .noise.
 - `model/rhotick.sv` the real-number model of the loop; `rtl/rhotick_ctrl.sv` the ready flag and clock gate;
   `flow/` its run through the stock OpenROAD flow (`flow/run.sh`).
-- `measure/` the clock measurement (periods, frequency, lock time, period deviation), product code, with
+- `measure/` the clock measurement (periods, the locked frequency of a settled window, lock time, the loop gain
+  per cycle, period deviation and the ripple's split figures), product code, with
   its tests in `tests/` (inputs in `tests/cases/`, written by `tests/cases/make_cases.py`).
 - `signoff/` the configuration `rhotick.toml`, the locked limits `rhotick.limits.toml`, and `pending`,
   every row or part not met or not built yet.
