@@ -3,8 +3,8 @@
 A command bench with no row: `signoff sim signoff/rhotick.toml lockv --corner CORNER`. For each temperature it
 writes the drift bench's deck (bench/drift.py: the corner header at that temperature, the cells' netlist and
 the body of the mc bench, started near lock) with a 12 us record that also writes vctl, and runs the five in
-parallel (LOCKV_JOBS, default 5). It prints vctl_<T>_mv, the mean of vctl over the last 8 clock periods, and
-freq_<T>_mhz. The loop removes 0.34 to 0.38 of its error a cycle (the ring's slope of 4.3 to 4.7 /V, bench vco),
+parallel (LOCKV_JOBS, default 5). It prints vctl_<T>_mv, the mean of vctl over the last 4 clock periods, and
+freq_<T>_mhz, their mean frequency, from a settled window only (the measurement code's settled_frequency). The loop removes 0.34 to 0.38 of its error a cycle (the ring's slope of 4.3 to 4.7 /V, bench vco),
 so 12 us (24 cycles) leaves 5e-5 of the start's error: a start 20% off ends within 0.01%. The table of
 bench/near_lock.sp was read by this bench from starts at the vco bench's lock point (doc/notes.md, "Lock vctl
 table for the steeper ring").
@@ -21,7 +21,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import drift  # noqa: E402
 from measure import clock  # noqa: E402
 
-LAST = 8
+LAST = 4                  # periods of the vctl mean: the drift bench's settled window, where drift.run reads freq
 RECORD = "12u"
 
 
