@@ -15,6 +15,8 @@
 * or more; the first window starts at 1.2 us, after the ramp and the ring's start.
 * bench/model.py reads the points (v1..v5, vdd - vfloor) and the window ends (w1..w7) from the .param lines
 * below, and the mean ring period in each window from model_vco.txt.
+* Step limit 0.5 ns: with 2 ns this deck stopped once at typical, 27.3 us in, with "timestep too small" at the
+* lead (doc/notes.md, "Bench vco: 'timestep too small' once on the SoC domain's supply").
 .param v1=0.25 v2=0.40 v3=0.50 v4=0.60 v5=0.75 vfloor=0.2
 .param w1=2.0u w2=4.8u w3=8.0u w4=12.2u w5=17.3u w6=22.6u w7=25.8u
 
@@ -40,7 +42,7 @@ XCck ck 0 cparasitic c=27f
 
 .control
 save v(ck4)
-tran 0.5n 29.1u 0 2n
+tran 0.5n 29.1u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata model_vco.txt v(ck4)

@@ -449,3 +449,7 @@ of the ranges in `doc/crossings.md`.
 - Cost: the 15 runs took 81 core-minutes with the bare lead (about 26 s of one core a microsecond, with 15 runs and other
   design runs sharing 8 cores); 35,000 of the 61,000 time steps of the typical 27 C record
   were 1 to 10 ps long, the lead's ringing after each edge (DR-15).
+- The model's vco deck (bench/model_vco.sp, 29.1 us, the same supply) stopped the same way at typical, 27.3 us
+  in, at 2 ns steps (design run of bench model, 2026-12-24). With a 0.5 ns step limit it ran through (110 s);
+  bench model at typical then read error_pct 0.059% (f_model 1.9724 MHz, transistors 1.9735 MHz, window
+  drift 0.0015%, extracted core).
