@@ -14,7 +14,7 @@ stderr, when a figure can't be had.
 
     loop    freq_mhz, window_drift_pct, lock_error_pct, lock_us, g (the loop gain per cycle), idd_ua
     mc      freq_mhz, window_drift_pct
-    ripple  f_quiet_mhz, dev_pct; vctl_pp_mv, vctl_mean_mv (with vctl); c1_dev_mv, conv_err_pct (with C1
+    ripple  f_quiet_mhz, dev_pct; vctl_pp_mv, vctl_mean_mv (with vctl); vg_pp_mv, vg_mean_mv (with the vco's gate vg); c1_dev_mv, conv_err_pct (with C1
             and phc); pin_ripple_mv (with v(vdd))
 """
 
@@ -33,6 +33,7 @@ LOCK_BAND = 0.02     # lock: every later period within 2 % of final
 # The ripple bench's record (bench/ripple.sp) and its source (bench/fixture.sp): a 3.3 MHz square with 2 ns
 # edges that starts high at the ripple start.
 VCTL = "v(xdut.vctl)"
+VG = "v(xdut.xvco.vg)"          # the vco's V-to-I gate, behind its input filter
 C1 = "v(xdut.xcore.xfvc_c1)"   # the converter's C1 in the extracted core
 PHC = "v(xdut.phc)"
 PIN = "v(vdd)"
@@ -85,13 +86,16 @@ def ripple_figures(args: argparse.Namespace, record: clock.Record,
     dev = clock.peak_deviation(pers, t_quiet, args.ripple_from, stop)
     out = [("f_quiet_mhz", 1e-6 / t_quiet), ("dev_pct", 100.0 * dev)]
     rippled = [p for p in pers if args.ripple_from <= p[0] <= stop]   # the periods that dev_pct reads
-    if VCTL in record.columns:
-        # vctl's plain peak to peak under the ripple, and its largest move in mean over one clock period
-        # against its mean over the quiet reference window.
-        vctl = record.columns[VCTL]
-        out.append(("vctl_pp_mv", 1e3 * clock.peak_to_peak(time, vctl, args.ripple_from + VCTL_FROM, stop)))
-        ref = clock.mean_over(time, vctl, q_start, q_stop)
-        out.append(("vctl_mean_mv", 1e3 * max(abs(m - ref) for m in clock.period_means(time, vctl, rippled))))
+    for column, name in ((VCTL, "vctl"), (VG, "vg")):
+        if column not in record.columns:
+            continue
+        # The control's plain peak to peak under the ripple, and its largest move in mean over one clock period
+        # against its mean over the quiet reference window: at the op-amp's output (vctl) and at the vco's
+        # V-to-I gate behind its input filter (vg).
+        wave = record.columns[column]
+        out.append((f"{name}_pp_mv", 1e3 * clock.peak_to_peak(time, wave, args.ripple_from + VCTL_FROM, stop)))
+        ref = clock.mean_over(time, wave, q_start, q_stop)
+        out.append((f"{name}_mean_mv", 1e3 * max(abs(m - ref) for m in clock.period_means(time, wave, rippled))))
     if C1 in record.columns or PHC in record.columns:
         # V_C1 at the end of each charge phase (phc's fall) and that phase's length, against their quiet means:
         # c1_dev_mv is V_C1's largest move; conv_err_pct the converter's own error, V_C1 against its window.

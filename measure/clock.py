@@ -132,44 +132,37 @@ def settled_frequency(pers: list[tuple[float, float]], last: int, tol: float = S
 def loop_gain(pers: list[tuple[float, float]], final_period: float, band: float) -> float:
     """The loop gain per cycle g, read from the record's settling (the architecture, Loop gain per cycle).
 
-    The loop is first order in discrete time: the period error e_n = T_n/final_period - 1 shrinks as
-    e_{n+1} = (1 - g) e_n. After the clock first comes within `band`, the run of consecutive periods whose
-    |e_n| lies in [GAIN_LOW, GAIN_HIGH] is fitted, ln|e_n| against n by least squares: g = 1 - exp(slope).
-    The run must hold at least GAIN_POINTS periods and decay monotonically (every |e_n| below the one
-    before it, no change of sign), and g must lie in (0, 2); otherwise MeasureError.
+    g is the fraction of the period error e_n = T_n/final_period - 1 that the loop removes a cycle. A first-order
+    loop shrinks it as e_{n+1} = (1 - g) e_n; with the vco's input filter the loop has a second, faster pole,
+    and its error may overshoot and ring while it decays. So the error's envelope is fitted: env_n, the largest
+    |e_m| of the periods from n on, which never rises. After the clock first comes within `band`, the periods
+    whose env_n lies in [GAIN_LOW, GAIN_HIGH] (a run, since env never rises) are fitted, ln env_n against n by
+    least squares: g = 1 - exp(slope). The run must hold at least GAIN_POINTS periods, and g must lie in (0, 2):
+    an error that stays (a constant offset, a ringing that does not decay) or grows gives g = 0 and fails.
     """
     errors = [p / final_period - 1.0 for _, p in pers]
     entry = next((i for i, e in enumerate(errors) if abs(e) <= band), None)
     if entry is None:
         raise MeasureError("the clock never comes within the lock band")
-    first = next((i for i in range(entry, len(errors)) if abs(errors[i]) <= GAIN_HIGH), len(errors))
-    run = []
-    for e in errors[first:]:
-        if not GAIN_LOW <= abs(e) <= GAIN_HIGH:
-            break
-        run.append(e)
+    envelope = [0.0] * len(errors)
+    largest = 0.0
+    for i in range(len(errors) - 1, -1, -1):
+        largest = max(largest, abs(errors[i]))
+        envelope[i] = largest
+    run = [env for env in envelope[entry:] if GAIN_LOW <= env <= GAIN_HIGH]
     if len(run) < GAIN_POINTS:
         raise MeasureError(
-            f"too few settling periods: {len(run)} with |T/T_final - 1| from {100 * GAIN_HIGH:g}% to "
+            f"too few settling periods: {len(run)} with an error envelope from {100 * GAIN_HIGH:g}% to "
             f"{100 * GAIN_LOW:g}% after the clock comes within the lock band, where at least {GAIN_POINTS} "
             f"are needed")
-    for k in range(1, len(run)):
-        if (run[k] > 0) != (run[0] > 0):
-            raise MeasureError(
-                f"the record does not settle geometrically: the period error changes sign "
-                f"({100 * run[k - 1]:+.3f}% then {100 * run[k]:+.3f}%)")
-        if abs(run[k]) >= abs(run[k - 1]):
-            raise MeasureError(
-                f"the record does not settle geometrically: the period error does not fall "
-                f"({100 * run[k - 1]:+.3f}% then {100 * run[k]:+.3f}%)")
     n = len(run)
     xs = range(n)
-    ys = [math.log(abs(e)) for e in run]
+    ys = [math.log(env) for env in run]
     x_mean, y_mean = (n - 1) / 2, sum(ys) / n
     slope = (sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys))
              / sum((x - x_mean) ** 2 for x in xs))
     g = 1.0 - math.exp(slope)
-    if not 0.0 < g < 2.0:
+    if not 1e-9 < g < 2.0:
         raise MeasureError(f"the record does not settle geometrically: fitted g = {g:.4g}, outside (0, 2)")
     return g
 

@@ -233,7 +233,7 @@ def test_loop_gain_lock_time_is_inside_the_record(capsys):
     [
         ("gain_constant_offset.txt", "does not settle geometrically"),
         ("gain_growing.txt", "does not settle geometrically"),
-        ("gain_sign_change.txt", "does not settle geometrically"),
+        ("gain_ringing.txt", "does not settle geometrically"),
         ("gain_too_fast.txt", "too few settling periods: 2"),
         ("steady_2mhz.txt", "too few settling periods: 0"),
     ],
@@ -243,6 +243,14 @@ def test_records_without_geometric_settling_fail(name, reason, capsys):
     assert status == 1
     assert fig == {}
     assert reason in err
+
+
+def test_loop_gain_of_a_decaying_ringing(capsys):
+    # The loop's second pole (the vco's input filter) lets the error overshoot: e_n = 1.4 % x (-0.5)^n. Its
+    # envelope falls by half a cycle, g = 0.5; a fit of the signed error or of 1 - g would be far off.
+    status, fig, _ = run("loop", "gain_sign_change.txt", "--cmim-scale", "1.0", capsys=capsys)
+    assert status == 0
+    assert fig["g"] == pytest.approx(0.5, abs=1e-4)
 
 
 def test_loop_gain_directly():
@@ -276,6 +284,23 @@ def test_ripple_split_figures(capsys):
     assert fig["c1_dev_mv"] == pytest.approx(4.8, rel=1e-6)
     assert fig["conv_err_pct"] == pytest.approx(0.0, abs=1e-6)
     assert fig["pin_ripple_mv"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_ripple_vco_gate_figures(tmp_path, capsys):
+    # The same record with its control column named as the vco's gate behind the input filter: the figures
+    # come out under vg_ and none under vctl_.
+    text = open(case("ripple_split.txt"), encoding="ascii").read()
+    assert "v(xdut.vctl)" in text
+    path = tmp_path / "ripple_vg.txt"
+    path.write_text(text.replace("v(xdut.vctl)", "v(xdut.xvco.vg)"), encoding="ascii")
+    status = cli.main(["ripple", "--file", str(path), "--vdd", str(VDD), "--ripple-from", RIPPLE_FROM,
+                       "--ripple-min", "10e-6"])
+    out = capsys.readouterr().out
+    fig = {k: float(v) for k, _, v in (line.partition(" = ") for line in out.splitlines())}
+    assert status == 0
+    assert fig["vg_pp_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert fig["vg_mean_mv"] == pytest.approx(4.0, rel=1e-6)
+    assert "vctl_mean_mv" not in fig
 
 
 def test_ripple_converter_error(capsys):

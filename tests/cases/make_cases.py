@@ -179,16 +179,19 @@ def main():
     rises = from_periods([500e-9] * 36 + [500.15e-9] * 2 + [500e-9] * 2)
     write("settled_0p03.txt", clock_rows(rises, 200e-9, rises[-1] + 400e-9))
 
-    # Records that reach lock without a geometric settling, each ending in 30 periods of 500 ns:
+    # Records that reach lock, each ending in 30 periods of 500 ns; all but the ringing one without a decaying
+    # envelope or with too few periods to fit:
     #   constant offset: 5 periods 5 % long, then 10 periods 0.5 % long;
     #   growing: 3 periods 5 % long, then 0.15, 0.3, 0.6 and 1.2 %;
-    #   sign change: 3 periods 5 % long, then e_n = 1.4 % x (-0.5)^n, 20 periods;
+    #   sign change: 3 periods 5 % long, then e_n = 1.4 % x (-0.5)^n, 20 periods (a decaying ringing, g = 0.5);
+    #   ringing: 3 periods 5 % long, then e_n = 0.5 % x (-1)^n, 20 periods (a ringing that does not decay);
     #   too fast: g = 0.8 from 5 % (5, 1, 0.2, 0.04 %: two periods in the fitted range).
     tail = [500e-9] * 30
     cases = {
         "gain_constant_offset.txt": [525e-9] * 5 + [502.5e-9] * 10,
         "gain_growing.txt": [525e-9] * 3 + [500e-9 * (1 + e) for e in (0.0015, 0.003, 0.006, 0.012)],
         "gain_sign_change.txt": [525e-9] * 3 + [500e-9 * (1 + 0.014 * (-0.5) ** n) for n in range(20)],
+        "gain_ringing.txt": [525e-9] * 3 + [500e-9 * (1 + 0.005 * (-1) ** n) for n in range(20)],
         "gain_too_fast.txt": geometric(500e-9, 0.05, 0.8, 20),
     }
     for name, pers in cases.items():
