@@ -1,15 +1,16 @@
-* rhotick mc bench: the locked frequency of one mismatch sample, from near lock, 20 clock periods
+* rhotick mc bench: the locked frequency of one mismatch sample, from near lock, 18 clock periods
 * The supply is up from the operating point and the loop's state is set (bench/near_lock.sp): vctl at the
-* corner's locked value, so a sample starts off its own lock by the ring's mismatch alone (about 11% for the
-* largest of 30 samples with the first ring; the architecture's CI budget counts 11%). The loop removes
-* g = 0.08 /V x |dlnf/dvctl| of its error a cycle, 0.34 to 0.38 with the ring's slope of 4.3 to 4.7 /V
-* (bench vco), so 14 cycles bring a 12% start within 0.05% (0.66^14 = 0.003), and the last 4 periods are
-* the settled window (the architecture, CI budget by bench: 15 cycles and 4 periods at g = 0.3). The record
-* is 20 periods of the corner's ideal clock, nper x 0.5 us x cmim_scale (10 us at typical, 11 us at slow,
-* 9 us at fast); bench/drift.py, whose starts are within 0.3% of lock, sets nper to 12. The measurement code
-* (measure/) prints freq_mhz, the mean of the last 4 periods, and window_drift_pct, how far the clock still
-* moved inside that window; it fails a window whose halves differ by more than 0.05%.
-.param nper = 20
+* corner's locked value, so a sample starts off its own lock by the ring's mismatch alone: 2.8 to 10.3% in
+* eight samples at typical, 12.4% in another (design runs of a 6 us copy of this deck, 2026-12-24, extracted
+* core). The loop's error falls by 0.45 to 0.6 of itself a cycle once within a few percent (those runs; it
+* may overshoot once, the vco's input filter being a second pole), so 11 cycles bring a 15% start within
+* 0.03%, and the last 4 periods are the settled window (the architecture, CI budget by bench: 15 cycles and
+* 4 periods at g = 0.3). The record is 18 periods of the corner's ideal clock, nper x 0.5 us x cmim_scale
+* (9 us at typical, 9.9 us at slow, 8.1 us at fast); bench/drift.py, whose starts are within 0.1% of lock,
+* sets nper to 12. The measurement code (measure/) prints freq_mhz, the mean of the last 4 periods, and
+* window_drift_pct, how far the clock still moved inside that window; it fails a window whose halves differ
+* by more than 0.05%.
+.param nper = 18
 .csparam tstop = {nper * 2 * 1p * cmim_scale * 0.4 / 1.6u}
 .param tramp=1u ripple_pp=0 tripple=1
 .include circuit/rhotick.sp
