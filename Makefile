@@ -11,7 +11,9 @@ C       ?= typical
 
 .PHONY: loop test unit signoff bench pending crossings flow
 
-loop:
+# loop and bench simulate the drawn core's reduced extraction (build/extracted/core_reduced.spice), so they build it
+# first: extract depends on layout.
+loop: extract
 	signoff sim $(CONFIG) loop --corner typical
 
 test: unit extract signoff
@@ -27,7 +29,7 @@ signoff: pending
 pending:
 	@echo "== signoff/pending (open items, printed on every run)"; cat signoff/pending
 
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
 # flow: rtl/rhotick_ctrl.sv through the stock ORFS flow for ihp-sg13g2 (flow/run.sh) into build/flow; prints
