@@ -1,31 +1,15 @@
-* Near-lock start of the mc, drift and ripple benches (DR-7, DR-13 of the design review): the supply, Iref
-* and Vref stand at their full values from the operating point on (.param up=1 of bench/fixture.sp), and the
-* operating point is solved with the loop's state set by .ic, so no latch is left metastable and no charge
-* of C2 is lost to a supply ramp:
-*   vctl    the loop's locked value at the corner's process and supply and at the temperature tnl (the
-*           corner's own; bench/drift.py sets each of its temperatures): a quadratic in tnl through the
-*           values that bench/lock_vctl.py read at -40, 0, 27, 55 and 85 C (`signoff sim
-*           signoff/rhotick.toml lockv --corner CORNER`, extracted core, 2026-12-24; slow from a second
-*           run started from the first run's fit; residuals under 0.25 mV). The corners are told apart by
-*           their supply. A mismatch sample starts off its own lock by the ring's mismatch alone
-*   sum     Vref, where the integrator holds it
-*   c1      empty: the converter's reset phase (phr) holds it there while ck is high
-*   o1..o5  the ring, one node set against its input (o5 low with o4 low), so it runs from the first step
-*   div2    q high (ck high), ck4 high: the slave has passed mb = 0 to q; ck4 falls within the ring's
-*           first stage delay, the master takes d = 0, and at the next rising edge of ck4, one ring half
-*           period later, q and ck fall
-* With ck high from the operating point on, the pulse generator stands in its reset phase (phr high, phc and
-* pht low; its delay cells are static and need no .ic). ck's first fall then starts a whole charge phase of
-* one ring period, as every later cycle does. (A start with ck low and phc high charged C1 only until the
-* first edge of ck4, a fraction of a period: a short first charge that set the clock some 7% off lock;
-* doc/notes.md, "Near-lock start: the first charge phase".)
-* The core is its extracted netlist (signoff/rhotick.toml), where the converter's node c1 is xfvc_c1.
-.param up=1
+* Near-lock start of the mc, drift and ripple benches (DR-7, DR-13 of the design review): the start with the
+* supply up and the loop's latches set (bench/supply_up.sp, included from beside this file), with vctl at
+* the loop's locked value at the corner's process and supply and at the temperature tnl (the corner's own;
+* bench/drift.py sets each of its temperatures): a quadratic in tnl through the values that
+* bench/lock_vctl.py read at -40, 0, 27, 55 and 85 C (`signoff sim signoff/rhotick.toml lockv --corner
+* CORNER`, extracted core, 2026-12-24; slow from a second run started from the first run's fit; residuals
+* under 0.25 mV). The corners are told apart by their supply. A mismatch sample starts off its own lock by
+* the ring's mismatch alone.
+.include supply_up.sp
 .param tnl = {vdd < 1.14 ? -40 : (vdd > 1.26 ? 85 : 27)}
 .param dtl = {tnl - 27}
 .param vctl0 = {1m * (vdd < 1.14 ? 682.41 + 1.0385*dtl - 3.87e-4*dtl*dtl
 +                            : (vdd > 1.26 ? 600.80 + 0.2049*dtl + 9.94e-4*dtl*dtl
 +                                          : 664.01 + 0.4724*dtl + 3.63e-4*dtl*dtl))}
-.ic v(xdut.vctl)={vctl0} v(xdut.xcore.sum)=0.4 v(xdut.xcore.xfvc_c1)=0
-.ic v(xdut.xvco.o1)={vdd} v(xdut.xvco.o2)=0 v(xdut.xvco.o3)={vdd} v(xdut.xvco.o4)=0 v(xdut.xvco.o5)=0
-.ic v(xdut.xdiv.q)={vdd} v(xdut.xdiv.s)=0 v(xdut.xdiv.m)={vdd} v(xdut.xdiv.mb)=0 v(xdut.xdiv.d)=0
+.ic v(xdut.vctl)={vctl0}

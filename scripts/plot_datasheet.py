@@ -2,10 +2,10 @@
 doc/freq_temp.png, doc/ripple.png and doc/pm.png.
 
 Reads the records that the benches write in the run folders of `signoff run signoff/rhotick.toml`
-(build/signoff/rhotick/spec/BENCH/CORNER): the loop and startup benches' clk.txt (power-up from the top and
-the bottom rail of vctl), the drift bench's clk.txt of each temperature, the ripple bench's clk.txt and the
-pm bench's loopgain.txt. A corner whose record is missing is left out of its plot and named in a note on
-it and in this script's printout, never drawn as a zero.
+(build/signoff/rhotick/spec/BENCH/CORNER): the loop, startup_top and startup_low benches' clk.txt (power-up
+from zero; the supply up with vctl from its top and its bottom rail), the drift bench's clk.txt of each
+temperature, the ripple bench's clk.txt and the pm bench's loopgain.txt. A corner whose record is missing is
+left out of its plot and named in a note on it and in this script's printout, never drawn as a zero.
 
     python3 scripts/plot_datasheet.py [RUN] --label "sign-off run of commit ..., schematic core"
 
@@ -48,9 +48,11 @@ def finish(fig, axes, args, what: str, name: str, legend=True, bottom: float = 0
 
 
 def powerup(plt, args, missing: list[str]) -> None:
-    fig, axes = plt.subplots(2, 1, sharex=True, figsize=(7, 5.2), dpi=100)
-    for ax, bench, start in zip(axes, ("loop", "startup"), ("vctl from its top rail (ring slowest)",
-                                                             "vctl from 0 V (ring fastest)")):
+    fig, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 7.2), dpi=100)
+    for ax, bench, start in zip(axes, ("loop", "startup_top", "startup_low"),
+                                ("power-up: supply, Iref and Vref ramped from 0 in 2 us",
+                                 "supply up, vctl from its top rail (ring slowest)",
+                                 "supply up, vctl from 0 V (ring fastest)")):
         for corner, vdd in CORNERS:
             try:
                 pers = periods(os.path.join(args.run, "spec", bench, corner), vdd)
@@ -60,9 +62,9 @@ def powerup(plt, args, missing: list[str]) -> None:
             ax.plot([1e6 * t for t, _ in pers], [1e-6 / p for _, p in pers], ".-", ms=1.5, lw=0.6,
                     label=corner)
         ax.set_ylabel("clk (MHz)")
-        ax.set_title(f"power-up, {start}", fontsize=9)
-    axes[-1].set_xlabel("time from the start of the supply ramp (us)")
-    finish(fig, axes, args, "the loop and startup benches' clk.txt", "powerup.png", bottom=0.03)
+        ax.set_title(start, fontsize=9)
+    axes[-1].set_xlabel("time from the start of the record (us)")
+    finish(fig, axes, args, "the loop, startup_top and startup_low benches' clk.txt", "powerup.png", bottom=0.03)
 
 
 def freq_temp(plt, args, missing: list[str]) -> None:

@@ -81,7 +81,7 @@ ready_short (row logic_bench). The stretch row drift_stretch was missed at slow 
 ripple_stretch was met (0.96% at most). CI took 102.0 minutes on 8 cores and 611.3 core-minutes, over its aim
 of 30 minutes and 200 core-minutes (`signoff/pending`, ci_time).
 
-Every loop bench (loop, startup, mc, drift, ripple and the transistor loop of model) simulates the drawn core:
+Every loop bench (loop, startup_top, startup_low, mc, drift, ripple and the transistor loop of model) simulates the drawn core:
 `layout/core.py` (215.1 x 212.5 um: C1's two units and C2's ten in one common-centroid array inside 18
 dummies, the op-amp's input pair and the mirrors interdigitated, S2 beside its dummy), extracted by Magic
 (`signoff extract`) and reduced by `layout/reduce_pex.py` (`make extract`: fingers and resistor segments

@@ -97,7 +97,7 @@ its lock. The stretch row drift_stretch was missed at slow (0.507% for 0.5%); ri
 most). The run took 102.0 minutes on 8 cores and 611.3 core-minutes, over CI's aim of 30 minutes and 200
 core-minutes (`signoff/pending`, ci_time).
 
-Every loop bench (loop, startup, mc, drift, ripple and the transistor loop of model) simulates the drawn core,
+Every loop bench (loop, startup_top, startup_low, mc, drift, ripple and the transistor loop of model) simulates the drawn core,
 as the rows drift and ripple require: Magic's extraction of `layout/core.py`, reduced by
 `layout/reduce_pex.py` (fingers and resistor segments merged, the wiring capacitance kept), which signoff
 matches against the schematic and against Magic's capacitance; the other blocks are schematics with

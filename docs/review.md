@@ -9,14 +9,14 @@ low (bookkeeping).
 
 | finding | failing case | severity | fix | answered by |
 |---|---|---|---|---|
-| DR-1 ring can stop, loop never restarts | integrator starts high, starving current zero, no pht | high | vco floor current independent of vctl (f >= 0.2 f0 at vdd - 0.2 V) | row `vco_floor`; row `lock_time` (bench loop, power-up from vctl's top rail) |
-| DR-2 pulses don't fit at the fastest clock; lost reset locks at full speed | phr swallowed at 1.6 f0 | high | phc = ck low delayed alike on both edges; phr from pht's end until ck falls; vco capped at 2.5 f0 | rows `vco_fmax`, `pg_reset`, `pg_gap`; row `lock_time_low` (bench startup, power-up from vctl = 0, the ring at its maximum) |
+| DR-1 ring can stop, loop never restarts | integrator starts high, starving current zero, no pht | high | vco floor current independent of vctl (f >= 0.2 f0 at vdd - 0.2 V) | row `vco_floor`; row `lock_time_top` (bench startup_top: the supply up from the operating point, vctl at its top rail, the ring at its floor); row `lock_time` (bench loop, a power-up from zero, which prints where vctl goes) |
+| DR-2 pulses don't fit at the fastest clock; lost reset locks at full speed | phr swallowed at 1.6 f0 | high | phc = ck low delayed alike on both edges; phr from pht's end until ck falls; vco capped at 2.5 f0 | rows `vco_fmax`, `pg_reset`, `pg_gap`; row `lock_time_low` (bench startup_low: the supply up from the operating point, vctl = 0, the ring at its maximum) |
 | DR-3 supply ripple through the Iref pin | 30 mV edges push 30 fC through every copy | high | Iref into an NMOS diode near vss; PMOS gate lines low-passed to vdd | locked row `ripple` (bench ripple, extracted core) |
 | DR-4 error figures that pass by their sign; pm that passes by wrapping | signed lock_error passes a slow loop | medium | absolute error figures; pm unwraps and fails without a crossing; measurement fails on too few edges | tests/test_measure.py (`test_error_is_absolute_for_a_slow_clock`, `test_worst_deviation_in_both_orders`, `test_bad_records_fail`, `test_settling_never_reached_fails`); bench pm; bench model prints error_pct = 100 abs(f_model/f_transistors - 1) |
 | DR-5 transfer switch without gate drive at slow | short-channel S2 shares 20% of C1's charge | high | S2 long channel (L = 1 um) with a half-size dummy | row `fvc_share` (bench fvc) |
 | DR-6 frequency-error budget left terms out | C1-node parasitics, duty, leakage, slow phc edges: 3.4 to 4% | high | C1 sized with its node's extracted parasitics to 1 pF; phc edges matched; div2 makes the half period | rows `pg_match`, `pg_match_slow`, `div2_duty`, locked rows `freq`, `lock_error`; row `balance` of signoff/core.toml (extracted core alone) |
 | DR-7 CI time did not fit | drift, mc and ripple from power-up | medium | near-lock starts with the supply up from an operating point (bench/near_lock.sp): ck high, so the first charge phase is whole, and vctl at the lock of the corner and temperature (bench/lock_vctl.py); records sized in clock periods from the loop's settling (mc 36, drift 30) | the CI run's printed wall and CPU time; not met, see DR-13 |
-| DR-8 lock-time budget left out slewing and the floor | slewing from the top rail at a 0.05 f0 floor | medium | vco slope bounded at lock; floor at 0.2 f0 | rows `vco_slope`, `vco_floor`, `lock_time`, `lock_time_low` |
+| DR-8 lock-time budget left out slewing and the floor | slewing from the top rail at a 0.05 f0 floor | medium | vco slope bounded at lock; floor at 0.2 f0 | rows `vco_slope`, `vco_floor`, `lock_time`, `lock_time_top`, `lock_time_low` |
 | DR-9 ripple arithmetic wrong; S had no budget | S not bounded | medium | S = dlnT/dlnvdd a vco row | row `vco_supply`; locked row `ripple` |
 | DR-10 pm bench could not give a valid figure | no DC path on sum; load removed by an ideal break | high | bench-only 10 Meg across C2; loop broken at inn; real load; both switch states | locked row `pm`; planted fault `miller_small` (Cc a decade small) must fail it |
 | DR-11 supply-current shares didn't add up | 112 against 110 uA | low | 115 uA | rows `oa_idd`, `vco_idd`, `fvc_idd`, `pg_idd`, `div2_idd`; locked row `idd` |
