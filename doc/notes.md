@@ -403,3 +403,35 @@ of the ranges in `doc/crossings.md`.
 - Reading: half the cycles to settle, so the mc, drift and ripple records could be about half as long. Not
   taken: it redraws the common-centroid capacitor array (C1's two units with five of C2's), and every row
   would have to be run again on the extracted core.
+
+## Step control on the SoC domain's supply (trtol=1 stays; the power-up deck limits its step to 0.5 ns)
+- Why: the bench supply is now the SoC's shared domain (the plan's design review, DR-15; bench/fixture.sp): the
+  lead's 0.5 ohm and 1 nH into 1 nF with 0.1 ohm, then 1 ohm of grid to the pin. The bare lead rang at each
+  logic edge and trtol=1 followed it in steps of a few picoseconds; the domain's decoupling damps it.
+- Runs: bench mc (near-lock start, 36 periods, the nominal sample: `signoff sim CONFIG mc --corner CORNER
+  --samples 0`, extracted core, 2026-12-24), from a scratch configuration equal to signoff/rhotick.toml but
+  for its [spice] options; three runs at a time on a machine shared with other jobs, so wall times carry its
+  load. Time points a microsecond are the records' rows (every accepted point is written).
+  - ngspice's default trtol (7): stopped with "timestep too small ... trouble with node vs1" (the node
+    between the lead's 0.5 ohm and 1 nH) at 1.41 us at typical, 3.73 us at slow and 2.41 us at fast, after
+    19, 38 and 30 s, at 1510, 1480 and 1790 time points a microsecond.
+  - trtol=1: ran through at every corner: 3045, 2755 and 3477 time points a microsecond, 318, 304 and 316 s
+    for 18, 19.8 and 16.2 us (16 to 20 s a microsecond); 1.9743, 1.7753 and 2.1914 MHz at typical, slow and
+    fast (window_drift_pct 0.0008, 0.0004 and 0.0002%).
+  - The same deck at slow on the bare lead (the fixture before, trtol=1): 4922 time points a microsecond,
+    419 s (21 s a microsecond), 1.7750 MHz. The domain's supply takes 44% fewer time points at slow (the
+    bare lead's near-lock loop took 4760 a microsecond at typical; entry "Timestep too small in the whole
+    loop: a NaN that every retry starts from").
+- Seen, then: the power-up deck (bench/loop.sp, from zero, 45 us) at slow with trtol=1 stopped the same way
+  at 15.2 us with the 2 ns step limit of the other loop decks (2155 time points a microsecond up to there),
+  and at 12.2 us with a 1 ns limit. It ran through with a 0.5 ns limit (3557 time points a microsecond,
+  635 s) and with trtol 0.5 and 2 ns (3205, 693 s); the two records' figures agree within 0.01% (1.7754 and
+  1.7755 MHz, lock_us 20.74 us in both). The rail starts at slow (bench/startup_top.sp and startup_low.sp,
+  45 us, trtol=1, 2 ns) ran through: 2655 and 2997 time points a microsecond, 602 and 623 s.
+- Cause: the one of the entry above: a Newton iterate that goes non-finite at a clock edge, and every retry
+  starts from it. The bare lead's picosecond steps kept the iterates near the solution everywhere; the
+  decoupled supply lets the simulator take longer steps, and the divergence comes back in some runs.
+- Fix: trtol=1 stays in `[spice] options` (the default stopped the mc deck within 4 us at every corner). The power-up deck
+  limits its step to 0.5 ns, as the ripple deck does. One run each: the failure is a divergence that moves
+  with the step sequence, so a deck that ran once is evidence, not a proof; the sign-off run shows each
+  loop deck at every corner.
