@@ -431,7 +431,7 @@ of the ranges in `doc/crossings.md`.
 - Cause: the one of the entry above: a Newton iterate that goes non-finite at a clock edge, and every retry
   starts from it. The bare lead's picosecond steps kept the iterates near the solution everywhere; the
   decoupled supply lets the simulator take longer steps, and the divergence comes back in some runs.
-- Fix: trtol=1 stays in `[spice] options` (the default stopped the mc deck within 4 us at every corner). The power-up deck
-  limits its step to 0.5 ns, as the ripple deck does. One run each: the failure is a divergence that moves
-  with the step sequence, so a deck that ran once is evidence, not a proof; the sign-off run shows each
-  loop deck at every corner.
+- Fix: trtol=1 stays in `[spice] options` (the default stopped the mc deck within 4 us at every corner).
+  The power-up deck limits its step to 0.5 ns, as the ripple deck does. One run each: the failure is a
+  divergence that moves with the step sequence, so a deck that ran once is evidence, not a proof; the
+  sign-off run shows each loop deck at every corner.
