@@ -1,0 +1,345 @@
+Review table
+============
+
+Each finding of "rhotick: design review of the plan" (DR-1 to DR-26) and of this project's own runs, with
+its failing case, its severity, the fix (or the reason for none) and the row, test or run that answers it.
+Rows are those of signoff/rhotick.toml and signoff/core.toml; a row still unmet or a part not built stands in
+signoff/pending. Figures are in the README's results table with the run and netlist that made them.
+Severity: high (the loop fails or a binding row is missed), medium (a budget or a check is wrong), low
+(bookkeeping). The second table, "CI budget by bench", is the CI budget of DR-19: each bench's runs and
+record times its measured cost.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 8 30 24
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - answered by
+   * - DR-1 ring can stop, loop never restarts
+     - integrator starts high, starving current zero, no pht
+     - high
+     - vco floor current independent of vctl (f >= 0.2 f0 at vdd - 0.2 V)
+     - row ``vco_floor``; row ``lock_time`` (bench loop, power-up from vctl's top rail)
+   * - DR-2 pulses don't fit at the fastest clock; lost reset locks at full speed
+     - phr swallowed at 1.6 f0
+     - high
+     - phc = ck low delayed alike on both edges; phr from pht's end until ck falls; vco capped at 2.5 f0
+     - rows ``vco_fmax``, ``pg_reset``, ``pg_gap``; row ``lock_time_low`` (bench startup, power-up from
+       vctl = 0, the ring at its maximum)
+   * - DR-3 supply ripple through the Iref pin
+     - 30 mV edges push 30 fC through every copy
+     - high
+     - Iref into an NMOS diode near vss; PMOS gate lines low-passed to vdd
+     - locked row ``ripple`` (bench ripple, extracted core)
+   * - DR-4 error figures that pass by their sign; pm that passes by wrapping
+     - signed lock_error passes a slow loop
+     - medium
+     - absolute error figures; pm unwraps and fails without a crossing; measurement fails on too few edges
+     - tests/test_measure.py (``test_error_is_absolute_for_a_slow_clock``,
+       ``test_worst_deviation_in_both_orders``, ``test_bad_records_fail``,
+       ``test_settling_never_reached_fails``); bench pm; bench model prints
+       error_pct = 100 abs(f_model/f_transistors - 1)
+   * - DR-5 transfer switch without gate drive at slow
+     - short-channel S2 shares 20% of C1's charge
+     - high
+     - S2 long channel (L = 1 um) with a half-size dummy
+     - row ``fvc_share`` (bench fvc)
+   * - DR-6 frequency-error budget left terms out
+     - C1-node parasitics, duty, leakage, slow phc edges: 3.4 to 4%
+     - high
+     - C1 sized with its node's extracted parasitics to 1 pF; phc edges matched; div2 makes the half period
+     - rows ``pg_match``, ``pg_match_slow``, ``div2_duty``, locked rows ``freq``, ``lock_error``; row
+       ``balance`` of signoff/core.toml (extracted core alone)
+   * - DR-7 CI time did not fit
+     - drift, mc and ripple from power-up
+     - medium
+     - near-lock starts with the supply up from an operating point (bench/near_lock.sp): ck high, so the
+       first charge phase is whole, and vctl at the lock of the corner and temperature
+       (bench/lock_vctl.py); records sized in clock periods from the loop's settling (mc 36, drift 30)
+     - the CI run's printed wall and CPU time; not met, see DR-13
+   * - DR-8 lock-time budget left out slewing and the floor
+     - slewing from the top rail at a 0.05 f0 floor
+     - medium
+     - vco slope bounded at lock; floor at 0.2 f0
+     - rows ``vco_slope``, ``vco_floor``, ``lock_time``, ``lock_time_low``
+   * - DR-9 ripple arithmetic wrong; S had no budget
+     - S not bounded
+     - medium
+     - S = dlnT/dlnvdd a vco row
+     - row ``vco_supply``; locked row ``ripple``
+   * - DR-10 pm bench could not give a valid figure
+     - no DC path on sum; load removed by an ideal break
+     - high
+     - bench-only 10 Meg across C2; loop broken at inn; real load; both switch states
+     - locked row ``pm``; planted fault ``miller_small`` (Cc a decade small) must fail it
+   * - DR-11 supply-current shares didn't add up
+     - 112 against 110 uA
+     - low
+     - 115 uA
+     - rows ``oa_idd``, ``vco_idd``, ``fvc_idd``, ``pg_idd``, ``div2_idd``; locked row ``idd``
+   * - DR-12 drift shares exceed the 0.5% stretch
+     - 1.1 to 1.3% of shares
+     - low
+     - none: the stretch needs a chopped op-amp and edge-matched drivers, not built
+     - stretch row ``drift_stretch`` (printed, gates nothing)
+   * - DR-13 CI budget failed in practice
+     - 555 core-min, 89 min on 8 cores
+     - high
+     - kit flip-flop replaced by the project's divider; near-lock start with the supply up; records sized in
+       periods; KLU; the step-control failure narrowed to a Newton iterate that goes non-finite at an edge
+       and that every retry starts from (OSDI models start from the last iterate); trtol=1 kept, so the loop
+       costs about 20 s of one core a microsecond
+     - ``.ci/run`` prints wall and CPU time; doc/notes.md "Timestep too small in the whole loop: a NaN that
+       every retry starts from"; pending row ``ci_time``
+   * - DR-14 the loop removes a sixth of its error a cycle
+     - g = (C1/C2)·Vref·\|dlnf/dvctl\| = 0.15 to 0.17 with a slope of 1.9 to 2.1 /V: a mismatch sample
+       5.6% off its lock needs 34 cycles to come within 0.05%, and every loop record is sized by it (611
+       core-min and 102 min on 8 cores for one sign-off run)
+     - high
+     - the ring's slope at lock raised to 3.75 to 6.25 /V (about 4.5 /V at typical) by a smaller degeneration
+       of the V-to-I device
+     - row ``vco_slope`` (3.75 to 6.25 /V); row ``loop_g`` (g of the loop bench's settling, 0.3 to 0.8,
+       printed by ``measure loop``, with its tests)
+   * - DR-15 the bench's bare supply lead rings at every logic edge
+     - 1 nH with the pin's few pF rings near 2.5 GHz with a Q near 30; at trtol=1 the simulator follows it in
+       1 to 10 ps steps (7030 of 11890 time points in a 3 us record); no SoC domain looks like that
+     - high
+     - bench/fixture.sp is the SoC domain: lead 0.5 ohm and 1 nH, 1 nF with 0.1 ohm, 1 ohm of grid to the pin
+     - the ripple bench's ``pin_ripple_mv`` (row ``ripple_pin``, at least 30 mV)
+   * - DR-16 the untrimmed frequency follows the MIM corner
+     - C1 moves ±10% at the kit's cap corners: the slow and fast corners lock at 1.82 and 2.22 MHz by
+       design, where a UART needs about ±2% in all
+     - high
+     - not built yet: the charge current a trimmed ratio of Iref, with a trim search bench at each corner
+     - pending row ``trim``
+   * - DR-17 the 1 MHz mode cannot share the ring's slope window
+     - at a 1 MHz lock on the same curve the log slope is at least twice the 2 MHz one: g >= 0.96 at 6 /V,
+       above 2 (unstable) at a 10 /V corner; the slow floor sits above the lowest 1 MHz lock
+     - high
+     - not built yet: in the 1 MHz mode ck is the ring divided by four with half the charge current, so the
+       ring locks at 4 MHz in both modes
+     - pending row ``fsel_1mhz``
+   * - DR-18 the ripple budget was not carried through DR-14
+     - 0.55 to 0.73% of the measured 0.83 to 0.96% is not the ring's direct term; entering inside the loop,
+       it scales with the slope and with the loop's gain at the ripple's alias: 2.8% at typical and 3.0% at
+       fast for 6 /V, over the binding 3% at 10 /V
+     - high
+     - ripple split measured (doc/notes.md, "Ripple split"); vctl low-pass pole near 1 MHz at the vco's input
+       (rppd and cap_cmim inside the vco)
+     - row ``ripple_vctl`` (vctl's per-period mean under the ripple, at most 1 mV); locked rows ``ripple``
+       and ``ripple_stretch``
+   * - DR-19 the CI budget did not close on its own shares
+     - the loop records over the best factor of 4.5 give 117 core-min, plus blocks and faults about 161,
+       over 150; only the settling part of a record shrinks with g, so about 245 core-min; the trim adds
+       25 to 45
+     - high
+     - records sized from g: settling to 0.05%, then a 4-period window; faults on the shortest bench
+       (``mirror_wide`` on row ``fvc_mirror``); the budget by bench in this review table ("CI budget by
+       bench" below)
+     - ``.ci/run``'s printed wall and CPU time
+   * - DR-20 the trim's range and search leave the trimmed error at 1 to 2.4%
+     - at slow, C1 at 1.1 and -2.9% untrimmed need +13.3%, past ±12%; a code chosen from the charge ratio
+       alone leaves the offset, injection, edge, duty, parasitic, leakage and source shares (2.0%, 2.4% at
+       slow)
+     - medium
+     - not built yet: 7 bits over about ±16%, the code chosen from the corner's measured untrimmed frequency
+       and charge ratio, then the loop run at that code
+     - pending rows ``trim`` and ``fsel_1mhz``
+   * - DR-21 the lock-time budget left out the slew from the bottom rail
+     - from below lock vctl moves 0.16·(f/f0 - 1) V/us, 0.048 V/us at 1.3 f0: 0.58 V of slew at slow
+       takes 12 us, lock about 21 us against a 15 us aim
+     - low
+     - f(vctl = 0.25 V) at least 1.6 f0; a bottom-rail line in the lock-time budget, aim 20 us from either
+       rail
+     - row ``vco_fmax`` (1.6 to 2.5); rows ``lock_time_top`` and ``lock_time_low``
+   * - DR-22 S2's channel charge sets the lock point, and no row sees it
+     - about half of S2's channel stays on C1 at turn-off and S3 empties it: lock at V_C1 = Vref - 5.9 mV,
+       +1.5% at typical, +0.9% at slow, +2.1% at fast, 0.3% per 100 mV of supply; the dummy cancels nothing
+     - high
+     - not built yet (it redraws the core): S2 sized to the share it needs, the dummy moved or removed, a
+       converter figure for the charge left on C1
+     - pending row ``s2_charge``
+   * - DR-23 S2 leaks the summing node through every reset at fast and 85 C
+     - S2 off with 0.4 V across it for about 180 ns a cycle leaks 14.8 nA at ff and 85 C: -0.7% at 85 C, the
+       fast corner's drift curve; row ``fvc_droop`` cannot see the path
+     - medium
+     - not built yet (it redraws the core): the smaller S2 of DR-22 or a T-switch with its middle at Vref; a
+       converter figure for sum's current in the reset state at fast
+     - pending row ``s2_leak``
+   * - DR-24 locked-frequency figures are read from records that have not settled
+     - at slow the loop bench's clock still falls at 31.5 us: lock_error reads 1.87% where the settled clock
+       gives 2.37%; lock_us takes its final value from the same window, so row ``lock_time`` cannot fail
+       by value
+     - high
+     - measure fails every locked-frequency figure whose window halves differ by more than 0.05%
+     - tests/test_measure.py; lock_us then a true bound (rows ``lock_time_top``, ``lock_time_low``)
+   * - DR-25 the op-amp's input pair has no end dummies
+     - the pair drawn as one diffusion with the sum input at both ends and nearest the well edge; the kit's
+       MOS model takes no stress parameters, so no simulation shows the offset, 0.25% of frequency a mV
+     - medium
+     - not built yet (it redraws the core): end dummies and a common-centroid order for the pair, the PMOS
+       mirror and the folding sinks
+     - pending row ``opamp_centroid``
+   * - DR-26 the power-up benches do not set the start that they claim
+     - bench loop set vctl's .ic with the supply at 0 V; at slow the operating point fell back to a
+       transient start with vctl at 0.07 V, and DR-1's case was met by accident
+     - medium
+     - bench loop is a real power-up (supply ramp, no .ic on vctl) that prints where vctl goes; the two rail
+       starts (benches ``startup_top`` and ``startup_low``) begin from an operating point with the supply up
+     - rows ``lock_time_top`` and ``lock_time_low``
+   * - Own: the core was schematic in the loop
+     - drift and ripple are specified on the extracted core; Magic's extraction in the loop cost 2.3 to 2.7
+       times the schematic
+     - high
+     - core drawn by layout/core.py (common-centroid C1/C2 with dummy ring, interdigitated pair and mirrors,
+       S2 beside its dummy); every loop bench simulates its extraction with fingers and resistor segments
+       merged and the wiring capacitance kept (layout/reduce_pex.py, ``make extract``), with KLU for the
+       denser matrix: about the schematic's cost
+     - signoff's match of that netlist against the schematic and Magic's capacitance (the ``extracted`` key
+       of core); the locked rows on the extracted core in the sign-off run; signoff/core.toml: drc, lvs, row
+       ``balance``; planted fault ``c1_strap_missing`` must fail lvs; Magic's netlist against the reduced one
+       in the loop, 0.04% apart (doc/notes.md, "Extracted core in the loop")
+   * - Own: the iref pin sits at 0.71 to 0.86 V
+     - the bench's 100 Meg takes 0.44 to 0.54% of Iref, above the 0.3% share
+     - medium
+     - none: a pin near 0.5 V gave 1.3 to 2.3% mirror error (doc/notes.md, "Charge mirror error"); the loss
+       stays inside lock_error's 3%
+     - locked row ``lock_error``
+   * - Own: mc and drift averaged the settling tail
+     - 20 to 30 us of a loop still settling; a first charge phase cut short set the clock 7% off; drift's
+       starts 0.1 to 19% off at the other temperatures
+     - medium
+     - ck-high start; vctl at the lock of the corner and temperature (bench lockv); mc 36 periods, drift 30;
+       mc prints window_drift_pct for each sample
+     - bench mc (window_drift_pct, every sample of the sign-off run); lockv at slow (every start within
+       0.25%); 40-period mc records at typical (doc/notes.md, "Near-lock start: the first charge phase");
+       sign-off run of commit c28a955: window_drift_pct 0.048% at most over 30 samples, drift starts within
+       0.1%
+   * - Own: vco bench too short at ss with bcs passives
+     - fewer than 11 edges at 0.70 and 0.85 V
+     - medium
+     - runs sized from the floor's period
+     - doc/crossings.md
+   * - Own: a mirror fault had to be planted
+     - a charge-branch mirror device of twice the width
+     - medium
+     - planted as a patch on the schematic converter and the drawn core alike (tests/faults/mirror_wide.patch:
+       MP1 at 16 um for 8 um, two more finger pairs in the mirror's rows; the fault's build reruns
+       ``make extract``)
+     - fault ``mirror_wide``, fails row ``freq``; in a design run of bench model at typical (extracted core,
+       2026-12-24) its transistor loop locked at 3.734 MHz and the model's converter gain moved from 1.549 to
+       2.913 V/us
+   * - Own: the clock gate went untimed in the stock flow
+     - the timer infers no gating check on an AND that drives only a port
+     - medium
+     - a data check with multicycle pairing on the gate's pins in flow/constraint.sdc (doc/notes.md, "The
+       clock gate untimed in the stock flow")
+     - bench flow (rows ``flow_setup``, ``flow_hold``)
+   * - Own: the logic's count against the lock time
+     - a ready flag that rises before the clock is locked
+     - medium
+     - 256 cycles; the logic bench checks on the model at five supply and temperature points that the clock
+       is within 2% of final when ready rises
+     - bench logic (row ``logic_bench``: failures); fault ``ready_short`` (128 cycles)
+   * - Own: the model's agreement with a measured balance point
+     - a model with the op-amp offset and the step's balance assumed zero reads about 1.5% off
+     - medium
+     - the converter's gain, offset and the integrator's step offset measured at each corner by bench model
+     - row ``model`` (error_pct, an absolute value: DR-4)
+   * - Own: ripple at slow stopped
+     - ngspice "timestep too small" 1 to 19 us into the ripple in five runs at slow
+     - high
+     - the ripple deck limits its step to 0.5 ns, four steps on each 2 ns ripple edge (ran through at slow
+       once, 0.80%)
+     - locked row ``ripple`` at every corner of the sign-off run; doc/notes.md, "Ripple bench at slow
+       stopped"
+
+CI budget by bench
+------------------
+
+Each bench of signoff/rhotick.toml that ``signoff run`` simulates, and the faults: its runs, its record, its
+measured cost in core-seconds a microsecond of record, and its core-minutes (runs times record times cost).
+The measured cells are filled from the sign-off run's own times; "-" is not measured yet. A record "from g"
+is the loop's settling to 0.05% from the largest start of the bench, then a 4-period window (DR-19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 36 12 12
+
+   * - bench
+     - runs
+     - record
+     - measured core-s per us
+     - core-min
+   * - loop
+     - 3 (one a corner)
+     - supply ramp to lock, from g, then a 4-period window
+     - \-
+     - \-
+   * - startup_top
+     - 3
+     - from vctl's top rail with the supply up, to lock, then a 4-period window
+     - \-
+     - \-
+   * - startup_low
+     - 3
+     - from vctl = 0 with the supply up, to lock, then a 4-period window
+     - \-
+     - \-
+   * - mc
+     - 30 (mismatch samples at typical)
+     - near lock, from g (the largest mismatch start), then a 4-period window
+     - \-
+     - \-
+   * - drift
+     - 15 (five temperatures at each corner)
+     - near lock, from g, then a 4-period window
+     - \-
+     - \-
+   * - ripple
+     - 3
+     - near lock, from g, a 4-period quiet reference, then 12 us of ripple
+     - \-
+     - \-
+   * - model
+     - 3
+     - block runs for the model's parameters; the transistor loop near lock, from g, then a 4-period window
+     - \-
+     - \-
+   * - vco
+     - 3
+     - eleven short transients (range, lock, slope, supply), each 1.5 us and 11 ring periods
+     - \-
+     - \-
+   * - fvc
+     - 3
+     - one transient of four converter copies (2 MHz, 1.333 MHz, hold, mirror steps)
+     - \-
+     - \-
+   * - pulsegen, div2, opamp, pm
+     - 3 each
+     - short block runs
+     - \-
+     - \-
+   * - logic, flow
+     - 1 each (no corners)
+     - the model in Icarus; the stock flow
+     - \-
+     - \-
+   * - faults (``miller_small`` on row ``pm``, ``mirror_wide`` on row ``fvc_mirror``, ``ready_short`` on
+       row ``logic_bench``)
+     - 1 each
+     - the bench of the row that each fault must fail
+     - \-
+     - \-
+   * - trim (not built yet)
+     - 3
+     - the trim search at each corner; budgeted at about 30 core-min (DR-19)
+     - \-
+     - \-

@@ -130,5 +130,5 @@ Each `signoff run` ends with its verdict line: only **SIGNOFF PASS** is signed o
   every row or part not met or not built yet.
 - `layout/` the drawing script of the core (`core.py`, the kit's PCells) and the reduction of its extraction
   (`reduce_pex.py`); GDS and extraction stay in build/.
-- `docs/review.md` the review table; `doc/` the datasheet (`datasheet.md`), the design notes (`notes.md`, `layout-notes.md`), the
+- `doc/design_review.rst` the review table; `doc/` the datasheet (`datasheet.md`), the design notes (`notes.md`, `layout-notes.md`), the
   crossings (`crossings.md`) and the plots, with their generators in `scripts/`.
