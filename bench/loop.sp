@@ -8,16 +8,16 @@
 * its peak, and the loop pulls it down from there (design run of 2026-12-24, extracted core). Start-up from vctl's rails with the supply up is bench/startup_top.sp and startup_low.sp.
 * The figures (freq_mhz, lock_error_pct, lock_us, idd_ua) are printed by the measurement code (measure/)
 * from clk.txt; vctl.txt is kept for the power-up plot.
-* tstop, the record, is sized at slow, the slowest corner: in a 45 us design run at slow (2026-12-24, extracted
-* core, this deck) the clock locked within 2% at 20.7 us and within 0.05% of its final value at 33.6 us; 4
-* periods of 0.56 us after that give 36 us. The loop removes about 0.16 of its error a cycle; with a larger
-* loop gain the settling part shrinks in proportion (cycles to 0.05% scale with 1/-ln(1 - g)). The
-* measurement's loop mean runs over its last 20 periods, which on this record reach 16 periods back into the
-* settling: its freq_mhz read 0.20% above the settled value at slow (0.04% for the last 4).
+* tstop, the record, is sized at slow, the slowest corner: in a 28 us design run at slow (2026-12-24, extracted
+* core, the ring of slope 4.4 /V, this deck) the clock locked within 2% at 13.8 us and within 0.05% of its
+* final value at 19.4 us; 4 periods of 0.56 us after that, with margin, give 24 us. The tail of this record
+* is the converter's filtered bias still settling after the ramp (0.76 of the error left a cycle, a time
+* constant near 2 us), so it settles more slowly than the rail starts. The measurement reads the last 4
+* periods, from a settled window only.
 * Step limit 0.5 ns: with the 2 ns of the other loop decks (and trtol=1) this deck stopped at slow with
 * "timestep too small" at 15.2 us, with 1 ns at 12.2 us; with 0.5 ns it ran through (doc/notes.md, "Step
 * control on the SoC domain's supply").
-.csparam tstop = 28u
+.csparam tstop = 24u
 .param tramp=2u up=0 ripple_pp=0 tripple=1
 .include circuit/rhotick.sp
 .include bench/fixture.sp

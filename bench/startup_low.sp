@@ -4,13 +4,11 @@
 * whose pulses must still fit (DR-2) and which the loop must pull down to lock (DR-1, DR-8, DR-21: start-up
 * from both rails). The measurement code (measure/) prints lock_us (row lock_time_low, from the start of the
 * record) and the other loop figures of this record; vctl.txt is kept for the start-up plot.
-* tstop, the record, is sized at slow, the slowest corner: in a 45 us design run at slow (2026-12-24, extracted
-* core, this deck) the clock locked within 2% at 15.8 us and within 0.05% of its final value at 28.7 us; 4
-* periods of 0.56 us after that give 31 us. The loop removes about 0.16 of its error a cycle; with a larger
-* loop gain the settling part shrinks in proportion (cycles to 0.05% scale with 1/-ln(1 - g)). The
-* measurement's loop mean runs over its last 20 periods, which reach 16 periods back into the settling, so its
-* final value, and with it lock_us, reads that window's mean (lock_us 0.6 us early at slow on this record).
-.csparam tstop = 20u
+* tstop, the record, is sized at slow, the slowest corner: in a 20 us design run at slow (2026-12-24, extracted
+* core, the ring of slope 4.4 /V, this deck) the clock locked within 2% at 6.7 us and within 0.05% of its
+* final value at 10.6 us; 4 periods of 0.56 us after that, with margin, give 15 us. The measurement reads the
+* last 4 periods, from a settled window only.
+.csparam tstop = 15u
 .param tramp=1u ripple_pp=0 tripple=1
 .include circuit/rhotick.sp
 .include bench/fixture.sp

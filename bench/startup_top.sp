@@ -18,7 +18,7 @@
 .ic v(xdut.vctl)={vdd - 0.2}
 .control
 save v(clk) i(vsup) v(xdut.vctl)
-tran 0.5n $&tstop 0 2n
+tran 0.5n $&tstop 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata clk.txt v(clk) i(vsup)

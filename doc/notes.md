@@ -485,3 +485,26 @@ of the ranges in `doc/crossings.md`.
   The power-up deck limits its step to 0.5 ns, as the ripple deck does. One run each: the failure is a
   divergence that moves with the step sequence, so a deck that ran once is evidence, not a proof; the
   sign-off run shows each loop deck at every corner.
+
+## g from the power-up record read the bias, not the loop
+- Seen: bench loop at slow (design run, 2026-12-24, extracted core, the ring of slope 4.4 /V, power-up from
+  zero) printed g = 0.255, under row loop_g's 0.3; its error fell by 0.76 a cycle from 2% down to 0.01%
+  (13.8 to 25 us). The start from vctl = 0 with the supply up (bench startup_low, same corner) printed
+  g = 0.49: its error fell by about half a cycle (-4.76, -2.63, -1.41, -0.73, -0.37, -0.19, -0.09%).
+- Cause: after a power-up the converter's mirror gate line, low-passed to vdd with a time constant of a
+  few microseconds (circuit/fvc.sp, DR-3), is still settling, and the lock point moves with it; the tail of
+  the power-up record is that time constant (about 2 us), not the loop.
+- Fix: row loop_g reads g from the start at vctl's top rail with the supply up (bench startup_top), whose
+  bias stands from the operating point. bench loop still prints its g.
+- The measurement fits the error's envelope (the largest error still to come), since the vco's input
+  filter is a second pole and a near-lock start overshoots once (mc samples of a 6 us copy of bench mc at
+  typical: 5.79, 1.74, 0.29, -0.13, -0.17, -0.12, -0.07%).
+
+## Default step control on the SoC domain's supply (mc, new ring)
+- Runs: a 6 us copy of bench mc at typical (near-lock start, extracted core, the ring of slope 4.7 /V,
+  the SoC domain's supply), the first 8 to 23 mismatch samples, 2026-12-24: trtol=1 ran through every
+  sample (2960 to 3120 time points a microsecond); trtol=2 stopped with "timestep too small" in 2 of 16
+  (2340 to 2460 points a microsecond); trtol=3 in 14 of 23; the default trtol with a 0.5 ns step limit in 5
+  of 16. trtol=1 stays.
+- The same runs give the mismatch samples' starts against their own lock: 2.8 to 10.3% in eight samples,
+  12.4% in one more; every sample within 0.05% after 8 to 10 cycles (bench mc now 18 periods).
