@@ -19,7 +19,10 @@
 * Step limit 0.5 ns, four steps on each 2 ns ripple edge: with 2 ns (the other loop benches' limit) ngspice
 * stopped at slow with "timestep too small" 1 to 19 us into the ripple in five runs; with 0.5 ns, or with
 * trtol 0.5 in its place, it ran through (doc/notes.md, "Ripple bench at slow stopped").
-.param tramp=1u ripple_pp=30m tripple=5u
+* The source's square is 30.1 mVpp, so that the pin's plateau step is at least the specification's 30 mV:
+* with a 30 mV source the IP's own current through the lead and grid left 29.999 mV at the pin (design runs at
+* typical and slow, 2026-12-24).
+.param tramp=1u ripple_pp=30.1m tripple=5u
 .include circuit/rhotick.sp
 .include bench/fixture.sp
 .include bench/near_lock.sp

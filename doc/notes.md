@@ -508,3 +508,22 @@ of the ranges in `doc/crossings.md`.
   of 16. trtol=1 stays.
 - The same runs give the mismatch samples' starts against their own lock: 2.8 to 10.3% in eight samples,
   12.4% in one more; every sample within 0.05% after 8 to 10 cycles (bench mc now 18 periods).
+
+## Ripple on the steeper ring: the in-loop term through the vco's control (DR-18)
+- Runs: bench ripple at the three corners (design runs, 2026-12-24, extracted core, the ring of slope 4.3 to
+  4.7 /V with its 0.6 MHz input filter, the SoC domain's supply, 30 mV source):
+
+  | corner | dev_pct | vctl per-period mean, mV | vg (vco gate) per-period mean, mV | vg pk-pk, mV | V_C1 move, mV | converter's own error, % | pin plateau step, mV |
+  |---|---|---|---|---|---|---|---|
+  | typical | 0.839 | 2.57 | 1.70 | 3.74 | 4.53 | 0.137 | 29.999 |
+  | slow | 1.157 | 3.29 | 2.75 | 4.38 | 5.17 | 0.202 | 29.999 |
+  | fast | 0.871 | 2.74 | 1.73 | 4.02 | 3.28 | 0.053 | 29.998 |
+
+- Reading: the vco gate's per-period ripple times the ring's slope (2.75 mV x 4.4 /V = 1.2% at slow) is most
+  of the deviation; the converter's own per-cycle error is 0.05 to 0.2%. The filter cut vctl's 74 to 125 mV
+  peak to peak to 4 mV at the gate, but the per-period mean, the part that the ring integrates, only by a
+  third (the pole at 0.6 MHz against the ripple's 3.3 MHz and its alias). Row ripple_vctl (1 mV) is missed at
+  every corner and ripple_stretch (1%) at slow: both pending. The plan's other half, an op-amp output stage
+  that holds vctl to vss at the ripple's frequency, redraws the core (with DR-22).
+- The pin's plateau step read 29.998 to 29.999 mV with a 30 mV source: the IP's current through the lead and
+  grid. The bench's source is now 30.1 mV, so the pin sees at least the specification's 30 mV.
