@@ -18,10 +18,12 @@ from dataclasses import dataclass
 # A settled window: the mean frequency of its second half within 0.05 % of its first half's (DR-24).
 SETTLE_TOL = 5e-4
 # The loop gain per cycle is fitted over the periods whose error |T_n/T_final - 1| lies in [GAIN_LOW,
-# GAIN_HIGH]: under 1.5 % the loop is in its small-signal range, and under 0.1 % the final period's own
-# uncertainty (a settled window may still move by 0.05 %) is a sizeable part of the error.
+# GAIN_HIGH]: under 1.5 % the loop is in its small-signal range, and under 0.04 % the final period's own
+# uncertainty is a sizeable part of the error (the loop benches' settled windows moved by 0.0002 to 0.0014 %
+# in the design runs of 2026-12-24; the settling check allows 0.05 %). A start that overshoots leaves only
+# its tail, which at g = 0.4 falls from 0.33 % to 0.1 % in three periods, so the fit reaches 0.04 %.
 GAIN_HIGH = 0.015
-GAIN_LOW = 0.001
+GAIN_LOW = 0.0004
 GAIN_POINTS = 4      # least run of settling periods for the fit
 
 
@@ -136,8 +138,8 @@ def loop_gain(pers: list[tuple[float, float]], final_period: float, band: float)
     loop shrinks it as e_{n+1} = (1 - g) e_n; with the vco's input filter the loop has a second, faster pole,
     and its error may overshoot and ring while it decays. So the error's envelope is fitted: env_n, the largest
     |e_m| of the periods from n on, which never rises. After the clock first comes within `band`, the periods
-    whose env_n lies in [GAIN_LOW, GAIN_HIGH] (a run, since env never rises) are fitted, ln env_n against n by
-    least squares: g = 1 - exp(slope). The run must hold at least GAIN_POINTS periods, and g must lie in (0, 2):
+    whose env_n lies in [GAIN_LOW, GAIN_HIGH] (a run, since env never rises), from the first at which env_n is
+    |e_n| itself (past an overshoot's peak), are fitted, ln env_n against n by least squares: g = 1 - exp(slope). The run must hold at least GAIN_POINTS periods, and g must lie in (0, 2):
     an error that stays (a constant offset, a ringing that does not decay) or grows gives g = 0 and fails.
     """
     errors = [p / final_period - 1.0 for _, p in pers]
@@ -149,7 +151,11 @@ def loop_gain(pers: list[tuple[float, float]], final_period: float, band: float)
     for i in range(len(errors) - 1, -1, -1):
         largest = max(largest, abs(errors[i]))
         envelope[i] = largest
-    run = [env for env in envelope[entry:] if GAIN_LOW <= env <= GAIN_HIGH]
+    # The fit starts where the envelope is the error itself: past an overshoot's peak, whose hump would
+    # otherwise hold the envelope flat for a few periods and read g low.
+    start = next((i for i in range(entry, len(errors))
+                  if GAIN_LOW <= envelope[i] <= GAIN_HIGH and abs(errors[i]) == envelope[i]), len(errors))
+    run = [env for env in envelope[start:] if GAIN_LOW <= env <= GAIN_HIGH]
     if len(run) < GAIN_POINTS:
         raise MeasureError(
             f"too few settling periods: {len(run)} with an error envelope from {100 * GAIN_HIGH:g}% to "

@@ -232,9 +232,9 @@ def test_loop_gain_lock_time_is_inside_the_record(capsys):
     "name, reason",
     [
         ("gain_constant_offset.txt", "does not settle geometrically"),
-        ("gain_growing.txt", "does not settle geometrically"),
+        ("gain_growing.txt", "too few settling periods: 1"),
         ("gain_ringing.txt", "does not settle geometrically"),
-        ("gain_too_fast.txt", "too few settling periods: 2"),
+        ("gain_too_fast.txt", "too few settling periods: 3"),
         ("steady_2mhz.txt", "too few settling periods: 0"),
     ],
 )
@@ -251,6 +251,15 @@ def test_loop_gain_of_a_decaying_ringing(capsys):
     status, fig, _ = run("loop", "gain_sign_change.txt", "--cmim-scale", "1.0", capsys=capsys)
     assert status == 0
     assert fig["g"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_loop_gain_after_an_overshoot():
+    # A near-lock start that overshoots once: 8 %, 2 %, 0.1 %, then -0.33 % and a tail that falls by 0.6 a
+    # cycle (g = 0.4). Fitting from the overshoot's peak reads 0.4; an envelope held flat by the hump would read
+    # about 0.17.
+    tail = [-0.0033 * 0.6 ** k for k in range(10)]
+    pers = window([1.08, 1.02, 1.001, 0.9968] + [1.0 + e for e in tail] + [1.0] * 6)
+    assert clock.loop_gain(pers, 1.0, 0.02) == pytest.approx(0.4, abs=1e-9)
 
 
 def test_loop_gain_directly():

@@ -185,7 +185,7 @@ def main():
     #   growing: 3 periods 5 % long, then 0.15, 0.3, 0.6 and 1.2 %;
     #   sign change: 3 periods 5 % long, then e_n = 1.4 % x (-0.5)^n, 20 periods (a decaying ringing, g = 0.5);
     #   ringing: 3 periods 5 % long, then e_n = 0.5 % x (-1)^n, 20 periods (a ringing that does not decay);
-    #   too fast: g = 0.8 from 5 % (5, 1, 0.2, 0.04 %: two periods in the fitted range).
+    #   too fast: g = 0.8 from 5 % (5, 1, 0.2, 0.04, 0.008 %: three periods in the fitted range).
     tail = [500e-9] * 30
     cases = {
         "gain_constant_offset.txt": [525e-9] * 5 + [502.5e-9] * 10,
