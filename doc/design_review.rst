@@ -102,10 +102,13 @@ Findings
        5.6% off its lock needs 34 cycles to come within 0.05%, and every loop record is sized by it (611
        core-min and 102 min on 8 cores for one sign-off run)
      - high
-     - the ring's slope at lock raised to 3.75 to 6.25 /V (about 4.5 /V at typical) by a smaller degeneration
-       of the V-to-I device
-     - row ``vco_slope`` (3.75 to 6.25 /V); row ``loop_g`` (g of the loop bench's settling, 0.3 to 0.8,
-       printed by ``measure loop``, with its tests)
+     - the ring's slope at lock raised to 4.3 / 4.4 / 4.7 /V (fast / slow / typical, bench vco design runs)
+       by a smaller degeneration of the V-to-I device and a larger fixed current (doc/notes.md, "The loop
+       removed a sixth of its error a cycle")
+     - row ``vco_slope`` (3.75 to 6.25 /V); row ``loop_g`` (g from the settling of the start at vctl's top
+       rail, bench ``startup_top``, 0.3 to 0.8, printed by ``measure loop``, with its tests: 0.385 at slow in
+       a design run); the power-up record's tail is the bias filter's, not the loop's (doc/notes.md, "g from
+       the power-up record read the bias, not the loop")
    * - DR-15 the bench's bare supply lead rings at every logic edge
      - 1 nH with the pin's few pF rings near 2.5 GHz with a Q near 30; at trtol=1 the simulator follows it in
        1 to 10 ps steps (7030 of 11890 time points in a 3 us record); no SoC domain looks like that
@@ -130,10 +133,14 @@ Findings
        it scales with the slope and with the loop's gain at the ripple's alias: 2.8% at typical and 3.0% at
        fast for 6 /V, over the binding 3% at 10 /V
      - high
-     - ripple split measured (doc/notes.md, "Ripple split"); vctl low-pass pole near 1 MHz at the vco's input
-       (rppd and cap_cmim inside the vco)
-     - row ``ripple_vctl`` (vctl's per-period mean under the ripple, at most 1 mV); locked rows ``ripple``
-       and ``ripple_stretch``
+     - ripple split measured on the first ring (doc/notes.md, "Ripple split"): the in-loop term is mostly the
+       converter's, the supply edge's kick through the op-amp's output left on C1 when S2 opens, and reaches
+       the ring through C2's steps; a 0.6 MHz low-pass (rppd and cap_cmim) at the vco's V-to-I gate cut the
+       gate's per-period ripple to 1.70 / 2.75 / 1.73 mV (typical / slow / fast), not to 1 mV; the op-amp
+       output stage that holds vctl to vss goes with the redrawn core
+     - row ``ripple_vctl`` (the vco gate's per-period mean under the ripple, at most 1 mV): pending, missed
+       at every corner; locked rows ``ripple`` and ``ripple_stretch`` (stretch missed at slow, 1.157%,
+       pending row ``ripple_stretch``)
    * - DR-19 the CI budget did not close on its own shares
      - the loop records over the best factor of 4.5 give 117 core-min, plus blocks and faults about 161,
        over 150; only the settling part of a record shrinks with g, so about 245 core-min; the trim adds
@@ -259,6 +266,24 @@ Findings
        once, 0.80%)
      - locked row ``ripple`` at every corner of the sign-off run; doc/notes.md, "Ripple bench at slow
        stopped"
+   * - Own: g from the power-up record read the bias, not the loop
+     - bench loop at slow printed g = 0.255: after the supply ramp the converter's filtered bias still settles
+       (a time constant near 2 us), and the record's tail follows it
+     - medium
+     - row ``loop_g`` reads the start at vctl's top rail with the supply up (bench ``startup_top``); the fit
+       takes the error's envelope from past an overshoot's peak, since the vco's input filter is a second
+       pole (doc/notes.md, "g from the power-up record read the bias, not the loop")
+     - row ``loop_g``; tests/test_measure.py (``test_loop_gain_after_an_overshoot``,
+       ``test_loop_gain_of_a_decaying_ringing``, ``test_records_without_geometric_settling_fail``)
+   * - Own: default step control on the SoC domain's supply
+     - with the decoupled supply, trtol 2, 3 and the default (with a 0.5 ns limit) stopped with "timestep too
+       small" in 2 of 16 to 14 of 23 mismatch samples; bench vco and the model's vco deck stopped once each,
+       and the power-up and top-rail starts at slow with a 2 ns step limit
+     - high
+     - trtol=1 kept; 0.5 ns step limit on the power-up, the top-rail start and the model's vco deck
+       (doc/notes.md, "Default step control on the SoC domain's supply (mc, new ring)", "Bench vco: 'timestep
+       too small' once on the SoC domain's supply")
+     - every loop bench at every corner of the sign-off run; pending row ``ci_time``
 
 CI budget by bench
 ------------------

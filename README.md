@@ -27,7 +27,7 @@ loop's feedback is negative as drawn (see Polarity below).
 
 | block | file | what it is |
 |---|---|---|
-| vco | `circuit/vco.sp` | five current-starved stages; an NMOS V-to-I device subtracts I_I(vctl) from I0, a floor current keeps the ring running at every vctl; cap_cmim stage loads track C1's corner |
+| vco | `circuit/vco.sp` | five current-starved stages; an NMOS V-to-I device, behind a 0.6 MHz rppd/cap_cmim low-pass, subtracts I_I(vctl) from I0, a floor current keeps the ring running at every vctl; slope at lock 4.3 to 4.7 /V, so the loop removes 0.35 to 0.5 of its error a cycle; cap_cmim stage loads track C1's corner |
 | div2 | `circuit/div2.sp` | a static transmission-gate toggle flip-flop of the project's own and kit buffers: ck, ckb and the output clk at exactly half the ring's rate and 50% duty |
 | pulsegen | `circuit/pulsegen.sp` | phc (ck low, delayed alike on both edges), pht (about 40 ns), phr (until ck falls), with non-overlap gaps; delays from capacitors discharged by an Iref copy |
 | fvc | `circuit/fvc.sp` | Iref into an NMOS diode, an internal PMOS diode with a low-passed gate line, the cascoded charge branch steered by S1/S1b into C1, S2 (long channel, with dummy) to the summing node, S3; bias currents for the other blocks |

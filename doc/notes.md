@@ -527,3 +527,67 @@ of the ranges in `doc/crossings.md`.
   that holds vctl to vss at the ripple's frequency, redraws the core (with DR-22).
 - The pin's plateau step read 29.998 to 29.999 mV with a 30 mV source: the IP's current through the lead and
   grid. The bench's source is now 30.1 mV, so the pin sees at least the specification's 30 mV.
+
+## Ripple split
+- Runs: design runs of a scratch copy of bench ripple, commit 936f79e, extracted core, 2026-12-24, that also
+  write vctl, C1's node (xfvc_c1), phc, sum and vref (dev_pct the same as in the sign-off run of commit
+  c28a955); and design runs of a scratch deck of the vco with div2 alone, same date, schematic: bench vco's
+  wiring and loads, bench fixture's supply lead with the ripple on it, vctl held at the loop's lock at the
+  corner's own temperature (0.6640 / 0.6111 / 0.6160 V, bench/near_lock.sp's table; the loop runs sat at
+  0.6646 / 0.6114 / 0.6162 V) by an ideal source through 10 kohm, ib 1.6 uA with 100 Meg and 1 pF, 12 us of
+  ripple, once as the loop's run starts it and once each with the ripple started 1/8 to 7/8 of its period
+  later. Each period is rising clk edge to rising clk edge, as measure reads it, against the mean of the
+  last 8 quiet periods.
+- Seen (typical / slow / fast):
+
+  | figure | typical | slow | fast |
+  |---|---|---|---|
+  | dev_pct (loop) | 0.923 | 0.827 | 0.959 |
+  | vctl per-period mean, max \|Δ\| (mV) | 3.56 | 4.17 | 4.11 |
+  | of which sum's mean / C2's (mV) | 0.49 / 3.12 | 0.43 / 3.86 | 0.51 / 3.63 |
+  | vctl at the rising clk edge, max \|Δ\| (mV) (at 3/4 of the period) | 6.2 (12.9) | 20.4 (8.4) | 3.6 (3.9) |
+  | V_C1 before the transfer against the period, max (mV, %) | 1.44, 0.36 | 2.06, 0.52 | 1.55, 0.39 |
+  | converter's per-cycle error e from C2's step, max (mV, %) | 10.3, 2.6 | 11.8, 3.0 | 9.2, 2.3 |
+  | e, rms (mV) | 2.5 | 3.1 | 2.4 |
+  | direct term, ring alone, same start (%) | 0.269 | 0.300 | 0.243 |
+  | direct term, ring alone, worst of 8 ripple phases (%) | 0.275 | 0.363 | 0.458 |
+  | shares at the peak period: direct / vctl through sum / converter (%) | 0.31 / 0.02 / 0.60 | 0.29 / 0.06 / 0.48 | 0.17 / 0.10 / 0.69 |
+  | the same as shares of the peak | 33 / 2 / 65% | 35 / 7 / 58% | 18 / 10 / 72% |
+  | fit dev = a·Δvctl_mean + b·e_(i-1) + r: a, R² | 2.07 /V, 0.92 | 1.12 /V, 0.38 | 2.16 /V, 0.78 |
+  | fit's shares at the peak: vctl / converter / residual | 63 / 30 / 7% | 57 / 2 / 41% | 93 / 12 / -4% |
+
+- How the shares are read: vctl = V_C2 + sum at every instant, and V_C2 holds between transfers. e is the part
+  of C2's step at each transfer that the period does not explain: step = -0.206·(V_C1q·(T_i/T_q - 1) + e_i),
+  with 0.206 = C1/C2 from the quiet settling steps at typical and slow. The three sources (the rest of dev after the ring's
+  slope times vctl's mean, the direct term; sum's mean; e) are run alone through that per-cycle recursion
+  with bench vco's slope (2.146 / 1.888 / 1.961 /V, sign-off run of commit c28a955, schematic) and add up to
+  each period's dev exactly. The least-squares fit on the same records (last two rows) is unstable, since e reaches
+  the ring only through vctl (slow: R² 0.38). The direct part in the loop, 0.31 / 0.34 / 0.31% at most, is the ring
+  alone's times about 1.09, the loop's gain at the alias at today's g of about 0.17.
+- Cause: the in-loop term is the converter's, made at the transfer's end. Each supply edge kicks vctl
+  through the op-amp's output for 10 to 20 ns, and through C2 the summing node with it. When S2 opens inside
+  that time, C1 keeps the kicked voltage, and S3 throws it away. Mean |e| in the cycles with a supply edge
+  within 30 ns before S2 opens, against the rest: 4.8 mV (11 cycles) against 0.4 mV (28) at typical, 7.0
+  against 0.85 mV at slow, 2.7 against 1.1 mV at fast. V_C1 before the transfer follows the period (the plan's
+  design review, DR-18, read it there). vctl's ripple itself averages out over a period: sum's mean moves
+  at most 0.5 mV.
+- What follows for the fix: a 1 MHz pole at the vco's input filters vctl's 3.3 MHz ripple, not C2's steps.
+  The recorded vctl through a 1 MHz single pole (open loop) still moves its per-period mean by 2.6 / 4.0 /
+  3.3 mV. Holding the mean to 1 mV needs the kick kept off the summing node while S2 opens, for example an
+  op-amp output that holds vctl to vss at the ripple's frequency.
+- Budget (the architecture, Budgets, ripple row), at the same slope s at every corner, g = 0.08 /V·s, the
+  worst-phase direct term D, and the loop's gain at the alias G (1.17 at g = 0.3, 1.21 at 0.36, 1.31 at 0.5):
+  - vctl's per-period mean held to 1 mV: total = D·G + s·1 mV. At 4.5 /V: typical 0.275·1.21 + 0.45 = 0.78%,
+    slow 0.363·1.21 + 0.45 = 0.89%, fast 0.458·1.21 + 0.45 = 1.00%. Within the 1% stretch for s at most 6.37
+    (typical), 5.41 (slow) and 4.46 /V (fast): the bound is 4.46 /V, set by fast's worst-phase direct term.
+    With the direct terms of the loop's own start (0.269 / 0.300 / 0.243%) it would be 6.09 /V (slow).
+  - Today's in-loop terms, scaled by s over today's slope: total = D·G + (0.72 / 0.56 / 0.80%)·s/s_today, 1.85 /
+    1.78 / 2.39% at 4.5 /V. That is within the binding 3% up to 5.91 /V (fast) and within the 1% stretch only
+    below 1.3 to 2.1 /V. The per-cycle recursion with today's sources at 4.5 /V gives 1.54 / 1.35 / 1.48%
+    (the sum of maxima is an upper bound).
+  - Ripple row: the ring's direct term, 0.27 to 0.46% over the ripple's phase (ring alone), times the loop's
+    gain at the alias (1.17 at g = 0.3, 1.31 at 0.5); the in-loop term, vctl's per-period mean times the
+    slope, today 3.6 to 4.2 mV, nearly all of it the converter's error at S2's opening, 0.45% at 4.5 /V once
+    held to 1 mV (row ripple_vctl). Total at 4.5 /V: 0.78 / 0.89 / 1.00%. The slope's bound for the stretch
+    is 4.46 /V at fast. At 6.25 /V the total is at most 1.23% (fast) with the hold, and 3.15% at fast
+    without it, over the binding 3%.
