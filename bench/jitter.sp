@@ -17,10 +17,10 @@ rhotick jitter bench: an estimate of the clock's period jitter from .noise of th
 * Prints i_starve_ua, sy_white (S_y at 1 MHz, 1/Hz), jitter_ps (sigma_T of one clk period) and
 * jitter_ppm (sigma_T / T0 in ppm).
 *
-* vctl is held at 0.640 / 0.611 / 0.622 V (typical / slow / fast, told apart by the supply), the loop's locked
-* values in the near-lock runs of the schematic core (2026-12-23); the loop with the drawn core locks at
-* 0.664 / 0.611 / 0.616 V (bench/near_lock.sp). Iref 1.6 uA into ib with 100 Meg beside it.
-.param vctl_lock = {vdd < 1.14 ? 0.611 : (vdd > 1.26 ? 0.622 : 0.640)}
+* vctl is held at 0.5175 / 0.5479 / 0.4460 V (typical at 27 C / slow at -40 C / fast at 85 C, told apart by the
+* supply), the loop's locked values with the drawn core and the ring of slope 4.3 to 4.7 /V (bench lockv,
+* 2026-12-24; bench/near_lock.sp). Iref 1.6 uA into ib with 100 Meg beside it.
+.param vctl_lock = {vdd < 1.14 ? 0.5479 : (vdd > 1.26 ? 0.4460 : 0.5175)}
 Vsup vdd 0 {vdd} ac 1
 * The ring's operating point is its metastable one, every stage at its trip point (the point of a
 * transition); the nodeset starts the solver there.
