@@ -10,6 +10,10 @@
 * sets nper to 12. The measurement code (measure/) prints freq_mhz, the mean of the last 4 periods, and
 * window_drift_pct, how far the clock still moved inside that window; it fails a window whose halves differ
 * by more than 0.05%.
+* Step limit 0.5 ns: with 2 ns, two runs of the sign-off run of commit df2abb4 (startup_low at typical, drift at
+* slow and 27 C, a copy of this deck's body) stopped with "timestep too small" at the lead (node vs1) on the SoC
+* domain's supply; every deck run at 0.5 ns ran through (doc/notes.md, "Timestep too small at 2 ns on the
+* domain's supply").
 .param nper = 18
 .csparam tstop = {nper * 2 * 1p * cmim_scale * 0.4 / 1.6u}
 .param tramp=1u ripple_pp=0 tripple=1
@@ -18,7 +22,7 @@
 .include bench/near_lock.sp
 .control
 save v(clk) i(vsup)
-tran 0.5n $&tstop 0 2n
+tran 0.5n $&tstop 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata clk.txt v(clk) i(vsup)

@@ -591,3 +591,15 @@ of the ranges in `doc/crossings.md`.
     held to 1 mV (row ripple_vctl). Total at 4.5 /V: 0.78 / 0.89 / 1.00%. The slope's bound for the stretch
     is 4.46 /V at fast. At 6.25 /V the total is at most 1.23% (fast) with the hold, and 3.15% at fast
     without it, over the binding 3%.
+
+## Timestep too small at 2 ns on the domain's supply
+- Seen: the sign-off run of commit df2abb4 (`.ci/run` on a clean clone, 2026-12-24) stopped two of its loop
+  runs with "Timestep too small ... trouble with node vs1": startup_low at typical at 6.9 us, and drift at
+  slow at 27 C at 4.2 us, both at the 2 ns step limit of bench mc's body. The other 30 mc samples, 14 drift
+  runs and startup_low at slow and fast ran through at 2 ns; every run at a 0.5 ns limit ran through (loop,
+  startup_top and ripple at every corner, the model's vco deck).
+- Cause: the divergence of "Timestep too small in the whole loop: a NaN that every retry starts from"; with
+  the decoupled supply the steps between edges are longer than on the bare lead, where the lead's ringing
+  kept them at picoseconds.
+- Fix: a 0.5 ns step limit in bench mc (and so drift, lockv and the model's transistor loop) and
+  startup_low, as in the other loop decks. Evidence, not proof: the failure moves with the step sequence.
