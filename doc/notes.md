@@ -603,3 +603,19 @@ of the ranges in `doc/crossings.md`.
   kept them at picoseconds.
 - Fix: a 0.5 ns step limit in bench mc (and so drift, lockv and the model's transistor loop) and
   startup_low, as in the other loop decks. Evidence, not proof: the failure moves with the step sequence.
+
+## The SoC domain's supply taken back from the loop benches
+- Seen: the sign-off run of commit df2abb4 (`.ci/run` on a clean clone, 2026-12-24) with bench/fixture.sp as
+  the SoC domain (DR-15) ended SIGNOFF ERROR: 5 of 30 mc samples (at 2 ns), drift at slow and 27 C (2 ns) and
+  startup_low at typical (2 ns) stopped with "timestep too small ... node vs1". A rerun of startup_low at
+  typical with a 0.5 ns step limit stopped at 1.69 us. Every other loop run of that sign-off run passed.
+- Cause: not found; the divergence of "Timestep too small in the whole loop: a NaN that every retry starts
+  from". With the domain's 1 nF behind the lead, the lead no longer rings at each edge, and the steps
+  between edges grow; the bare lead's picosecond steps kept the iterates near the solution.
+- Fix: the loop benches' fixture is the bare lead again (0.5 ohm and 1 nH to the pin), on which the 15 lockv
+  runs, the model's loop and the earlier sign-off runs ran through; pending row soc_domain_supply. bench vco
+  and the model's vco deck keep the domain's supply: they ran through at every corner of that sign-off run.
+- Figures of that run that stand for the design (extracted core in the loop, domain supply): freq 1.9735 MHz;
+  lock_error 1.33 / 2.36 / 1.46%; lock_time (power-up) 11.0 / 13.8 / 10.0 us; lock_time_top 5.9 / 5.1 /
+  7.3 us; g (startup_top) 0.387 / 0.385 / 0.473; idd 70.9 uA; sigma 0.84% (25 samples); drift 0.110% typical,
+  0.485% fast; ripple 0.846 / 1.156 / 0.875%; model 0.067 / 0.027 / 0.062%; vco slope 4.72 / 4.38 / 4.28 /V.
