@@ -13,14 +13,14 @@
 *   conv_err_pct   the converter's own error per cycle: max |V_C1/V_C1,quiet - Tlow/Tlow,quiet|, Tlow the
 *                  charge window that V_C1 integrates (phc high)
 *   pin_ripple_mv  the ripple at the IP's supply pin, plateau to plateau (the middle half of each plateau of
-*                  the square, from 6 us on), so the record shows that the domain passes it in full
+*                  the square, from 6 us on), so the record shows that the lead passes it in full
 * The deck prints pin_ripple_pk_mv, the pin's peak to peak from 6 to 17 us, which the edges' overshoot
 * raises above the plateau step. The core is its extracted netlist, where C1's node is xfvc_c1.
 * Step limit 0.5 ns, four steps on each 2 ns ripple edge: with 2 ns (the other loop benches' limit) ngspice
 * stopped at slow with "timestep too small" 1 to 19 us into the ripple in five runs; with 0.5 ns, or with
 * trtol 0.5 in its place, it ran through (doc/notes.md, "Ripple bench at slow stopped").
 * The source's square is 30.1 mVpp, so that the pin's plateau step is at least the specification's 30 mV:
-* with a 30 mV source the IP's own current through the lead and grid left 29.999 mV at the pin (design runs at
+* with a 30 mV source the IP's own current through the SoC domain's lead and grid left 29.999 mV at the pin (design runs at
 * typical and slow, 2026-12-24).
 .param tramp=1u ripple_pp=30.1m tripple=5u
 .include circuit/rhotick.sp

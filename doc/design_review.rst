@@ -113,8 +113,12 @@ Findings
      - 1 nH with the pin's few pF rings near 2.5 GHz with a Q near 30; at trtol=1 the simulator follows it in
        1 to 10 ps steps (7030 of 11890 time points in a 3 us record); no SoC domain looks like that
      - high
-     - bench/fixture.sp is the SoC domain: lead 0.5 ohm and 1 nH, 1 nF with 0.1 ohm, 1 ohm of grid to the pin
-     - the ripple bench's ``pin_ripple_mv`` (row ``ripple_pin``, at least 30 mV)
+     - tried: bench/fixture.sp as the SoC domain (lead 0.5 ohm and 1 nH, 1 nF with 0.1 ohm, 1 ohm of grid to
+       the pin) took 44% fewer time points, but 8 of about 60 loop runs of the sign-off run of commit df2abb4
+       stopped with "timestep too small"; the loop benches keep the bare lead, bench vco and the model's vco
+       deck the domain (doc/notes.md, "The SoC domain's supply taken back")
+     - pending row ``soc_domain_supply``; the ripple bench's ``pin_ripple_mv`` (row ``ripple_pin``, at least
+       30 mV)
    * - DR-16 the untrimmed frequency follows the MIM corner
      - C1 moves ±10% at the kit's cap corners: the slow and fast corners lock at 1.82 and 2.22 MHz by
        design, where a UART needs about ±2% in all
