@@ -75,6 +75,13 @@ Figures of the sign-off run of commit c28a955 (CI on a clean clone, 2026-12-24) 
 | flow_route | Violations left after detailed routing | <= 0 | 0 | - | - |  | configured |
 <!-- END generated -->
 
+That table is of the first ring (slope about 2 /V). The ring now has a slope of 4.3 to 4.7 /V, so the loop
+removes 0.39 to 0.47 of its error a cycle (row loop_g, from bench startup_top) where it removed 0.16, and every
+loop record is sized from that. Its figures so far come from the sign-off run of commit df2abb4 (CI on a clean
+clone, 2026-12-24, extracted core), which ended SIGNOFF ERROR because 8 of its loop runs stopped with
+"timestep too small" on the SoC domain's bench supply, since taken back (doc/notes.md, "The SoC domain's
+supply taken back", which lists the figures); no sign-off run of the present head has finished yet.
+
 In that run `signoff/core.toml` ended SIGNOFF PASS and `signoff/rhotick.toml` SIGNOFF PASS: all 37 row items
 passed, and its three planted faults were caught: miller_small (row pm), mirror_wide (row freq) and
 ready_short (row logic_bench). The stretch row drift_stretch was missed at slow (0.507%, limit 0.5%);
