@@ -619,3 +619,6 @@ of the ranges in `doc/crossings.md`.
   lock_error 1.33 / 2.36 / 1.46%; lock_time (power-up) 11.0 / 13.8 / 10.0 us; lock_time_top 5.9 / 5.1 /
   7.3 us; g (startup_top) 0.387 / 0.385 / 0.473; idd 70.9 uA; sigma 0.84% (25 samples); drift 0.110% typical,
   0.485% fast; ripple 0.846 / 1.156 / 0.875%; model 0.067 / 0.027 / 0.062%; vco slope 4.72 / 4.38 / 4.28 /V.
+- Check on the bare lead (design run, 2026-12-24, extracted core, 0.5 ns limit): startup_low at typical, the
+  run that had stopped twice on the domain supply, ran through: lock_us 4.66, 1.9734 MHz, g 0.495, window
+  drift 0.0002%.
