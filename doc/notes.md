@@ -621,4 +621,4 @@ of the ranges in `doc/crossings.md`.
   0.485% fast; ripple 0.846 / 1.156 / 0.875%; model 0.067 / 0.027 / 0.062%; vco slope 4.72 / 4.38 / 4.28 /V.
 - Check on the bare lead (design run, 2026-12-24, extracted core, 0.5 ns limit): startup_low at typical, the
   run that had stopped twice on the domain supply, ran through: lock_us 4.66, 1.9734 MHz, g 0.495, window
-  drift 0.0002%.
+  drift 0.0002%. startup_top at fast, same day and setting: lock_us 7.26, 2.1892 MHz, g 0.473.
