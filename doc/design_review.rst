@@ -294,7 +294,11 @@ CI budget by bench
 
 Each bench of signoff/rhotick.toml that ``signoff run`` simulates, and the faults: its runs, its record, its
 measured cost in core-seconds a microsecond of record, and its core-minutes (runs times record times cost).
-The measured cells are filled from the sign-off run's own times; "-" is not measured yet. A record "from g"
+The measured cells are of the sign-off run of commit df2abb4 (`.ci/run` on a clean clone, 2026-12-24, extracted
+core, the SoC domain's bench supply, since taken back from the loop benches; eight runs at once on 8 cores):
+each run folder's wall time, one core a run; "-" is not measured yet. That run's benches took about 270
+core-minutes against the 150 of the plan (pending row ci_time); on the bare lead the loop costs about 26 s of
+one core a microsecond (bench lockv the same day). A record "from g"
 is the loop's settling to 0.05% from the largest start of the bench, then a 4-period window (DR-19).
 
 .. list-table::
@@ -309,48 +313,48 @@ is the loop's settling to 0.05% from the largest start of the bench, then a 4-pe
    * - loop
      - 3 (one a corner)
      - supply ramp to lock, from g, then a 4-period window
-     - \-
-     - \-
+     - 17.6
+     - 24.6
    * - startup_top
      - 3
      - from vctl's top rail with the supply up, to lock, then a 4-period window
-     - \-
-     - \-
+     - 16.0
+     - 19.2
    * - startup_low
      - 3
      - from vctl = 0 with the supply up, to lock, then a 4-period window
-     - \-
-     - \-
+     - 16.7
+     - 12.5
    * - mc
      - 30 (mismatch samples at typical)
      - near lock, from g (the largest mismatch start), then a 4-period window
-     - \-
-     - \-
+     - 20.5
+     - 92.4
    * - drift
      - 15 (five temperatures at each corner)
      - near lock, from g, then a 4-period window
-     - \-
-     - \-
+     - 22.6
+     - 33.9
    * - ripple
      - 3
      - near lock, from g, a 4-period quiet reference, then 12 us of ripple
-     - \-
-     - \-
+     - 29.2 (0.5 ns step)
+     - 25.5
    * - model
      - 3
      - block runs for the model's parameters; the transistor loop near lock, from g, then a 4-period window
-     - \-
-     - \-
+     - - (blocks and loop together)
+     - 22.2
    * - vco
      - 3
      - eleven short transients (range, lock, slope, supply), each 1.5 us and 11 ring periods
-     - \-
-     - \-
+     - - (172 s a corner)
+     - 8.6
    * - fvc
      - 3
      - one transient of four converter copies (2 MHz, 1.333 MHz, hold, mirror steps)
-     - \-
-     - \-
+     - - (428 s a corner)
+     - 21.4
    * - pulsegen, div2, opamp, pm
      - 3 each
      - short block runs
