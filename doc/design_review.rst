@@ -347,7 +347,7 @@ is the loop's settling to 0.05% from the largest start of the bench, then a 4-pe
      - 22.2
    * - vco
      - 3
-     - eleven short transients (range, lock, slope, supply), each 1.5 us and 11 ring periods
+     - eleven short transients (range, lock, slope, supply), each 1.5 us and 6 ring periods
      - - (172 s a corner)
      - 8.6
    * - fvc
