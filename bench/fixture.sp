@@ -6,7 +6,7 @@
 * ripple source adds a square wave of ripple_pp at 3.3 MHz with 2 ns edges around the nominal supply from
 * tripple on (a step of -ripple_pp/2 and a pulse train of ripple_pp, so the supply is exactly vdd before
 * tripple). The plan's SoC domain (the lead, 1 nF with 0.1 ohm, 1 ohm of grid to the pin; DR-15 of the design
-* review) took 44% fewer time points, but its loop runs stopped with "timestep too small" in 3 of about 60
+* review) took 44% fewer time points, but its loop runs stopped with "timestep too small" in 7 of about 60
 * runs at a 2 ns step limit and 1 of 4 at 0.5 ns (the sign-off run of commit df2abb4 and design runs,
 * 2026-12-24), where the bare lead ran every loop run of that day through; so the bench keeps the bare lead
 * (doc/notes.md, "The SoC domain's supply taken back"; pending row soc_domain_supply).

@@ -114,7 +114,7 @@ Findings
        1 to 10 ps steps (7030 of 11890 time points in a 3 us record); no SoC domain looks like that
      - high
      - tried: bench/fixture.sp as the SoC domain (lead 0.5 ohm and 1 nH, 1 nF with 0.1 ohm, 1 ohm of grid to
-       the pin) took 44% fewer time points, but 8 of about 60 loop runs of the sign-off run of commit df2abb4
+       the pin) took 44% fewer time points, but 7 of about 60 loop runs of the sign-off run of commit df2abb4
        stopped with "timestep too small"; the loop benches keep the bare lead, bench vco and the model's vco
        deck the domain (doc/notes.md, "The SoC domain's supply taken back")
      - pending row ``soc_domain_supply``; the ripple bench's ``pin_ripple_mv`` (row ``ripple_pin``, at least

@@ -78,7 +78,7 @@ Figures of the sign-off run of commit c28a955 (CI on a clean clone, 2026-12-24) 
 That table is of the first ring (slope about 2 /V). The ring now has a slope of 4.3 to 4.7 /V, so the loop
 removes 0.39 to 0.47 of its error a cycle (row loop_g, from bench startup_top) where it removed 0.16, and every
 loop record is sized from that. Its figures so far come from the sign-off run of commit df2abb4 (CI on a clean
-clone, 2026-12-24, extracted core), which ended SIGNOFF ERROR because 8 of its loop runs stopped with
+clone, 2026-12-24, extracted core), which ended SIGNOFF FAIL (its spec check ERROR) because 7 of its loop runs stopped with
 "timestep too small" on the SoC domain's bench supply, since taken back (doc/notes.md, "The SoC domain's
 supply taken back", which lists the figures); no sign-off run of the present head has finished yet.
 

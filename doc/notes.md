@@ -606,7 +606,7 @@ of the ranges in `doc/crossings.md`.
 
 ## The SoC domain's supply taken back from the loop benches
 - Seen: the sign-off run of commit df2abb4 (`.ci/run` on a clean clone, 2026-12-24) with bench/fixture.sp as
-  the SoC domain (DR-15) ended SIGNOFF ERROR: 5 of 30 mc samples (at 2 ns), drift at slow and 27 C (2 ns) and
+  the SoC domain (DR-15) ended SIGNOFF FAIL (its spec check ERROR): 5 of 30 mc samples (at 2 ns), drift at slow and 27 C (2 ns) and
   startup_low at typical (2 ns) stopped with "timestep too small ... node vs1". A rerun of startup_low at
   typical with a 0.5 ns step limit stopped at 1.69 us. Every other loop run of that sign-off run passed.
 - Cause: not found; the divergence of "Timestep too small in the whole loop: a NaN that every retry starts
