@@ -1,14 +1,29 @@
 fvc bench: mirror error, charge sharing, injection, droop and current of the converter
-* Four copies of fvc, each with its own supply (0.5 ohm, 1 nH) and its own Iref (1.6 uA from its supply,
-* 100 Meg and 1 pF beside it to vss):
-*   xf  main: phases from the real pulsegen at 2 MHz; supply ramped from 0 in 1 us. Gives the injection
-*       on C1, C1 with its node's parasitics (c1_node_pf) and the current (idd_ua, Iref included).
-*   xs  the same at 1.333 MHz, so that V_C1 ends near 0.6 V, well away from sum: charge sharing.
+* Four copies of fvc, each with its own supply and its own Iref (1.6 uA from its supply, 100 Meg and 1 pF
+* beside it to vss). Each supply is the SoC's shared domain, as in the loop benches (the plan's design
+* review, DR-15): the source, the package lead (0.5 ohm, 1 nH), the domain's decoupling (1 nF with 0.1 ohm,
+* a bench element) and 1 ohm of grid to the pin. The converters' supplies stand at vdd from the operating
+* point on, so their bias starts settled; the pulse generators' supply ramps from 0 in 0.2 us (their latches
+* start from the ramp) and ck runs from 0.5 us.
+*   xf  main: phases from the real pulsegen at 2 MHz. Gives the injection on C1, C1 with its node's
+*       parasitics (c1_node_pf) and the current (idd_ua, Iref included), in the cycle whose ck falls at
+*       7.25 us: the bias lines move when the phases start, and settle with a time constant near 2 us at
+*       slow (the gate-line filters). In a design run at slow (2026-12-24, this start on bare leads) that
+*       cycle read c1_node_pf and idd_ua within 0.1% of the values that they approach and inject_mv within
+*       0.001 mV; a ramp of the converter's own supply, as before, left them 0.5% off at 12.25 us.
+*   xs  the same at 1.333 MHz, so that V_C1 ends near 0.6 V, well away from sum: charge sharing (the cycle
+*       after 6.5 us; within 0.001% of its settled share in the same run).
 *   xh  phases held by bench levels in the hold state (S1, S2, S3 off), C1 started at 0.4 V: droop.
 *   xm  S1 and S2 held on, S3 off, sum stepped 0 to 0.6 V in 0.1 V steps by a bench source, each held
-*       1.5 us and read at its end: mirror error, the charge current out of sum (less S2's gate
-*       current) against the current into the iref pin. (A dc sweep would also solve the ramped copies
-*       at 0 V supply, and fails to converge there.)
+*       1 us and read at its end: mirror error, the charge current out of sum (less S2's gate
+*       current) against the current into the iref pin. After a step the error falls with a time constant
+*       near 0.3 us: read 0.9 us after a step, it stood at most 0.002 points above its value 1.4 us after
+*       (design run at slow, 2026-12-24), and the last step, 0.6 V, where the error is largest, is held
+*       1.9 us. (A dc sweep would also solve the pulse generators at 0 V supply, and fails to converge
+*       there.)
+* Step limit 1 ns (tstep). Bare leads (0.5 ohm and 1 nH, no decoupling) rang at each logic edge, and
+* trtol=1 (the configuration's) followed the ringing in steps of 1 to 10 ps: 38000 of 63000 time points of
+* a 10 us run; the domain's decoupling damps it.
 * The pulse generators and their ck buffers have supplies of their own, so idd_ua is the converter's.
 * ck: a 1 ns PULSE through 1 kohm into a kit buffer sg13g2_buf_1. Current outputs: each into an NMOS
 * diode like its consumer's (ib_pg into the pulse generator itself). Phase lines carry the 10 fF wire
@@ -19,9 +34,12 @@ fvc bench: mirror error, charge sharing, injection, droop and current of the con
 .include circuit/fvc.sp
 
 * ================= xf: main copy, 2 MHz
-Vdd vdds 0 pwl(0 0 1u {vdd})
+Vdd vdds 0 {vdd}
 Rdd vdds vddl 0.5
-Ldd vddl vdd 1n
+Ldd vddl vdm 1n
+Rdc vdm vdc 0.1
+Cdc vdc 0 1n
+Rgd vdm vdd 1
 Iir vdd iref 1.6u
 Rir iref 0 100Meg
 Cir iref 0 1p
@@ -32,10 +50,13 @@ Vrs vrs 0 0.4
 Rsum vrs sum 1k
 XC2 sum vrs cap_cmim w=57.7u l=57.7u
 * phases
-Vddp vddps 0 pwl(0 0 1u {vdd})
+Vddp vddps 0 pwl(0 0 0.2u {vdd})
 Rddp vddps vddpl 0.5
-Lddp vddpl vddp 1n
-Vck cks 0 pulse(0 {vdd} 1u 1n 1n 249n 500n)
+Lddp vddpl vdmp 1n
+Rdcp vdmp vdcp 0.1
+Cdcp vdcp 0 1n
+Rgdp vdmp vddp 1
+Vck cks 0 pulse(0 {vdd} 0.5u 1n 1n 249n 500n)
 Rck cks cki 1k
 Xbuf ck cki vddp 0 sg13g2_buf_1
 xpg vddp 0 ck ib_pg phc phcb pht phtb phr phrb pulsegen
@@ -47,9 +68,12 @@ XW5 phr 0 cparasitic c=10f
 XW6 ib_pg 0 cparasitic c=10f
 
 * ================= xs: 1.333 MHz copy for charge sharing
-Vdd2 vdds2 0 pwl(0 0 1u {vdd})
+Vdd2 vdds2 0 {vdd}
 Rdd2 vdds2 vddl2 0.5
-Ldd2 vddl2 vdd2 1n
+Ldd2 vddl2 vdm2 1n
+Rdc2 vdm2 vdc2 0.1
+Cdc2 vdc2 0 1n
+Rgd2 vdm2 vdd2 1
 Iir2 vdd2 iref2 1.6u
 Rir2 iref2 0 100Meg
 Cir2 iref2 0 1p
@@ -59,7 +83,7 @@ XLo2 ib_oa2 ib_oa2 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 Vrs2 vrs2 0 0.4
 Rsum2 vrs2 sum2 1k
 XC22 sum2 vrs2 cap_cmim w=57.7u l=57.7u
-Vck2 cks2 0 pulse(0 {vdd} 1u 1n 1n 374n 750n)
+Vck2 cks2 0 pulse(0 {vdd} 0.5u 1n 1n 374n 750n)
 Rck2 cks2 cki2 1k
 Xbuf2 ck2 cki2 vddp 0 sg13g2_buf_1
 xpg2 vddp 0 ck2 ib_pg2 phc2 phcb2 pht2 phtb2 phr2 phrb2 pulsegen
@@ -73,7 +97,10 @@ XW26 ib_pg2 0 cparasitic c=10f
 * ================= xh: hold (droop) and xm: mirror, steady supply
 Vdd3 vdds3 0 {vdd}
 Rdd3 vdds3 vddl3 0.5
-Ldd3 vddl3 vdd3 1n
+Ldd3 vddl3 vdm3 1n
+Rdc3 vdm3 vdc3 0.1
+Cdc3 vdc3 0 1n
+Rgd3 vdm3 vdd3 1
 Iir3 vdd3 iref3 1.6u
 Rir3 iref3 0 100Meg
 Cir3 iref3 0 1p
@@ -90,7 +117,10 @@ XC23 sum3 vrs3 cap_cmim w=57.7u l=57.7u
 
 Vdd4 vdds4 0 {vdd}
 Rdd4 vdds4 vddl4 0.5
-Ldd4 vddl4 vdd4 1n
+Ldd4 vddl4 vdm4 1n
+Rdc4 vdm4 vdc4 0.1
+Cdc4 vdc4 0 1n
+Rgd4 vdm4 vdd4 1
 Iir4 vdd4 iref4 1.6u
 Rir4 iref4 0 100Meg
 Cir4 iref4 0 1p
@@ -100,7 +130,7 @@ Rhi4 hi4 vdd4 1k
 XLv4 ib_vco4 ib_vco4 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLp4 ib_pg4 ib_pg4 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLo4 ib_oa4 ib_oa4 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Vsw sum4 0 pwl(0 0 2u 0 2.05u 0.1 3.5u 0.1 3.55u 0.2 5u 0.2 5.05u 0.3 6.5u 0.3 6.55u 0.4 8u 0.4 8.05u 0.5 9.5u 0.5 9.55u 0.6 13u 0.6)
+Vsw sum4 0 pwl(0 0 0.6u 0 0.65u 0.1 1.6u 0.1 1.65u 0.2 2.6u 0.2 2.65u 0.3 3.6u 0.3 3.65u 0.4 4.6u 0.4 4.65u 0.5 5.6u 0.5 5.65u 0.6 7.6u 0.6)
 * S2's gate held by its own source: its gate current (up to 9 nA at fast, 85 C with the gate 1.3 V over
 * the channel) leaves through sum, and is taken out of the figure; in use S2 is on for 40 ns a cycle
 Vpt4 pt4 0 {vdd}
@@ -109,16 +139,16 @@ Vpt4 pt4 0 {vdd}
 * ---- one transient for every figure
 save v(vdd) vdd#branch v(iref) v(phc) v(xf.c1)
 save v(vdd2) v(pht2) v(sum2) v(xs.c1) v(xh.c1) v(iref4) vsw#branch vpt4#branch
-tran 1n 13u
+tran 1n 7.6u
 let vdc = -1
-meas tran vdc avg v(vdd) from=11.5u to=12.5u
+meas tran vdc avg v(vdd) from=6.5u to=7.5u
 let vh = vdc*0.5
 
-* main copy, the cycle whose ck falls at 12.25 us: phc rises d later, falls d after ck rises
+* main copy, the cycle whose ck falls at 7.25 us: phc rises d later, falls d after ck rises
 let tcr = -1
 let tcf = -1
-meas tran tcr when v(phc)=$&vh rise=1 td=12.2u
-meas tran tcf when v(phc)=$&vh fall=1 td=12.2u
+meas tran tcr when v(phc)=$&vh rise=1 td=7.2u
+meas tran tcf when v(phc)=$&vh fall=1 td=7.2u
 let nok = 0
 if vdc > 0 & tcr > 0 & tcf > tcr
   let nok = 1
@@ -170,7 +200,7 @@ end
 
 * current: two periods, Iref included (it comes from this supply)
 let ii = 1
-meas tran ii avg vdd#branch from=11.5u to=12.5u
+meas tran ii avg vdd#branch from=6.5u to=7.5u
 if ii < 0
   let idd_ua = -ii*1e6
   echo "idd_ua = $&idd_ua"
@@ -182,8 +212,8 @@ end
 * against the whole move C1 - sum
 let t2r = -1
 let t2f = -1
-meas tran t2r when v(pht2)=$&vh rise=1 td=11.5u
-meas tran t2f when v(pht2)=$&vh fall=1 td=11.5u
+meas tran t2r when v(pht2)=$&vh rise=1 td=6.5u
+meas tran t2f when v(pht2)=$&vh fall=1 td=6.5u
 if t2r > 0 & t2f > t2r
   let tsb = t2r - 1e-9
   let tse = t2f - 1.5e-9
@@ -211,7 +241,7 @@ let errv = 100*abs((vsw#branch + vpt4#branch)/iin - 1)
 let mirror_err = -1
 let nm = 0
 let em0 = -1
-meas tran em0 find errv at=1.95u
+meas tran em0 find errv at=0.55u
 if em0 >= 0
   let nm = nm + 1
   if em0 > mirror_err
@@ -219,7 +249,7 @@ if em0 >= 0
   end
 end
 let em1 = -1
-meas tran em1 find errv at=3.45u
+meas tran em1 find errv at=1.55u
 if em1 >= 0
   let nm = nm + 1
   if em1 > mirror_err
@@ -227,7 +257,7 @@ if em1 >= 0
   end
 end
 let em2 = -1
-meas tran em2 find errv at=4.95u
+meas tran em2 find errv at=2.55u
 if em2 >= 0
   let nm = nm + 1
   if em2 > mirror_err
@@ -235,7 +265,7 @@ if em2 >= 0
   end
 end
 let em3 = -1
-meas tran em3 find errv at=6.45u
+meas tran em3 find errv at=3.55u
 if em3 >= 0
   let nm = nm + 1
   if em3 > mirror_err
@@ -243,7 +273,7 @@ if em3 >= 0
   end
 end
 let em4 = -1
-meas tran em4 find errv at=7.95u
+meas tran em4 find errv at=4.55u
 if em4 >= 0
   let nm = nm + 1
   if em4 > mirror_err
@@ -251,7 +281,7 @@ if em4 >= 0
   end
 end
 let em5 = -1
-meas tran em5 find errv at=9.45u
+meas tran em5 find errv at=5.55u
 if em5 >= 0
   let nm = nm + 1
   if em5 > mirror_err
@@ -259,7 +289,7 @@ if em5 >= 0
   end
 end
 let em6 = -1
-meas tran em6 find errv at=12.9u
+meas tran em6 find errv at=7.55u
 if em6 >= 0
   let nm = nm + 1
   if em6 > mirror_err

@@ -622,3 +622,29 @@ of the ranges in `doc/crossings.md`.
 - Check on the bare lead (design run, 2026-12-24, extracted core, 0.5 ns limit): startup_low at typical, the
   run that had stopped twice on the domain supply, ran through: lock_us 4.66, 1.9734 MHz, g 0.495, window
   drift 0.0002%. startup_top at fast, same day and setting: lock_us 7.26, 2.1892 MHz, g 0.473.
+
+## fvc bench over its 3 core-minute budget
+- Seen: bench fvc took 514 s of one core a corner in the sign-off run of commit c28a955, and 378, 420 and
+  422 s at slow, typical and fast in design runs of 2026-12-24 (three runs at a time), against the plan's
+  3 core-minutes a corner for a block bench (the architecture, CI budget by bench). Its 13 us record
+  waited for the converters' bias after a ramp of their supplies, and its four bare supply leads (0.5 ohm,
+  1 nH) rang at each logic edge: in a 10 us run at slow 38000 of its 63000 time points were 1 to 10 ps long.
+- Cause: the bias lines (the mirror and cascode gates, low-passed) settle with a time constant near 2 us
+  at slow, so the cycle at 12.25 us still read c1_node_pf 0.5% and idd_ua 0.4% off the values that they
+  approach (a per-cycle reading of the same record); and trtol=1 follows the leads' ringing.
+- Fix: every supply is the SoC domain of the loop benches (lead, 1 nF with 0.1 ohm, 1 ohm of grid); the
+  converters' supplies stand at vdd from the operating point on (the pulse generators' still ramp, in
+  0.2 us), so the bias starts settled; the figures are read at the cycle of 7.25 us, the mirror's steps
+  are 1 us long, and the record is 7.6 us.
+- Runs (`signoff sim signoff/rhotick.toml fvc --corner CORNER`, schematic, 2026-12-24), before and after:
+  slow 378 s to 138 s, typical 420 s to 140 s, fast 422 s to 163 s. Figures, before / after:
+  | corner | mirror_err_pct | share_pct | inject_mv | droop_pct | idd_ua | c1_node_pf |
+  |---|---|---|---|---|---|---|
+  | slow | 0.2070 / 0.2068 | 99.896 / 99.888 | 0.357 / 0.410 | 0 / 0 | 11.069 / 11.123 | 1.0984 / 1.0909 |
+  | typical | 0.0648 / 0.0640 | 99.960 / 99.958 | 0.430 / 0.500 | 0.00060 / 0.00060 | 11.179 / 11.198 | 0.9940 / 0.9919 |
+  | fast | 0.1505 / 0.1505 | 99.977 / 99.976 | 0.768 / 0.777 | 0.0721 / 0.0721 | 11.246 / 11.252 | 0.8943 / 0.8937 |
+- Left open: inject_mv moved most (0.36 to 0.41 mV at slow, 0.43 to 0.50 at typical). The deck reads the
+  injection step from three points 8 and 3 ns before and 3 ns after phc's fall on C1's ramp, and the
+  ramp's slope is 0.14 mV a ns: in the slow run of the earlier deck, ngspice's `meas ... find at=` read
+  the two ramp points 0.047 mV above a linear interpolation of the same written record (0.33 ns of the
+  ramp), which by itself takes 0.05 mV off the figure. Every figure stays inside its row.
