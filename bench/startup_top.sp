@@ -4,13 +4,12 @@
 * the slowest start (DR-1 of the design review), which the loop must pull up to lock. The measurement code
 * (measure/) prints lock_us (row lock_time_top, from the start of the record) and the other loop figures of
 * this record; vctl.txt is kept for the start-up plot.
-* tstop, the record, is sized at slow, the slowest corner: in a 45 us design run at slow (2026-12-24, extracted
-* core, this deck) the clock locked within 2% at 10.6 us and within 0.05% of its final value at 23.7 us; 4
-* periods of 0.56 us after that give 26 us. The loop removes about 0.16 of its error a cycle; with a larger
-* loop gain the settling part shrinks in proportion (cycles to 0.05% scale with 1/-ln(1 - g)). The
-* measurement's loop mean runs over its last 20 periods, which reach 16 periods back into the settling, so its
-* final value, and with it lock_us, reads that window's mean (lock_us 0.6 us early at slow on this record).
-.csparam tstop = 24u
+* tstop, the record, is sized from the sign-off run of commit df2abb4 (2026-12-24, extracted core, this deck
+* at 24 us): the clock locked within 2% at 5.1 to 7.3 us, its 4-period window first passed the measurement's
+* 0.05% settling test at 10.8 us (slow) to 11.8 us (fast), and g (the loop's fraction of error removed a
+* cycle) read 0.385 to 0.473. Cut to 16 us, the same records give the same freq_mhz (within 0.0003%), lock_us
+* and g (within 0.001), with a window drift under 0.0003%: about 8 settled periods of margin.
+.csparam tstop = 16u
 .param tramp=1u ripple_pp=0 tripple=1
 .include circuit/rhotick.sp
 .include bench/fixture.sp

@@ -648,3 +648,20 @@ of the ranges in `doc/crossings.md`.
   ramp's slope is 0.14 mV a ns: in the slow run of the earlier deck, ngspice's `meas ... find at=` read
   the two ramp points 0.047 mV above a linear interpolation of the same written record (0.33 ns of the
   ramp), which by itself takes 0.05 mV off the figure. Every figure stays inside its row.
+
+## Records longer than their settling: mc and startup_top cut from the sign-off run's own records
+- Seen: in the sign-off run of commit df2abb4 (2026-12-24, extracted core) bench mc took 92 core-minutes (30
+  samples of 18 periods, 9 us) and startup_top 19 (24 us a corner), the largest and the sixth largest shares,
+  and bench fvc with its fault rerun about 40 (it is now the cheaper deck of "fvc bench over its 3 core-minute
+  budget").
+- Read from that run's records (each cut short at every period and judged by the measurement code's own
+  settling test, the 4-period window's halves within 0.05%): the 25 mc samples that ran through first passed
+  after 9 to 12 periods; cut at 8 us, every sample's freq_mhz moved by at most 0.002% and its window drift was
+  at most 0.004%, and sigma/mean read 0.858% either way. startup_top first passed at 10.8 us (slow) to 11.8 us
+  (fast); cut at 16 us, freq_mhz moved by at most 0.0003%, g by at most 0.001 and lock_us not at all.
+- Fix: bench mc is 16 periods (8 us at typical) and startup_top 16 us; the other loop records keep their
+  lengths, which that run's records fill with little margin (power-up: settled after 15.9 to 21.1 us of 24;
+  startup_low: after 8.3 and 11.7 us of 15 at fast and slow; drift: after 6 to 8 of its 10 to 11 periods).
+- Not taken: a 2 ns step limit in place of 0.5 ns on the bare lead saves nothing. A 4 us copy of bench mc at
+  typical (nominal sample, design runs, 2026-12-24) took 125 s at 0.5 ns and 121 s at 2 ns: between edges the
+  lead's ringing, not the limit, sets the steps.
