@@ -65,7 +65,10 @@ def deck(header: str, netlist: str, body: list[str], temp: int) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(folder: str, text: str) -> tuple[float | None, str]:
+def run(folder: str, text: str, vdd: float | None = None,
+        tol: float = clock.SETTLE_TOL) -> tuple[float | None, str]:
+    """Run one deck in `folder`; the settled frequency of its last LAST periods, read at vdd/2 (the corner's
+    supply unless `vdd` is given) from a window that settled within `tol`, or None and the reason."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w", encoding="ascii") as handle:
         handle.write(text)
@@ -80,9 +83,9 @@ def run(folder: str, text: str) -> tuple[float | None, str]:
         return None, f"ngspice: {fatal.group(0).strip()}"
     try:
         record = clock.read_record(os.path.join(folder, "clk.txt"))
-        vdd = float(env("SIGNOFF_VDD"))
-        pers = clock.periods(clock.crossings(record.time, record.column("v(clk)"), vdd / 2))
-        return clock.settled_frequency(pers, LAST), ""
+        supply = float(env("SIGNOFF_VDD")) if vdd is None else vdd
+        pers = clock.periods(clock.crossings(record.time, record.column("v(clk)"), supply / 2))
+        return clock.settled_frequency(pers, LAST, tol), ""
     except clock.MeasureError as error:
         return None, str(error)
 

@@ -131,6 +131,14 @@ def settled_frequency(pers: list[tuple[float, float]], last: int, tol: float = S
     return frequency(pers, last)
 
 
+def supply_sensitivity(f_low: float, f_high: float) -> float:
+    """The locked frequency's move over the supply range: |f_high - f_low| over the mean of the two, the
+    frequencies at the range's ends. Absolute, whichever way the clock moves (DR-4)."""
+    if not (f_low > 0 and f_high > 0 and math.isfinite(f_low) and math.isfinite(f_high)):
+        raise MeasureError(f"locked frequencies {f_low:.6g} and {f_high:.6g} Hz: not both positive")
+    return abs(f_high - f_low) / (0.5 * (f_low + f_high))
+
+
 def loop_gain(pers: list[tuple[float, float]], final_period: float, band: float) -> float:
     """The loop gain per cycle g, read from the record's settling (the architecture, Loop gain per cycle).
 

@@ -334,3 +334,50 @@ def test_plateau_step_skips_the_overshoot():
     time = [0.0, 0.05, 0.1, 0.5, 0.55, 0.6, 1.0, 1.05, 1.1, 1.5, 1.55, 1.6, 2.0]
     value = [1.0, 3.0, 1.0, 1.0, -2.0, 0.0, 0.0, 3.0, 1.0, 1.0, -2.0, 0.0, 0.0]
     assert clock.plateau_step(time, value, 0.0, 1.0, 0.0, 0.0, 2.0) == pytest.approx(1.0)
+
+
+# --- the loop's sensitivity to the shared supply (bench supply) ------------------------------------------------
+
+
+@pytest.mark.parametrize("low, high", [(1.99e6, 2.01e6), (2.01e6, 1.99e6)])
+def test_supply_sensitivity_is_absolute_over_the_mean(low, high):
+    # 1.99 against 2.01 MHz, the clock rising or falling with the supply: 0.02 over the mean 2.00 MHz, 1 %,
+    # never -1 % (a signed figure would pass a lone max); over either end it would read 1.005 or 0.995 %.
+    assert clock.supply_sensitivity(low, high) == pytest.approx(0.01, rel=1e-12)
+
+
+def test_supply_sensitivity_of_a_steady_clock_is_nothing():
+    assert clock.supply_sensitivity(1.97e6, 1.97e6) == 0.0
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 2e6), (2e6, -2e6), (float("nan"), 2e6), (2e6, float("inf"))])
+def test_supply_sensitivity_refuses_a_frequency_that_is_none(low, high):
+    with pytest.raises(clock.MeasureError, match="not both positive"):
+        clock.supply_sensitivity(low, high)
+
+
+def test_tighter_settling_refuses_what_the_default_passes():
+    # The supply bench reads its windows at 0.01 %: halves 0.03 % apart pass the default 0.05 % and fail there,
+    # in both orders; halves 0.008 % apart pass both.
+    for first, second in ((1.0003, 1.0), (1.0, 1.0003)):
+        pers = window([1.0] * 10 + [first, first, second, second])
+        clock.settled_frequency(pers, 4)
+        with pytest.raises(clock.MeasureError, match=r"at most 0\.01%"):
+            clock.settled_frequency(pers, 4, 1e-4)
+    pers = window([1.0] * 10 + [1.00008] * 2 + [1.0] * 2)
+    assert clock.settled_frequency(pers, 4, 1e-4) == pytest.approx(4 / (2 * 1.00008 + 2), rel=1e-12)
+
+
+def test_supply_bench_deck_sets_the_supply_and_the_start():
+    # The supply bench's deck: the corner header's one '.param vdd' becomes the run's supply, and the start and
+    # record are set after the mc deck's own (.param before .end, the last one wins).
+    import sys
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+    import supply
+    header = "* typical\n.temp 27\n.param vdd=1.2\n.param cmim_scale=1.0\n"
+    text = supply.deck(header, "/cells.spice", supply.body(), 1.32)
+    lines = text.splitlines()
+    assert ".param vdd=1.32" in lines and ".param vdd=1.2" not in lines
+    assert lines[-2] == f".param vctl0={supply.VCTL_START[1.32]} nper={supply.NPER}" and lines[-1] == ".end"
+    assert any(line.startswith("wrdata clk.txt") and line.endswith("v(xdut.vctl)") for line in lines)
+    assert supply.label(1.08) == "1v08"
