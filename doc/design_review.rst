@@ -175,7 +175,8 @@ Findings
      - high
      - not built yet (it redraws the core): S2 sized to the share it needs, the dummy moved or removed, a
        converter figure for the charge left on C1
-     - pending row ``s2_charge``
+     - pending row ``s2_charge``; row ``supply_sensitivity`` (bench supply: the locked frequency at 1.08
+       against 1.32 V at typical, aim under 0.1%), pending at 0.847%
    * - DR-23 S2 leaks the summing node through every reset at fast and 85 C
      - S2 off with 0.4 V across it for about 180 ns a cycle leaks 14.8 nA at ff and 85 C: -0.7% at 85 C, the
        fast corner's drift curve; row ``fvc_droop`` cannot see the path
@@ -335,6 +336,13 @@ is the loop's settling to 0.05% from the largest start of the bench, then a 4-pe
      - near lock, from g, then a 4-period window
      - 22.6
      - 33.9
+   * - supply
+     - 2 (1.08 and 1.32 V at typical)
+     - near lock at each supply's own lock vctl, 12 periods (6 us): settled within 0.01% from starts 0.19 and
+       0.22% off, then a 4-period window; measured in design runs of bench supply at typical (2026-12-24, two
+       runs at once): 144 and 152 s
+     - 24.7
+     - 4.9
    * - ripple
      - 3
      - near lock, from g, a 4-period quiet reference, then 12 us of ripple

@@ -88,7 +88,7 @@ ready_short (row logic_bench). The stretch row drift_stretch was missed at slow 
 ripple_stretch was met (0.96% at most). CI took 102.0 minutes on 8 cores and 611.3 core-minutes, over its aim
 of 30 minutes and 200 core-minutes (`signoff/pending`, ci_time).
 
-Every loop bench (loop, startup_top, startup_low, mc, drift, ripple and the transistor loop of model) simulates the drawn core:
+Every loop bench (loop, startup_top, startup_low, mc, drift, supply, ripple and the transistor loop of model) simulates the drawn core:
 `layout/core.py` (215.1 x 212.5 um: C1's two units and C2's ten in one common-centroid array inside 18
 dummies, the op-amp's input pair and the mirrors interdigitated, S2 beside its dummy), extracted by Magic
 (`signoff extract`) and reduced by `layout/reduce_pex.py` (`make extract`: fingers and resistor segments
@@ -125,13 +125,14 @@ Each `signoff run` ends with its verdict line: only **SIGNOFF PASS** is signed o
 
 - `circuit/` one block a file, hand-written SPICE subcircuits with the reasons for their sizes.
 - `bench/` plain ngspice decks, one for each row; the command benches `bench/drift.py` (five temperatures),
+  `bench/supply.py` (the locked frequency at 1.08 and 1.32 V of the shared supply, at typical),
   `bench/lock_vctl.py` (the locked vctl that the near-lock starts use; no row),
   `bench/model.py` (the model against the transistors) and `bench/logic.sh` (the logic around the model in
   Icarus: `bench/logic_tb.sv`, `bench/reset_tb.sv`); `bench/jitter.sp`, the jitter estimate from .noise.
 - `model/rhotick.sv` the real-number model of the loop; `rtl/rhotick_ctrl.sv` the ready flag and clock gate;
   `flow/` its run through the stock OpenROAD flow (`flow/run.sh`).
 - `measure/` the clock measurement (periods, the locked frequency of a settled window, lock time, the loop gain
-  per cycle, period deviation and the ripple's split figures), product code, with
+  per cycle, period deviation, the ripple's split figures and the move over the supply range), product code, with
   its tests in `tests/` (inputs in `tests/cases/`, written by `tests/cases/make_cases.py`).
 - `signoff/` the configuration `rhotick.toml`, the locked limits `rhotick.limits.toml`, and `pending`,
   every row or part not met or not built yet.

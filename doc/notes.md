@@ -648,3 +648,26 @@ of the ranges in `doc/crossings.md`.
   ramp's slope is 0.14 mV a ns: in the slow run of the earlier deck, ngspice's `meas ... find at=` read
   the two ramp points 0.047 mV above a linear interpolation of the same written record (0.33 ns of the
   ramp), which by itself takes 0.05 mV off the figure. Every figure stays inside its row.
+
+## The loop's sensitivity to the shared supply (bench supply, row supply_sensitivity)
+- Bench: bench/supply.py, a command bench like bench drift. At the typical corner (tt, 27 C) it runs the mc
+  deck's body twice, with the corner header's supply set to 1.08 and to 1.32 V, each started near lock with
+  the supply up and vctl at that supply's own lock, 12 periods (6 us); it reads each locked frequency from
+  the last 4 periods, settled within 0.01% (a tenth of the row; the 0.05% of a settled window could leave
+  half the row's bound in the difference), and prints supply_pct = 100 |f(1.32) - f(1.08)| over their mean.
+- A trap avoided: bench/near_lock.sp tells the corners apart by the supply, so at typical process and 1.08 V
+  it would start vctl at the slow corner's -40 C lock (557 mV against 523 mV, some 17% off lock); the bench
+  sets vctl0 outright after the mc deck's own parameters, and refuses any corner but typical.
+- Runs (`signoff sim signoff/rhotick.toml supply --corner typical`, extracted core, 2026-12-24):
+  - design run, 24 periods, both supplies started at the 1.2 V lock (517.53 mV): first periods 2.6% and
+    3.0% off lock (at 1.08 V the error overshoots once to +0.03%); the loop removes about half its error a
+    cycle (0.53 at 1.32 V). Lock vctl 523.02 mV at 1.08 V and 509.33 mV at 1.32 V; 1.964495 and 1.981245 MHz,
+    supply_pct 0.849%.
+  - the bench as committed, 12 periods from those lock values: first periods 0.22 and 0.19% off, windows
+    settled within 0.0053 and 0.0042%; 1.96446 and 1.98118 MHz, supply_pct 0.847% (against 0.1%: pending
+    row rhotick:spec:supply_sensitivity). The two records agree within 0.002% in the figure.
+  - cost: 144 and 152 s of one core (two runs at once), 296 core-s, 24.7 s a microsecond.
+- Reading: the clock rises with the supply, by 0.85% over the range; DR-22 puts S2's channel charge at about
+  0.7% of it (+1.1% at 1.08 V to +1.8% at 1.32 V at typical). The other 0.15% is not split yet; after the
+  converter's repair this bench reads what is left. When the repair moves the lock vctl by more than a few mV,
+  VCTL_START is read again from vctl_1v08_mv and vctl_1v32_mv, which the bench prints at every run.
