@@ -656,7 +656,7 @@ of the ranges in `doc/crossings.md`.
   the last 4 periods, settled within 0.01% (a tenth of the row; the 0.05% of a settled window could leave
   half the row's bound in the difference), and prints supply_pct = 100 |f(1.32) - f(1.08)| over their mean.
 - A trap avoided: bench/near_lock.sp tells the corners apart by the supply, so at typical process and 1.08 V
-  it would start vctl at the slow corner's -40 C lock (557 mV against 523 mV, some 17% off lock); the bench
+  it would start vctl at the slow corner's -40 C lock (557 mV against 523 mV, about 16% off lock at the ring's 4.7 /V); the bench
   sets vctl0 outright after the mc deck's own parameters, and refuses any corner but typical.
 - Runs (`signoff sim signoff/rhotick.toml supply --corner typical`, extracted core, 2026-12-24):
   - design run, 24 periods, both supplies started at the 1.2 V lock (517.53 mV): first periods 2.6% and
