@@ -166,8 +166,7 @@ CH_X = {}          # net -> x of the columns on its channel track
 # The channel: one Metal4 track a net between band 2 (below) and band 1 (above). Ports first: they end at the
 # block's left edge, where they are labelled.
 PORTS = ['vss', 'vdd', 'iref', 'vref', 'phc', 'phcb', 'pht', 'phtb', 'phr', 'vctl', 'ib_vco', 'ib_pg']
-INNER = ['sum', 'cn', 'py', 'pyf', 'pc', 'pcf', 'pq', 'ib_oa', 'vbp', 'vcp', 'vcn', 'xn', 'o1', 'rz', 'tail',
-         'f1', 'f2', 'g7']
+INNER = ['sum', 'cn', 'py', 'pyf', 'pc', 'pcf', 'pq', 'ib_oa', 'vbp', 'vcp', 'gn', 'o1', 'rz', 'tail', 'f1', 'f2']
 Y_CH = 48.0                                  # vss; vdd above it, then the 0.3 um tracks at 0.7 um
 CH_Y = {'vss': Y_CH, 'vdd': Y_CH + 1.6}
 CH_Y.update({n: Y_CH + 3.0 + 0.7 * i for i, n in enumerate(PORTS[2:] + INNER)})
@@ -398,65 +397,76 @@ def cap_array(xa, ya):
 
 
 # ---------------------------------------------------------------------------------------------------------
+CC = 'ABBAABBA'          # the matched pairs' order: each letter a finger pair on its own drain strip, D at the ends
+
+
+def cc_pair(r, kind, x, l, gate, drain, src, dummy, wf=None):
+    """a matched pair as one diffusion, D A B B A A B B A D (the plan's design review, DR-25): each letter two
+    fingers about a drain strip of its own, so both devices have four inner drain strips of one size; sources
+    and the end dummies' strips on src, the dummies' gates on dummy (side, level). gate and drain map 'A' and
+    'B' to (net, side, level)."""
+    gates, strips = [(src[0],) + dummy], [src, src]
+    for c in CC:
+        gates += [gate[c]] * 2
+        strips += [drain[c], src]
+    gates.append((src[0],) + dummy)
+    strips.append(src)
+    r.mos(kind, x, l, gates, strips, wf)
+
+
 def oa_nmos(x0, y0):
-    """The ib mirror of 2u/2u units: XN12 (15), MB and MBP (one each, one diffusion), XN3 and XN4 (five each)
-    interdigitated f1 | f2 f2 | f1 f1 | f2 f2 | f1 f1 | f2; the cascodes XN5, XN6 and MC above."""
+    """Row 1: the mirror XN3 (A, diode on f1) and XN4 (B, f2), eight 2u/2u fingers each, in common centroid
+    with end dummies. Row 2: the ib diode MB and its copy MBP (one diffusion), the mirror's cascodes XN5
+    (diode on gn) and XN6 (to o1), the second stage XN11."""
     r1 = Row(y0 + 2.5, 2.0)
-    r1.mos('nmos', x0 + 2.0, 2, [('ib_oa', 't', 0)] * 15, [('vss', 'b', 0) if i % 2 == 0 else ('vctl', 't', 1)
-                                                      for i in range(16)])
-    r1.mos('nmos', x0 + 39.5, 2, [('ib_oa', 't', 0)] * 2, [('ib_oa', 't', 0), ('vss', 'b', 0), ('vcp', 't', 1)])
-    seq = ['f1', 'f2', 'f1', 'f2', 'f1', 'f2']
-    st = []
-    for i, n in enumerate(seq):
-        st += [(n, 't', 1 if n == 'f1' else 2)] + ([('vss', 'b', 0)] if i < 5 else [])
-    r1.mos('nmos', x0 + 46.0, 2, [('ib_oa', 't', 0)] * 10, st)
-    r2 = Row(y0 + 8.7, 4.0)
-    r2.mos('nmos', x0 + 47.0, 1, [('vcn', 't', 0)], [('f1', 'b', 0), ('g7', 't', 1)])
-    r2.mos('nmos', x0 + 51.0, 1, [('vcn', 't', 0)], [('f2', 'b', 1), ('o1', 't', 2)])
-    r2.mos('nmos', x0 + 56.0, 1, [('xn', 't', 3)], [('vss', 'b', 2), ('xn', 't', 3)], wf=1.6)
-    rg = ring('p', x0, y0, x0 + 76.0, y0 + 16.5, 'vss')
-    cx = {'vctl': x0 + 38.4, 'vcp': x0 + 44.6, 'f1': x0 + 61.0, 'f2': x0 + 61.6, 'g7': x0 + 62.2,
-          'o1': x0 + 62.8, 'vcn': x0 + 63.4, 'xn': x0 + 64.0, 'ib_oa': x0 + 72.0}
+    cc_pair(r1, 'nmos', x0 + 2.0, 2, {'A': ('f1', 't', 0), 'B': ('f1', 't', 0)},
+            {'A': ('f1', 't', 0), 'B': ('f2', 't', 1)}, ('vss', 'b', 0), ('b', 0))
+    r2 = Row(y0 + 8.2, 8.0)
+    r2.mos('nmos', x0 + 2.0, 2, [('ib_oa', 't', 3)] * 2, [('ib_oa', 't', 3), ('vss', 'b', 0), ('vcp', 't', 4)], wf=2.0)
+    r2.mos('nmos', x0 + 9.0, 2, [('gn', 't', 0)], [('f1', 'b', 1), ('gn', 't', 0)])
+    r2.mos('nmos', x0 + 13.0, 2, [('gn', 't', 0)], [('f2', 'b', 2), ('o1', 't', 1)])
+    r2.mos('nmos', x0 + 17.5, 0.5, [('o1', 't', 1)] * 2, [('vss', 'b', 0), ('vctl', 't', 2), ('vss', 'b', 0)], wf=0.75)
+    rg = ring('p', x0, y0, x0 + 57.0, y0 + 20.5, 'vss')
+    cx = {'f1': x0 + 50.0, 'f2': x0 + 50.6, 'gn': x0 + 51.2, 'o1': x0 + 51.8, 'vctl': x0 + 52.4,
+          'ib_oa': x0 + 53.0, 'vcp': x0 + 53.6}
     draw_rows((r1, r2), cx, 'vss', rg)
     for n, x in cx.items():
         col(n, x, r1.y_of(n) + r2.y_of(n) + [up(n)])
-    col('vss', x0 + 74.0, [('m1', rg['y2']), up('vss')])
+    col('vss', x0 + 55.5, [('m1', rg['y2']), up('vss')])
 
 
 def oa_pmos(x0, y0):
-    """Tail XP0 (5 units of 4u/1u) beside the unit diodes XPB and XPBN (one diffusion); the mirror XP7/XP8 as
-    c7 | c8 c8 | c7; above them the cascodes XP9, XP10 and the second stage XP11. NWell on vdd."""
+    """Row 1: the second stage's load XP12 (15 units of 4u/1u), the tail XP0 (5 units), the unit diode XPB.
+    Row 2: the PMOS sources XP7 (A, c7) and XP8 (B, c8), eight 1.5u/1u fingers each, in common centroid with
+    end dummies; their cascodes XP9 (to gn) and XP10 (to o1). NWell on vdd."""
     r1 = Row(y0 + 2.8, 4.0)
-    r1.mos('pmos', x0 + 2.0, 1, [('vbp', 't', 0)] * 5, [('vdd', 'b', 0) if i % 2 == 0 else ('tail', 't', 1)
+    r1.mos('pmos', x0 + 2.0, 1, [('vbp', 't', 0)] * 15, [('vdd', 'b', 0) if i % 2 == 0 else ('vctl', 't', 2)
+                                                      for i in range(16)])
+    r1.mos('pmos', x0 + 24.0, 1, [('vbp', 't', 0)] * 5, [('vdd', 'b', 0) if i % 2 == 0 else ('tail', 't', 1)
                                                      for i in range(6)])
-    r1.mos('pmos', x0 + 10.0, 1, [('vbp', 't', 0)] * 2, [('vbp', 't', 0), ('vdd', 'b', 0), ('vcn', 't', 1)])
-    r1.mos('pmos', x0 + 15.5, 1, [('g7', 't', 0)] * 4,
-           [('c7', 'b', 1), ('vdd', 'b', 0), ('c8', 'b', 2), ('vdd', 'b', 0), ('c7', 'b', 1)])
-    r2 = Row(y0 + 11.1, 8.0)
-    r2.mos('pmos', x0 + 15.5, 0.5, [('vcp', 't', 0)] * 2, [('g7', 't', 1), ('c7', 'b', 0), ('g7', 't', 1)], wf=4.0)
-    r2.mos('pmos', x0 + 19.0, 0.5, [('vcp', 't', 0)] * 2, [('o1', 't', 2), ('c8', 'b', 1), ('o1', 't', 2)], wf=4.0)
-    r2.mos('pmos', x0 + 23.0, 0.3, [('o1', 't', 2)], [('vdd', 'b', 2), ('vctl', 'b', 3)])
-    rg = ring('n', x0, y0, x0 + 30.0, y0 + 22.1, 'vdd')
-    cx = {'vbp': x0 + 14.0, 'tail': x0 + 8.8, 'vcn': x0 + 13.4, 'c7': x0 + 22.0, 'c8': x0 + 22.6,
-          'g7': x0 + 25.0, 'vcp': x0 + 25.6, 'o1': x0 + 26.2, 'vctl': x0 + 26.8}
+    r1.mos('pmos', x0 + 32.0, 1, [('vbp', 't', 0)], [('vdd', 'b', 0), ('vbp', 't', 0)])
+    r2 = Row(y0 + 10.9, 4.0)
+    cc_pair(r2, 'pmos', x0 + 2.0, 1, {'A': ('vbp', 't', 0), 'B': ('vbp', 't', 0)},
+            {'A': ('c7', 'b', 1), 'B': ('c8', 'b', 2)}, ('vdd', 'b', 0), ('b', 0), wf=1.5)
+    r2.mos('pmos', x0 + 28.5, 0.5, [('vcp', 't', 1)] * 2, [('gn', 't', 2), ('c7', 'b', 1), ('gn', 't', 2)])
+    r2.mos('pmos', x0 + 31.5, 0.5, [('vcp', 't', 1)] * 2, [('o1', 't', 3), ('c8', 'b', 2), ('o1', 't', 3)])
+    rg = ring('n', x0, y0, x0 + 43.5, y0 + 19.0, 'vdd')
+    cx = {'vbp': x0 + 37.0, 'tail': x0 + 37.6, 'vctl': x0 + 38.2, 'vcp': x0 + 38.8, 'gn': x0 + 39.4,
+          'o1': x0 + 40.0}
     draw_rows((r1, r2), cx, 'vdd', rg)
-    for n in ('c7', 'c8'):
-        col(n, cx[n], r1.y_of(n) + r2.y_of(n))
-    for n in ('vbp', 'tail', 'vcn', 'g7', 'vcp', 'o1', 'vctl'):
-        col(n, cx[n], r1.y_of(n) + r2.y_of(n) + [up(n)])
-    col('vdd', x0 + 28.5, [('m1', rg['y2']), up('vdd')])
+    for n, x in cx.items():
+        col(n, x, r1.y_of(n) + r2.y_of(n) + [up(n)])
+    col('vdd', x0 + 42.0, [('m1', rg['y2']), up('vdd')])
 
 
 def oa_pair(x0, y0):
-    """Input pair XP1 (inn = sum) / XP2 (inp = vref), four 5u/1u fingers each, A A B B B B A A, in an NWell
-    of its own tied to tail."""
-    r = Row(y0 + 2.8, 5.0)
-    st = [('tail', 'b', 0)]
-    for n in ('f1', 'f2', 'f2', 'f1'):
-        st += [(n, 'b', 1 if n == 'f1' else 2), ('tail', 'b', 0)]
-    r.mos('pmos', x0 + 2.0, 1, [('sum', 't', 0)] * 2 + [('vref', 't', 1)] * 4 + [('sum', 't', 0)] * 2, st)
-    rg = ring('n', x0, y0, x0 + 17.0, y0 + 11.2, 'tail')
-    cx = {'vref': x0 + 9.0, 'sum': x0 + 9.6, 'tail': x0 + 10.2, 'f1': x0 + 10.8, 'f2': x0 + 11.4}
+    """Input pair XP1 (A: inn = sum, f1) / XP2 (B: inp = vref, f2), eight 2.5u/1u fingers each, in common
+    centroid with end dummies, in an NWell of its own tied to tail."""
+    r = Row(y0 + 2.8, 2.5)
+    cc_pair(r, 'pmos', x0 + 2.0, 1, {'A': ('sum', 't', 0), 'B': ('vref', 't', 1)},
+            {'A': ('f1', 'b', 1), 'B': ('f2', 'b', 2)}, ('tail', 'b', 0), ('b', 0))
+    rg = ring('n', x0, y0, x0 + 33.0, y0 + 8.9, 'tail')
+    cx = {'vref': x0 + 28.0, 'sum': x0 + 28.6, 'tail': x0 + 29.2, 'f1': x0 + 29.8, 'f2': x0 + 30.4}
     for n, x in cx.items():
         r.reach(n, x)
     r.reach('tail', rg['x1'])
@@ -466,7 +476,7 @@ def oa_pair(x0, y0):
         col(n, x, r.y_of(n) + [up(n)])
 
 
-RES = [('XRZ', 2, 10, 'o1', 'rz'), ('XRP', 6, 40, 'vbp', 'vcp'), ('XRN', 8, 40, 'vcn', 'xn'),
+RES = [('XRZ', 2, 20, 'o1', 'rz'), ('XRP', 6, 40, 'vbp', 'vcp'),
        ('RB', 6, 40, 'pq', 'pc'), ('RF1', 12, 40, 'pc', 'pcf'), ('RF0', 24, 40, 'py', 'pyf')]
 
 
@@ -531,10 +541,10 @@ def short_check():
 # ---------------------------------------------------------------------------------------------------------
 XA, YA = 2.0, 97.0                                   # the cap array's lower left corner
 oa_nmos(0.0, 2.0)
-oa_pair(79.0, 2.0)
-oa_pmos(99.0, 2.0)
-miller(132.0, 2.0)
-res_bank(156.0, 3.0)
+oa_pair(59.0, 2.0)
+oa_pmos(94.0, 2.0)
+miller(138.5, 2.0)
+res_bank(160.0, 3.0)
 ex = cap_array(XA, YA)
 sw = switches(ex['sum'] + 3.0, 71.0, ex['sum'], ex['c1'])
 fvc_pmos(80.0, 71.0)
