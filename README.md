@@ -31,7 +31,7 @@ loop's feedback is negative as drawn (see Polarity below).
 | div2 | `circuit/div2.sp` | a static transmission-gate toggle flip-flop of the project's own and kit buffers: ck, ckb and the output clk at exactly half the ring's rate and 50% duty |
 | pulsegen | `circuit/pulsegen.sp` | phc (ck low, delayed alike on both edges), pht (about 40 ns), phr (until ck falls), with non-overlap gaps; delays from capacitors discharged by an Iref copy |
 | fvc | `circuit/fvc.sp` | Iref into an NMOS diode, an internal PMOS diode with a low-passed gate line, the cascoded charge branch steered by S1/S1b into C1, S2 (long channel, with dummy) to the summing node, S3; bias currents for the other blocks |
-| opamp | `circuit/opamp.sp` | PMOS-input folded cascode, wide-swing cascode mirrors, common-source second stage, Miller compensation with an rppd nulling resistor |
+| opamp | `circuit/opamp.sp` | PMOS-input folded cascode with its cascoded mirror on the NMOS side, PMOS sources biased from vdd-referred lines, an NMOS common-source second stage from vss, Miller compensation to the vss-referred first-stage output through an rppd nulling resistor, so vctl is held to vss at the supply ripple's frequency |
 | integrator | `circuit/integrator.sp` | C2 = 5 pF (ten cap_cmim units) around the op-amp, non-inverting input on vref |
 | core | `circuit/core.sp` | fvc and integrator: the drawn block (`layout/core.py`) |
 | rhotick | `circuit/rhotick.sp` | the whole IP: `rhotick vdd vss iref vref clk` |
@@ -90,7 +90,8 @@ of 30 minutes and 200 core-minutes (`signoff/pending`, ci_time).
 
 Every loop bench (loop, startup_top, startup_low, mc, drift, ripple and the transistor loop of model) simulates the drawn core:
 `layout/core.py` (215.1 x 212.5 um: C1's two units and C2's ten in one common-centroid array inside 18
-dummies, the op-amp's input pair and the mirrors interdigitated, S2 beside its dummy), extracted by Magic
+dummies, the op-amp's input pair, its NMOS mirror and its PMOS sources in common centroid, D A B B A A B B A D with
+end dummies, S2 beside its dummy), extracted by Magic
 (`signoff extract`) and reduced by `layout/reduce_pex.py` (`make extract`: fingers and resistor segments
 merged, the wiring capacitance kept), which signoff matches against the schematic and Magic's capacitance.
 The other blocks are schematics with estimated wire loads. signoff's own table names every figure's netlist

@@ -66,3 +66,12 @@ corners. Each entry below is a failure met while drawing it: symptom, cause, fix
 - Cause: the balance period scales with the corner's MIM factor, the periods did not.
 - Fix: the bench's periods are 480 and 520 ns times cmim_scale; the steps now change sign at every corner
   (typical +2.56 / -3.71 mV, slow +3.12 / -2.83 mV, fast +2.65 / -3.56 mV a cycle).
+
+## Op-amp columns on band 1's lanes (the redrawn op-amp)
+- Symptom: the script's short check found three Metal3 columns of different nets on one x in the channel:
+  f2 / vctl (x 47.6), o1 / sum (x 48.8) and gn / vdd (x 130.0).
+- Cause: the op-amp's groups grew (eight fingers a side and end dummies for the three matched pairs), so
+  their columns moved onto lanes that band 1's columns already take down to the channel (the cap array's
+  vctl and sum exits, the fvc PMOS group's vdd).
+- Fix: the NMOS group's columns from x 50.0, the input pair at x 59, the PMOS group at x 94 with its
+  columns from x 131.0, the Miller capacitor at x 138.5; no lane of band 1 is used by band 2.

@@ -648,3 +648,90 @@ of the ranges in `doc/crossings.md`.
   ramp's slope is 0.14 mV a ns: in the slow run of the earlier deck, ngspice's `meas ... find at=` read
   the two ramp points 0.047 mV above a linear interpolation of the same written record (0.33 ns of the
   ramp), which by itself takes 0.05 mV off the figure. Every figure stays inside its row.
+
+## Op-amp with its mirror on the NMOS side: the low-voltage cascode mirror did not fit at fast
+- Seen: the first cut of the vss-referred op-amp (design run of a scratch copy of bench opamp, 2026-12-24,
+  schematic) had the folding sinks as a wide-swing NMOS mirror, their gates on the left branch's output and
+  the cascodes on a separate bias line: A0 55.2 dB and offset -1.86 mV at typical; with 4u-long sinks the
+  offset at fast was -25 mV. The sinks (0.24 V of Vds) sat in triode at fast, 85 C.
+- Cause: a low-voltage cascode mirror needs the sink's Vgs above its own Vdsat plus the cascode's; the long
+  lv NMOS has a Vth of 0.12 to 0.19 V at ff and 85 C (0.19 to 0.32 V at typical; the shorter the channel,
+  the higher), so its Vgs (0.36 to 0.46 V) cannot hold both (0.15 to 0.30 V each by the model's vdss).
+- Fix: a cascoded mirror of stacked diodes: XN3 is the diode on f1, XN5 the diode on gn above it, XN6's gate
+  on gn, so f2 sits at f1 by symmetry and no bias line is needed (the vcn branch, XPBN, XRN and XMC, went).
+  The cost is room above f2: o1 must rest at least a cascode's vdss above f1.
+
+## Op-amp: the NMOS second stage in weak inversion left the cascode in triode
+- Seen: with the second stage XN11 at W/L = 64 (weak inversion), o1 rested at 0.25 to 0.27 V, 0.03 to 0.06 V
+  above f2: XN6 in triode, A0 55 dB, offset -1.9 mV at typical (scratch copy of bench opamp, 2026-12-24,
+  schematic).
+- Cause: the NMOS second stage sets o1 at its own Vgs, and the first stage's output resistance needs o1 a
+  cascode's vdss above f2.
+- Fix: XN11 at W/L = 3 and L = 0.5u (a short channel has the higher Vth) holds o1 at 0.49 V (fast) to
+  0.59 V (slow), 0.22 to 0.26 V above f2. gm2 drops to about 0.2 mS, which the nulling resistor answers
+  (below).
+
+## Op-amp: 68.4 dB at fast with 1u-long sinks and cascodes
+- Seen: A0 70.8 / 73.1 / 68.4 dB, offset -0.73 / -1.07 / -0.36 mV at typical / slow / fast (scratch copy of
+  bench opamp, 2026-12-24, schematic).
+- Cause: the NMOS side set the first stage's gain: XN6 (4u/1u) had gm/gds of 19 and the sinks (2u/1u
+  fingers) 10 uS of gds at fast, 1.8 Mohm against the PMOS side's 60 Mohm. The offset came from XN6's Vds
+  (o1 - f2) below XN5's (gn - f1): XN6 then needs a higher Vgs, f2 falls under f1 and XN4 sinks less.
+- Fix: 2u for the sinks (W/L = 8, 32 um2 of gate a side, which keeps the mirror's pole above 100 MHz) and
+  for the cascodes (8u/2u): 76.4 / 78.4 / 73.8 dB, offset 0.17 / 0.33 / 0.03 mV (bench opamp, below).
+
+## Op-amp at fast: 59.4 uA and 57.8 degrees
+- Seen: with 6.4 uA PMOS sources and a 10 kohm nulling resistor: idd 59.4 uA and pm 57.8 degrees (S2
+  closed) at fast (scratch copies of benches opamp and pm, 2026-12-24, schematic).
+- Cause: the ib copy XMBP stands at 0.7 V of Vds against the diode's 0.24 V, so every copy runs 19% over its
+  1.6 uA unit at fast; and the weaker NMOS second stage (gm2 about 0.2 mS) with 1 pF of load put its pole
+  near the crossing, the zero of a 10 kohm Rz (twice 1/gm2) too far out to lift it.
+- Fix: 4.8 uA sources (3 units), 56.0 uA at fast; Rz 21 kohm (rppd 40 um, four times 1/gm2), a zero near
+  20 MHz: 76.1 degrees at fast. The planted fault miller_small (Cc a decade small) still fails row pm at
+  every corner (scratch copy of bench pm with the fault's Cc: -8.0 / -3.5 / -14.0 degrees).
+
+## Ripple bench on the schematic core (design runs only)
+- Seen: bench ripple with `--schematic` stops: the deck saves v(xdut.xcore.xfvc_c1), the extracted core's
+  name of C1's node. In a scratch copy that saves vctl and the vco's gate alone, measure refused both runs
+  (before and after the op-amp's change): the quiet window's halves differ by 0.053% and 0.057%, since the
+  near-lock start's vctl is the extracted core's lock.
+- What was done: the rows are the extracted core's (the bench is left as it is); the schematic records were
+  read with `python3 -m measure ripple --last 2` for the comparison in the next entry only.
+
+## Op-amp output referred to vss (DR-18): runs, before and after
+- The change: the op-amp's mirror moved to the NMOS side of the folded cascode (stacked NMOS diodes XN3/XN5,
+  outputs XN4/XN6), the PMOS devices are sources from vbp and cascodes from vcp, both referred to vdd, and the
+  second stage is an NMOS from vss (XN11) with a PMOS load from vbp (XP12) and Cc through Rz to o1. Sizes and
+  reasons are beside the devices in circuit/opamp.sp.
+- Supply rejection of the op-amp alone in its integrator (scratch deck: the pm bench's S2-closed copy with a
+  clean gate on S2, the supply through 0.5 ohm and 1 nH with an AC source and a 30 mVpp 3.3 MHz square with
+  2 ns edges; 2026-12-24, schematic). Before / after:
+
+  | figure | typical | slow | fast |
+  |---|---|---|---|
+  | vctl / vdd at 3.3 MHz, dB | -14.7 / -38.4 | - / -37.1 | - / -39.8 |
+  | sum, peak to peak under the square, mV | 30.3 / 3.3 | - / 3.3 | - / 3.5 |
+  | vctl's mean over 500 ns windows, largest move, mV | 0.64 / 0.036 | - / 0.05 | - / 0.03 |
+
+- Bench opamp and bench pm (`signoff sim signoff/rhotick.toml opamp|pm --corner CORNER`, 2026-12-24,
+  schematic), typical / slow / fast; before: the sign-off run of commit c28a955:
+
+  | figure | before | after |
+  |---|---|---|
+  | a0_db | 78.88 / 77.87 / 80.11 | 76.39 / 78.38 / 73.80 |
+  | gbw_mhz | 21.29 / 22.95 / 21.12 | 28.29 / 35.85 / 23.75 |
+  | offset_mv | 0.166 / 0.156 / 0.175 | 0.169 / 0.329 / 0.033 |
+  | idd_ua | 45.95 / 43.76 / 47.61 | 50.75 / 44.45 / 55.96 |
+  | pm_deg | 80.07 / 89.51 / 72.53 | 85.12 / 84.32 / 76.08 |
+  | swing_lo_v / swing_hi_v | - | 0.044 / 1.187, 0.037 / 1.076, 0.061 / 1.294 |
+
+  gbw_mhz is read where the open-loop gain crosses 0 dB, which the nulling resistor's zero moves out; the
+  loop's own crossings in bench pm are 19.5 / 22.8 / 17.9 MHz (S2 closed).
+- Bench ripple at typical on the schematic core (scratch copy as in the entry above, read with --last 2,
+  2026-12-24), before / after: vg_mean_mv 0.356 / 0.158, vg_pp_mv 1.65 / 0.41, vctl_mean_mv 0.58 / 0.18,
+  dev_pct 0.333 / 0.258.
+- The drawn core (`make extract`, then `signoff run signoff/core.toml`, 2026-12-24): SIGNOFF PASS; DRC, LVS
+  (58 devices and 12 ports), row balance 1.509 / 2.438 / 1.709% at typical / slow / fast; the planted fault
+  c1_strap_missing caught by LVS. Magic gives every finger of both sides the same drain and source area
+  (DR-25): 0.475 um2 each on the input pair's 2.5u fingers, 0.38 um2 on the NMOS mirror's 2u fingers and
+  0.285 um2 on the PMOS sources' 1.5u fingers.
