@@ -735,3 +735,30 @@ of the ranges in `doc/crossings.md`.
   c1_strap_missing caught by LVS. Magic gives every finger of both sides the same drain and source area
   (DR-25): 0.475 um2 each on the input pair's 2.5u fingers, 0.38 um2 on the NMOS mirror's 2u fingers and
   0.285 um2 on the PMOS sources' 1.5u fingers.
+- Bench ripple on the extracted core (`signoff sim signoff/rhotick.toml ripple --corner CORNER`, 2026-12-24,
+  the core of commit 39a8c0a). Before: the design runs of the entry "Ripple on the steeper ring".
+
+  | figure | typical, before / after | slow, before / after (read with a 2-period window) |
+  |---|---|---|
+  | vg_mean_mv (row ripple_vctl, 1 mV) | 1.70 / 0.333 | 2.75 / 1.17 |
+  | vctl_mean_mv | 2.57 / 0.351 | 3.29 / 1.24 |
+  | vg_pp_mv | 3.74 / 1.24 | 4.38 / 1.83 |
+  | dev_pct | 0.839 / 0.287 | 1.157 / 0.431 |
+  | c1_dev_mv | 4.53 / 2.03 | 5.17 / 3.61 |
+  | conv_err_pct | 0.137 / 0.128 | 0.202 / 0.164 |
+  | pin_ripple_mv | 29.999 / 30.099 | 29.999 / 30.099 |
+
+  Row ripple_vctl is met at typical (the bench's own figure). At slow the bench gave no figure (next entry).
+
+## Ripple bench at slow: the quiet window did not settle on the new op-amp
+- Seen: bench ripple at slow on the core of commit 39a8c0a (extracted, 2026-12-24): "the window of the last 4
+  periods has not settled: its second half's mean frequency is +0.0554% against its first half's".
+- Cause: the near-lock start (bench/near_lock.sp) sets vctl to the old core's lock (bench lockv's table);
+  the new op-amp's offset and output stage move the lock, and at slow the vco's gate still drifts 0.3 mV over
+  the last five quiet periods (548.12 to 547.82 mV, per-period means of the record).
+- Read of the same record with `python3 -m measure ripple --last 2` (a 2-period quiet window): vg_mean_mv
+  1.17; the per-period means under the ripple sit 0.7 mV under the quiet ones on average and swing 0.45 mV
+  either way about that, so part of the figure is the loop's answer to the ring's own response to the
+  supply (its mean period under the ripple), which the row counts as well.
+- Fix, not yet done: bench lockv on the new core at the three corners, then the table in bench/near_lock.sp,
+  then bench ripple at slow and fast (pending row ripple_vctl).
