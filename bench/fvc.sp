@@ -1,19 +1,21 @@
-fvc bench: mirror error, charge sharing, injection, droop and current of the converter
+fvc bench: mirror error, charge sharing, injection, S2's charge, droop, sum's leakage and current of the converter
 * Four copies of fvc, each with its own supply and its own Iref (1.6 uA from its supply, 100 Meg and 1 pF
 * beside it to vss). Each supply is the SoC's shared domain, as in the loop benches (the plan's design
 * review, DR-15): the source, the package lead (0.5 ohm, 1 nH), the domain's decoupling (1 nF with 0.1 ohm,
 * a bench element) and 1 ohm of grid to the pin. The converters' supplies stand at vdd from the operating
 * point on, so their bias starts settled; the pulse generators' supply ramps from 0 in 0.2 us (their latches
 * start from the ramp) and ck runs from 0.5 us.
-*   xf  main: phases from the real pulsegen at 2 MHz. Gives the injection on C1, C1 with its node's
-*       parasitics (c1_node_pf) and the current (idd_ua, Iref included), in the cycle whose ck falls at
+*   xf  main: phases from the real pulsegen at 2 MHz. Gives the injection on C1, the step that S2 leaves on
+*       C1 (s2_left_mv), C1 with its node's parasitics (c1_node_pf) and the current (idd_ua, Iref
+*       included), in the cycle whose ck falls at
 *       7.25 us: the bias lines move when the phases start, and settle with a time constant near 2 us at
 *       slow (the gate-line filters). In a design run at slow (2026-12-24, this start on bare leads) that
 *       cycle read c1_node_pf and idd_ua within 0.1% of the values that they approach and inject_mv within
 *       0.001 mV; a ramp of the converter's own supply, as before, left them 0.5% off at 12.25 us.
 *   xs  the same at 1.333 MHz, so that V_C1 ends near 0.6 V, well away from sum: charge sharing (the cycle
 *       after 6.5 us; within 0.001% of its settled share in the same run).
-*   xh  phases held by bench levels in the hold state (S1, S2, S3 off), C1 started at 0.4 V: droop.
+*   xh  phases held by bench levels in the hold state (S1, S2, S3 off), C1 started at 0.4 V: droop; then
+*       phr raised at 2.05 us, the reset state: the current that the converter draws from sum (sum_reset_na).
 *   xm  S1 and S2 held on, S3 off, sum stepped 0 to 0.6 V in 0.1 V steps by a bench source, each held
 *       1 us and read at its end: mirror error, the charge current out of sum (less S2's gate
 *       current) against the current into the iref pin. After a step the error falls with a time constant
@@ -29,7 +31,9 @@ fvc bench: mirror error, charge sharing, injection, droop and current of the con
 * diode like its consumer's (ib_pg into the pulse generator itself). Phase lines carry the 10 fF wire
 * loads of the whole IP.
 * sum: the integrator holds it at Vref. In this block bench a 5 pF cap_cmim from sum to a 0.4 V bench
-* source, with 1 kohm from that source to sum, stands in for the integrator's virtual ground.
+* source, with 1 kohm from that source to sum, stands in for the integrator's virtual ground. vref (the
+* T-switch's middle, held while S2 is off) is that source in xf and xs, and a 0.4 V source of its own in xh
+* and xm, so that the current through xh's sum source is sum's alone.
 
 .include circuit/fvc.sp
 
@@ -43,7 +47,7 @@ Rgd vdm vdd 1
 Iir vdd iref 1.6u
 Rir iref 0 100Meg
 Cir iref 0 1p
-xf vdd 0 iref phc phcb pht phtb phr sum ib_vco ib_pg ib_oa fvc
+xf vdd 0 iref vrs phc phcb pht phtb phr sum ib_vco ib_pg ib_oa fvc
 XLv ib_vco ib_vco 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ consumer's diode
 XLo ib_oa ib_oa 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ consumer's diode
 Vrs vrs 0 0.4
@@ -77,7 +81,7 @@ Rgd2 vdm2 vdd2 1
 Iir2 vdd2 iref2 1.6u
 Rir2 iref2 0 100Meg
 Cir2 iref2 0 1p
-xs vdd2 0 iref2 phc2 phcb2 pht2 phtb2 phr2 sum2 ib_vco2 ib_pg2 ib_oa2 fvc
+xs vdd2 0 iref2 vrs2 phc2 phcb2 pht2 phtb2 phr2 sum2 ib_vco2 ib_pg2 ib_oa2 fvc
 XLv2 ib_vco2 ib_vco2 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLo2 ib_oa2 ib_oa2 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Vrs2 vrs2 0 0.4
@@ -104,9 +108,12 @@ Rgd3 vdm3 vdd3 1
 Iir3 vdd3 iref3 1.6u
 Rir3 iref3 0 100Meg
 Cir3 iref3 0 1p
-xh vdd3 0 iref3 lo3 hi3 lo3 hi3 lo3 sum3 ib_vco3 ib_pg3 ib_oa3 fvc
+xh vdd3 0 iref3 vrf3 lo3 hi3 lo3 hi3 pr3 sum3 ib_vco3 ib_pg3 ib_oa3 fvc
+Vrf3 vrf3 0 0.4
 Rlo3 lo3 0 1k
 Rhi3 hi3 vdd3 1k
+Vpr3 pr3s 0 pwl(0 0 2.05u 0 2.06u {vdd})
+Rpr3 pr3s pr3 1k
 XLv3 ib_vco3 ib_vco3 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLp3 ib_pg3 ib_pg3 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLo3 ib_oa3 ib_oa3 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -124,21 +131,25 @@ Rgd4 vdm4 vdd4 1
 Iir4 vdd4 iref4 1.6u
 Rir4 iref4 0 100Meg
 Cir4 iref4 0 1p
-xm vdd4 0 iref4 hi4 lo4 pt4 lo4 lo4 sum4 ib_vco4 ib_pg4 ib_oa4 fvc
+xm vdd4 0 iref4 vrf4 hi4 lo4 pt4 lo4 lo4 sum4 ib_vco4 ib_pg4 ib_oa4 fvc
+Vrf4 vrf4 0 0.4
 Rlo4 lo4 0 1k
 Rhi4 hi4 vdd4 1k
 XLv4 ib_vco4 ib_vco4 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLp4 ib_pg4 ib_pg4 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLo4 ib_oa4 ib_oa4 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Vsw sum4 0 pwl(0 0 0.6u 0 0.65u 0.1 1.6u 0.1 1.65u 0.2 2.6u 0.2 2.65u 0.3 3.6u 0.3 3.65u 0.4 4.6u 0.4 4.65u 0.5 5.6u 0.5 5.65u 0.6 7.6u 0.6)
-* S2's gate held by its own source: its gate current (up to 9 nA at fast, 85 C with the gate 1.3 V over
-* the channel) leaves through sum, and is taken out of the figure; in use S2 is on for 40 ns a cycle
-Vpt4 pt4 0 {vdd}
+* S2's gate held by its own source: its gate current leaves through sum, and is taken out of the figure; in
+* use S2 is on for 40 ns a cycle. The source stands at 1.32 V, the top of the supply range, at every corner:
+* at slow, 1.08 V on the gate leaves S2's mid-channel devices without drive at 0.6 V on both sides, and the
+* charge branch's current could not reach the ammeter (in use S2's lower side is sum at Vref, 0.68 V under
+* its gate at slow). S2 is only this figure's path; the mirror's error is what the figure reads.
+Vpt4 pt4 0 1.32
 
 .control
 * ---- one transient for every figure
-save v(vdd) vdd#branch v(iref) v(phc) v(xf.c1)
-save v(vdd2) v(pht2) v(sum2) v(xs.c1) v(xh.c1) v(iref4) vsw#branch vpt4#branch
+save v(vdd) vdd#branch v(iref) v(phc) v(xf.c1) v(pht) v(sum)
+save v(vdd2) v(pht2) v(sum2) v(xs.c1) v(xh.c1) vrs3#branch v(iref4) vsw#branch vpt4#branch
 tran 1n 7.6u
 let vdc = -1
 meas tran vdc avg v(vdd) from=6.5u to=7.5u
@@ -196,6 +207,37 @@ if nok = 1
   end
 else
   echo "error: phc edges not found"
+end
+
+* S2's charge on C1 (the plan's design review, DR-22), in the same cycle: pht rises 7 ns after phc falls and
+* is 40 ns long; phr rises 7 ns after it. s2_left_mv is the step of V_C1 across pht's fall, from 2 ns
+* before its 50% point (S2 on) to 3 ns after it (S2 off, the dummy on, S3 not yet on), in mV. sum is held,
+* so the step is the charge that S2's turn-off leaves on C1 (less the dummy's), over C1's node: at lock the
+* loop sets V_C1 before the share to Vref plus that step, and the frequency moves by step/Vref (1 mV is
+* 0.25%). Read against V_C1 before pht rises it would also count the share's residual, (1 - share) times
+* V_C1 - sum before the share (row fvc_share's business): in this 2 MHz copy V_C1 ends its charge 36 mV
+* under sum at slow and 44 mV over it at fast, since C1 follows the corner's MIM factor.
+let tpr = -1
+let tpf = -1
+meas tran tpr when v(pht)=$&vh rise=1 td=$&tcf
+meas tran tpf when v(pht)=$&vh fall=1 td=$&tcf
+if tpr > tcf & tpf > tpr & tpf < 7.59e-6
+  let tq1 = tpf - 2e-9
+  let tq2 = tpf + 3e-9
+  let q1 = -1
+  let q2 = -1
+  meas tran q1 find v(xf.c1) at=$&tq1
+  meas tran q2 find v(xf.c1) at=$&tq2
+  if q1 > 0.2 & q2 > 0.2
+    let s2_left_signed_mv = 1000*(q2 - q1)
+    let s2_left_mv = abs(s2_left_signed_mv)
+    echo "s2_left_mv = $&s2_left_mv"
+    echo "s2_left_signed_mv = $&s2_left_signed_mv"
+  else
+    echo "error: C1 around pht's fall not found"
+  end
+else
+  echo "error: pht edges after phc not found"
 end
 
 * current: two periods, Iref included (it comes from this supply)
@@ -312,6 +354,19 @@ if h0 > 0.2 & h1 > 0
   echo "droop_pct = $&droop_pct"
 else
   echo "error: held C1 not found"
+end
+
+* sum's current in the reset state (DR-23): xh's phr rises at 2.05 us (C1 to 0 V through S3, S2 off, sum held
+* at 0.4 V); the current that the converter draws from sum, through Vrs3, over 2.2 to 2.5 us, in nA
+let ir = 1
+meas tran ir avg vrs3#branch from=2.2u to=2.5u
+let hr = 1
+meas tran hr find v(xh.c1) at=2.2u
+if abs(hr) < 0.01
+  let sum_reset_na = 1e9*abs(ir)
+  echo "sum_reset_na = $&sum_reset_na"
+else
+  echo "error: xh's C1 not reset"
 end
 .endc
 .end

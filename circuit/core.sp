@@ -4,6 +4,6 @@
 .include fvc.sp
 .include integrator.sp
 .subckt core vdd vss iref vref phc phcb pht phtb phr vctl ib_vco ib_pg
-xfvc vdd vss iref phc phcb pht phtb phr sum ib_vco ib_pg ib_oa fvc
+xfvc vdd vss iref vref phc phcb pht phtb phr sum ib_vco ib_pg ib_oa fvc
 xint vdd vss vref sum vctl ib_oa integrator
 .ends core

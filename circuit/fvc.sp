@@ -11,14 +11,17 @@
 *   and C1 starts each cycle alike.
 *   C1: two equal cap_cmim, bottom plate (MINUS) on vss; sized so that they and the node's parasitics
 *   (switch junctions and overlaps, the charge branch's output node, wiring) make 1.00 pF at typical.
-*   S2: C1 to sum, NMOS of long channel (DR-5), with a half-size dummy on the sum side driven by phtb.
+*   S2: C1 to sum, a T-switch of two mid-channel NMOS (DR-5) on pht, its middle held at vref by a small
+*   NMOS on phtb while S2 is off, so that in the reset state (C1 at 0 V) the device on the sum side has no
+*   voltage across it and sum does not leak into C1 (DR-23). A dummy on C1's side, on phtb, takes back
+*   the channel charge that S2 leaves on C1 as it turns off (DR-22).
 *   S3: C1 to vss on phr.
 *   ib_vco, ib_pg, ib_oa: cascoded PMOS copies sourcing 1.6 uA into each consumer's NMOS diode.
 *
 * Every PMOS copy matches the reference device by device (mirror 8u/4u, cascode 4u/2u), and each mirror
 * device sees the reference's drain voltage through its cascode, so the copies are 1:1.
 
-.subckt fvc vdd vss iref phc phcb pht phtb phr sum ib_vco ib_pg ib_oa
+.subckt fvc vdd vss iref vref phc phcb pht phtb phr sum ib_vco ib_pg ib_oa
 
 * --- NMOS input: Iref into a stacked cascode diode near vss (MN0 under MN0c), cascoded copies.
 * The kit's long NMOS change current by 4 to 12% from Vds = 0.3 to 0.6 V, so every NMOS copy that must be
@@ -57,9 +60,11 @@ XMS1b cn phcb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 XC1a c1 vss cap_cmim w=18.045u l=18.045u  $ half of C1: 2 x 491.3 fF and the node's junctions and overlaps (about 12 fF) make 0.994 pF in the schematic that the loop benches simulate; the drawn node adds 23.7 fF of extracted wiring (1.02 pF, row balance of signoff/core.toml)
 XC1b c1 vss cap_cmim w=18.045u l=18.045u  $ half of C1, the array's other centre unit
 
-* --- S2 to sum, half-size dummy on the sum side; S3 reset
-XMS2 c1 pht sum vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u       $ S2: long channel (Vth about 0.2 V), shares within pht at slow
-XMS2d sum phtb sum vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ S2 dummy: half of S2's channel charge
+* --- S2 to sum: a T-switch (S2a, S2b; S2m holds the middle at vref), a dummy on C1's side; S3 reset
+XMS2a c1 pht s2m vss sg13_lv_nmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ S2, C1's side: mid channel (0.13u would not turn on at slow); narrow, for its channel charge on C1
+XMS2b s2m pht sum vss sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ S2, sum's side: twice S2a's width, so that the pair shares 98.9% within pht at slow
+XMS2m s2m phtb vref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the middle at vref while S2 is off: S2b stands at 0 V, S2a's leakage comes from vref
+XMS2d c1 phtb c1 vss sg13_lv_nmos w=0.8u l=0.25u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u   $ dummy: turns on as S2 turns off and takes back the channel charge left on C1
 XMS3 c1 phr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ S3: 3.4 kohm at slow (tau 3.4 ns; phr is 185 ns at lock); narrow: leaks 0.26 nA at fast
 
 * --- current outputs, each 1:1 with the reference

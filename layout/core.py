@@ -267,20 +267,23 @@ def fvc_pmos(x0, y0):
 
 
 def switches(x0, y0, xsum, xc1):
-    """S1 (NMOS half) and S3 share C1's diffusion; S1b beside them; S2 (two 1u fingers) with its dummy on the
-    sum side in one diffusion, C1 between S2's fingers; S1's PMOS half in its own NWell above."""
-    r = Row(y0 + 3.6, 1.0)
+    """S1 (NMOS half) and S3 share C1's diffusion; S1b beside them; S2 as one diffusion of three 1u fingers,
+    c1 | s2m | sum | s2m (S2a on C1's side, S2b the two on sum's side); the dummy on C1 and S2m (the T-switch's
+    middle to vref) each in a diffusion of its own; S1's PMOS half in its own NWell above."""
+    r = Row(y0 + 4.5, 1.0)
     r.mos('nmos', x0 + 2.0, 0.13, [('phc', 't', 0), ('phr', 't', 1)],
           [('cn', 'b', 0), ('c1', 'b', 1), ('vss', 'b', 2)], wf=0.3)
     r.mos('nmos', x0 + 4.0, 0.13, [('phcb', 't', 2)], [('cn', 'b', 0), ('vss', 'b', 2)], wf=0.5)
-    r.mos('nmos', x0 + 6.0, 1.0, [('phtb', 't', 3), ('pht', 't', 4), ('pht', 't', 4)],
-          [('sum', 'b', 3), ('sum', 'b', 3), ('c1', 'b', 1), ('sum', 'b', 3)])
-    rp = Row(y0 + 12.0, 2.0)
+    r.mos('nmos', x0 + 6.0, 0.25, [('pht', 't', 4)] * 3,
+          [('c1', 'b', 1), ('s2m', 'b', 4), ('sum', 'b', 3), ('s2m', 'b', 4)])
+    r.mos('nmos', x0 + 9.0, 0.25, [('phtb', 't', 3)], [('c1', 'b', 1), ('c1', 'b', 1)], wf=0.8)
+    r.mos('nmos', x0 + 10.6, 0.13, [('phtb', 't', 3)], [('s2m', 'b', 4), ('vref', 'b', 5)], wf=0.3)
+    rp = Row(y0 + 12.6, 2.0)
     rp.mos('pmos', x0 + 3.0, 0.13, [('phcb', 'b', 0)], [('cn', 't', 0), ('c1', 't', 1)])
-    rg = ring('p', xsum - 3.3, y0, xc1 + 3.8, y0 + 9.0, 'vss')
-    rn = ring('n', x0 + 0.5, y0 + 10.0, x0 + 8.0, y0 + 17.0, 'vdd')
-    cx = {'c1': xc1, 'sum': xsum, 'cn': xc1 - 6.2, 'phc': xc1 - 5.6, 'phcb': xc1 - 5.0, 'pht': xc1 - 4.4,
-          'phtb': xc1 - 3.8, 'phr': xc1 - 3.2}
+    rg = ring('p', xsum - 3.3, y0, xc1 + 3.8, y0 + 9.6, 'vss')
+    rn = ring('n', x0 + 0.5, y0 + 10.6, x0 + 8.0, y0 + 17.6, 'vdd')
+    cx = {'c1': xc1, 'sum': xsum, 'vref': xc1 - 6.8, 'cn': xc1 - 6.2, 'phc': xc1 - 5.6, 'phcb': xc1 - 5.0,
+          'pht': xc1 - 4.4, 'phtb': xc1 - 3.8, 'phr': xc1 - 3.2}
     for n, x in cx.items():
         r.reach(n, x)
         rp.reach(n, x)
@@ -291,7 +294,7 @@ def switches(x0, y0, xsum, xc1):
         stack(rg['x1'], y, 1, 2, 'vss')
     for n in ('c1', 'cn', 'sum', 'phcb'):
         col(n, cx[n], r.y_of(n) + rp.y_of(n) + ([] if n == 'c1' else [down(n)]))
-    for n in ('phc', 'pht', 'phtb', 'phr'):
+    for n in ('phc', 'pht', 'phtb', 'phr', 'vref'):
         col(n, cx[n], r.y_of(n) + [down(n)])
     col('vss', xc1 - 2.6, [('m1', rg['y1']), down('vss')])
     col('vdd', x0 + 7.0, [('m1', rn['y1']), down('vdd')])
@@ -325,8 +328,8 @@ def cap_array(xa, ya):
     """C1 = A (2 units, centre of the inner 4 x 3), C2 = B (10 units around them), a ring of 18 dummies (both
     plates on vss). Top plates: B joined into a ring by TopMetal1 straps (sum), A joined (c1); bottom plates
     likewise on Metal5 (vctl; A and dummies vss). Everything leaves at the bottom edge: sum on TopMetal1 down
-    the gap between columns 1 and 2, vctl on Metal4 beside it, c1 and vss on Metal4 down the gap between
-    columns 2 and 3."""
+    the gap between columns 1 and 2, vctl on Metal4 beside it, c1 on Metal4 down the gap between columns 2
+    and 3; A's bottom plates go up that gap to the dummy ring, which drops to vss between columns 0 and 1."""
     m5, tm, kind = {}, {}, {}
     for i in range(6):
         for j in range(5):
@@ -387,14 +390,20 @@ def cap_array(xa, ya):
     rect('TopMetal1', xc - 0.9, ya + 2 * P, xc + 0.9, ya + 2.5 * P, 'c1')        # A strap down to the corner
     tm1_down(xc, ya + 2 * P, 'c1')
     vw(4, xc, ya - 1.0, ya + 2 * P, 'c1')
-    stack(xc + 1.2, ya + 2.5 * P - 0.5, 4, 5, 'vss')                            # A bottom plates
-    stack(xc + 1.2, ya + 0.5 * P, 4, 5, 'vss')                                  # dummy ring
-    vw(4, xc + 1.2, ya - 1.0, ya + 2.5 * P - 0.5, 'vss')
+    # A's bottom plates join the dummy ring above them, and the ring drops to the channel's vss track at the
+    # gap between columns 0 and 1, away from c1's exit (a vss line beside it added wiring capacitance on C1's
+    # node that the kit's MIM corners do not scale)
+    stack(xc + 1.2, ya + 2.5 * P + 0.5, 4, 5, 'vss')                            # A bottom plates
+    stack(xc + 1.2, ya + 4.5 * P, 4, 5, 'vss')                                  # dummy ring, top row
+    vw(4, xc + 1.2, ya + 2.5 * P + 0.5, ya + 4.5 * P, 'vss')
+    xv = xa + P
+    stack(xv, ya + 0.5 * P, 4, 5, 'vss')                                        # dummy ring, bottom row
+    vw(4, xv, ya - 1.0, ya + 0.5 * P, 'vss')
     stack(xs - 1.2, ya + 1.5 * P, 4, 5, 'vctl')                                  # B bottom plates
     vw(4, xs - 1.2, ya - 1.0, ya + 1.5 * P, 'vctl')
     rect('TopMetal1', xs - 0.9, ya - 2.5, xs + 0.9, ya + 1.5 * P, 'sum')
     tm1_down(xs, ya - 2.5, 'sum', 3)
-    return {'sum': xs, 'vctl': xs - 1.2, 'c1': xc, 'vss': xc + 1.2}
+    return {'sum': xs, 'vctl': xs - 1.2, 'c1': xc, 'vss': xv}
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -545,7 +554,7 @@ for n in ('vctl', 'c1', 'vss'):
 col('vctl', ex['vctl'], [('m3', YA - 0.75), down('vctl')])
 col('sum', ex['sum'], [('m3', YA - 2.5), ('m3', 71.5)])
 col('c1', ex['c1'], [('m3', YA - 0.75), ('m3', 75.0)])
-col('vss', ex['vss'], [('m3', YA - 0.75), ('m1', sw['y2'])])
+col('vss', ex['vss'], [('m3', YA - 0.75), down('vss')])
 # channel tracks; ports run to the left edge and are labelled there
 for n, y in CH_Y.items():
     xs = CH_X.get(n, [])
