@@ -2,9 +2,10 @@ rhotick pm bench: op-amp phase margin in its integrator, transfer switch S2 clos
 * Two copies of the op-amp with the integrator's C2 (circuit/integrator.sp, integ_c2), each on its own supply
 * (0.5 ohm, 1 nH), its own 1.6 uA bias pin (100 Meg, 1 pF) and its own vref (0.4 V through 10 kohm):
 *  _c: S2 closed (gate at vdd): C1 = 1 pF hangs on sum through S2's on-resistance; feedback C2/(C2 + C1 + Cin).
-*  _o: S2 open (gate at vss): sum carries only S2's junction, its dummy and the op-amp's input; feedback near 1.
-* S2 is an NMOS W/L = 2u/1u with a half-size dummy (drain and source on sum, gate on the opposite phase), as in
-* the converter. vctl carries the ring's input, an NMOS gate of about 20 fF, and 10 fF of wire.
+*  _o: S2 open (gate at vss): sum carries only S2's sum-side device, off, and the op-amp's input; feedback near 1.
+* S2 is the converter's T-switch: S2a 1u/0.25u from C1 to the middle, S2b 2u/0.25u from the middle to sum, S2m
+* 0.3u/0.13u holding the middle at vref while S2 is open, and the 0.8u/0.25u dummy on C1's side on the opposite
+* phase, as in circuit/fvc.sp. vctl carries the ring's input, an NMOS gate of about 20 fF, and 10 fF of wire.
 * Bench-only DC paths: 10 Mohm across C2 (the summing node has no DC path in use) and 10 Mohm from C1's top
 * plate to vss (in use S3 or S1 sets it). They act below 20 kHz, three decades under the crossing; they are no
 * larger because at 85 C a few nA of junction leakage on sum would move vctl by volts through 1 Gohm.
@@ -32,8 +33,10 @@ Rdc_c sum_c vctl_c 10Meg
 XC1a_c c1_c 0 cap_cmim w=18.2u l=18.2u
 XC1b_c c1_c 0 cap_cmim w=18.2u l=18.2u
 Rc1_c c1_c 0 10Meg
-XS2_c c1_c vdd_c sum_c 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS2d_c sum_c 0 sum_c 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XS2a_c c1_c vdd_c s2m_c 0 sg13_lv_nmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XS2b_c s2m_c vdd_c sum_c 0 sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS2m_c s2m_c 0 vref_c 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS2d_c c1_c 0 c1_c 0 sg13_lv_nmos w=0.8u l=0.25u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XG_c 0 vctl_c 0 0 sg13_lv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCw_c vctl_c 0 cparasitic c=10f
 
@@ -54,8 +57,10 @@ Rdc_o sum_o vctl_o 10Meg
 XC1a_o c1_o 0 cap_cmim w=18.2u l=18.2u
 XC1b_o c1_o 0 cap_cmim w=18.2u l=18.2u
 Rc1_o c1_o 0 10Meg
-XS2_o c1_o 0 sum_o 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XS2d_o sum_o vdd_o sum_o 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XS2a_o c1_o 0 s2m_o 0 sg13_lv_nmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XS2b_o s2m_o 0 sum_o 0 sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS2m_o s2m_o vdd_o vref_o 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XS2d_o c1_o vdd_o c1_o 0 sg13_lv_nmos w=0.8u l=0.25u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XG_o 0 vctl_o 0 0 sg13_lv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCw_o vctl_o 0 cparasitic c=10f
 

@@ -14,7 +14,10 @@
 *   S2: C1 to sum, a T-switch of two mid-channel NMOS (DR-5) on pht, its middle held at vref by a small
 *   NMOS on phtb while S2 is off, so that in the reset state (C1 at 0 V) the device on the sum side has no
 *   voltage across it and sum does not leak into C1 (DR-23). A dummy on C1's side, on phtb, takes back
-*   the channel charge that S2 leaves on C1 as it turns off (DR-22).
+*   the channel charge that S2 leaves on C1 as it turns off (DR-22). Design runs of bench fvc (2026-12-24,
+*   schematic): S2 leaves +0.14 to +0.35 mV on C1 over the corners and 1.08 to 1.32 V (the 2u/1u S2 before:
+*   -5.9 mV, the plan's design review, DR-22); sum's current in the reset state 0.0005 nA at fast (before:
+*   14.8 nA, the same review, DR-23).
 *   S3: C1 to vss on phr.
 *   ib_vco, ib_pg, ib_oa: cascoded PMOS copies sourcing 1.6 uA into each consumer's NMOS diode.
 *
@@ -57,14 +60,14 @@ XMS1p cn phcb c1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u p
 XMS1b cn phcb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ S1b: cn near vss between charges
 
 * --- C1: two equal units, bottom plate on vss
-XC1a c1 vss cap_cmim w=18.045u l=18.045u  $ half of C1: 2 x 491.3 fF and the node's junctions and overlaps (about 12 fF) make 0.994 pF in the schematic that the loop benches simulate; the drawn node adds 23.7 fF of extracted wiring (1.02 pF, row balance of signoff/core.toml)
-XC1b c1 vss cap_cmim w=18.045u l=18.045u  $ half of C1, the array's other centre unit
+XC1a c1 vss cap_cmim w=17.785u l=17.785u  $ half of C1: 2 x 477.2 fF (kit model) and the drawn node's junctions, overlaps, the dummy's gate and its extracted wiring make 1.000 pF at typical (design run of bench core, 2026-12-24, extracted); the schematic leaves the wiring out
+XC1b c1 vss cap_cmim w=17.785u l=17.785u  $ half of C1, the array's other centre unit
 
 * --- S2 to sum: a T-switch (S2a, S2b; S2m holds the middle at vref), a dummy on C1's side; S3 reset
-XMS2a c1 pht s2m vss sg13_lv_nmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ S2, C1's side: mid channel (0.13u would not turn on at slow); narrow, for its channel charge on C1
-XMS2b s2m pht sum vss sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ S2, sum's side: twice S2a's width, so that the pair shares 98.9% within pht at slow
-XMS2m s2m phtb vref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the middle at vref while S2 is off: S2b stands at 0 V, S2a's leakage comes from vref
-XMS2d c1 phtb c1 vss sg13_lv_nmos w=0.8u l=0.25u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u   $ dummy: turns on as S2 turns off and takes back the channel charge left on C1
+XMS2a c1 pht s2m vss sg13_lv_nmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ S2, C1's side: mid channel, as the kit's 0.13u devices turn on too late at slow (DR-5); narrow, for a small channel charge on C1
+XMS2b s2m pht sum vss sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ S2, sum's side: twice S2a's width; the pair shares 98.9% of C1's charge within pht at slow
+XMS2m s2m phtb vref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the middle at vref while S2 is off: S2b stands at 0 V, and S2a's leakage comes from vref
+XMS2d c1 phtb c1 vss sg13_lv_nmos w=0.8u l=0.25u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u   $ dummy: turns on as S2 turns off and takes back the channel charge that S2 leaves on C1
 XMS3 c1 phr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ S3: 3.4 kohm at slow (tau 3.4 ns; phr is 185 ns at lock); narrow: leaks 0.26 nA at fast
 
 * --- current outputs, each 1:1 with the reference

@@ -303,7 +303,7 @@ def switches(x0, y0, xsum, xc1):
 
 # ---------------------------------------------------------------------------------------------------------
 P = 23.4                 # array pitch: 18.2 um unit, 0.6 um Metal5 margins, 4 um gaps
-C1W = 18.045             # C1's unit side (see circuit/fvc.sp)
+C1W = 17.785             # C1's unit side (see circuit/fvc.sp)
 
 
 def tm1_down(x, y, net, m=4):
