@@ -66,3 +66,19 @@ corners. Each entry below is a failure met while drawing it: symptom, cause, fix
 - Cause: the balance period scales with the corner's MIM factor, the periods did not.
 - Fix: the bench's periods are 480 and 520 ns times cmim_scale; the steps now change sign at every corner
   (typical +2.56 / -3.71 mV, slow +3.12 / -2.83 mV, fast +2.65 / -3.56 mV a cycle).
+
+## Balance 3.3 % low with the T-switch on C1's node
+- Symptom: with the T-switch and its dummy drawn and C1's units still 18.045 um, bench core at typical read
+  1.9332 MHz (3.34 %), and C1's node 1.0282 pF (design run, 2026-12-24, extracted).
+- Cause: the dummy's gate (about 3 fF while it is on, through the whole charge) and the new junctions raised
+  the node's parasitics to 45.6 fF; the units had been left at a size that read 1.0231 pF with the old switch.
+- Fix: units 17.785 um (2 x 477.2 fF): 1.0002 pF and 0.63 % at typical, 0.84 % at slow, 1.22 % at fast.
+
+## The vss line beside C1's exit carried little of C1's wiring
+- Symptom: the extracted core put 14.84 fF between c1 and vss, most of c1's 23.6 fF of wiring, and a vss
+  Metal4 line from A's bottom plates and the dummy ring ran 0.9 um beside c1's Metal4 exit for 47 um, with a
+  Metal3 column beside c1's down to the switches.
+- Fix: A's bottom plates go up the same gap to the dummy ring's top row, and the ring drops to the channel's
+  vss track between columns 0 and 1, far from c1: c1 to vss 13.2 fF (1.6 fF less).
+- Left open: where the other 13 fF lie; the extraction gives c1 to vss as one capacitor. They stay in C1's
+  sizing and do not follow the corners' MIM factor.

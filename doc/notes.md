@@ -648,3 +648,70 @@ of the ranges in `doc/crossings.md`.
   ramp's slope is 0.14 mV a ns: in the slow run of the earlier deck, ngspice's `meas ... find at=` read
   the two ramp points 0.047 mV above a linear interpolation of the same written record (0.33 ns of the
   ramp), which by itself takes 0.05 mV off the figure. Every figure stays inside its row.
+
+## S2: no single NMOS shares at slow and keeps sum from leaking at fast (DR-22, DR-23)
+- Seen: scratch decks (2026-12-24, schematic: the converter with only S2 changed, phases from the real
+  pulsegen). The 2u/1u S2 with its sum-side dummy left -9.8 mV on C1 at fast and -3.7 mV at slow (V_C1
+  after pht against sum), and drew 14.4 nA from sum in the reset state at fast. 0.6u/0.25u alone: -0.94 mV at
+  fast, 2.51 nA at fast (over the 1 nA of row fvc_sum_reset), and 97.3% shared within pht at slow (41% at
+  8 ns). 1u/0.13u: 0.86 nA, but 93.5% at slow (row fvc_share, at least 95%); 0.8u/0.13u: 0.67 nA, 84%.
+- Cause: sum's reset current is S2's subthreshold current at Vgs = 0 with 0.4 V across, set by its Vth at ff
+  and 85 C; the share needs drive at ss and -40 C with 1.08 V on the gate and 0.4 V on the source. An
+  operating-point scan of single devices (same day) found under 1 nA at fast only for L = 0.13 um up to
+  W = 1 um or L = 0.18 um up to W = 0.3 um, all of them 9 kohm or more at slow.
+- Fix: S2 as a T-switch: S2a 1u/0.25u from C1 to the middle, S2b 2u/0.25u to sum, S2m 0.3u/0.13u holding
+  the middle at vref on phtb. In the reset state S2b has no voltage across it: 0.0005 nA at fast.
+
+## The T-switch's charge on C1, and the dummy that takes it back
+- Seen: scratch decks, step of V_C1 across pht's fall with a half-size dummy on C1's side (on phtb):
+  S2a = S2b = 1.2u/0.25u, dummy 0.6u: -0.87 mV at fast, -0.48 at typical, -0.09 at slow; S2a 1u, S2b 2u,
+  dummy 0.5u: -0.75, -0.41, -0.08 mV. The same dummy beside a single 0.6u/0.25u S2 left 0.00 mV at fast.
+- Cause: at pht's fall the middle node, a few fF, cannot hold the channel charge that S2a and S2b leave on
+  it; part of it reaches C1 through S2a, the most at fast, where the overdrive is largest.
+- Fix: the dummy at 0.8u/0.25u: +0.14 mV at fast, +0.22 at typical, +0.34 at slow (bench fvc, below).
+  Cross-check in the scratch decks: the charge into sum over the transfer, integrated from the sum source,
+  against C1 (V_C1 - sum) before the share, agreed with the step within 0.01 mV at typical; at fast that
+  integral read 0.6 to 0.75 mV more positive for every variant, the single S2 too. S2's leakage through the
+  integral's 60 ns window explains 0.15 mV of it; the rest is not located.
+
+## Bench fvc: the mirror copy read 85% at slow with the T-switch
+- Seen: the first run at slow of the T-switch: mirror_err_pct 85.0 at the 0.6 V step (0.14 to 0.20% up
+  to 0.5 V).
+- Cause: copy xm passes the charge current through S2 to a sum source stepped to 0.6 V. With 1.08 V on
+  the gate and 0.6 V on both sides, the 0.25u devices (Vth about 0.5 V with body effect) do not pass
+  1.6 uA, and C1 climbs out of the charge branch's compliance.
+- Fix: xm's gate source for S2 stands at 1.32 V at every corner; S2 is only the figure's path (in use its
+  lower side is sum at Vref). 0.203% at slow.
+
+## Bench fvc: sum's reset current read S2a's leakage
+- Seen: the first run at fast read sum_reset_na = 4.04 nA.
+- Cause: copy xh's vref was its sum source, so S2a's leakage from the held middle into C1 (at 0 V) came
+  through the same source.
+- Fix: xh and xm have a 0.4 V vref source of their own: 0.0005 nA at fast. At slow the figure is 6e-6 nA,
+  which signoff took for a missing prefix; the bench's as_printed lists it.
+
+## The transfer switch redrawn (DR-22, DR-23): runs
+- Design: S2 as above; the sum-side dummy on phtb removed (it drew and returned its charge on sum); the dummy
+  on C1's side; C1's units 17.785 um (see doc/layout-notes.md). New figures of bench fvc: s2_left_mv (the step
+  of V_C1 across pht's fall, from 2 ns before to 3 ns after its 50% point) and sum_reset_na; rows
+  fvc_s2_charge (1 mV, every corner), fvc_s2_charge_vdd (typical at 1.08 and 1.32 V) and fvc_sum_reset
+  (1 nA). 1 mV of step moves the lock point by 0.25%; the plan's budget gives injection and feedthrough,
+  S1, S3 and S2 together, 0.3%.
+- Runs (2026-12-24, `signoff sim signoff/rhotick.toml fvc --corner CORNER`, schematic), before (commit
+  e70e935; typical today, slow and fast from "fvc bench over its 3 core-minute budget") / after:
+  | corner | mirror_err_pct | share_pct | inject_mv | s2_left_mv | sum_reset_na | droop_pct | idd_ua | c1_node_pf |
+  |---|---|---|---|---|---|---|---|---|
+  | slow | 0.2068 / 0.2032 | 99.888 / 98.940 | 0.410 / 0.425 | -3.7 (scratch) / 0.335 | 0 / 6.1e-6 | 0 / 7.5e-5 | 11.123 / 11.123 | 1.0909 / 1.0627 |
+  | typical | 0.0640 / 0.0637 | 99.958 / 99.945 | 0.500 / 0.516 | -5.9 (DR-22) / 0.222 | - / 6.0e-5 | 0.00060 / 0.00055 | 11.198 / 11.198 | 0.9919 / 0.9665 |
+  | fast | 0.1505 / 0.1674 | 99.976 / 99.982 | 0.777 / 0.687 | -9.8 (scratch) / 0.144 | 14.4 (scratch) / 0.0005 | 0.0721 / 0.0580 | 11.252 / 11.252 | 0.8937 / 0.8711 |
+  At typical and 1.08 / 1.32 V: s2_left_mv 0.251 / 0.187. Before, S2's figures came from the scratch decks
+  (V_C1 after pht against sum, signed) and the plan's design review; after, s2_left_mv is printed as an
+  absolute value (all steps were positive). c1_node_pf is the schematic's node, without wiring.
+- Bench fvc's time, both decks at typical side by side on the same machine: 183 s before, 163 s after
+  (one core each). Row fvc_s2_charge_vdd adds two runs at typical to `signoff run`.
+- Bench pm (schematic, S2 as in the converter), pm_closed_deg / pm_open_deg, before / after: typical
+  80.07 / 89.59 to 80.82 / 89.96; slow 89.51 / 99.47 to 93.96 / 99.85; fast 72.53 / 80.79 to 72.44 / 81.07.
+- Bench core (signoff/core.toml, extracted), balance_err_pct and c1_node_pf, before / after: typical
+  1.557% and 1.0231 pF / 0.630% and 1.0002 pF; slow 2.521% and 1.1238 / 0.841% and 1.0985; fast 1.720% and
+  0.9242 / 1.221% and 0.9042. `signoff run signoff/core.toml` after: SIGNOFF PASS (DRC, LVS, balance at
+  three corners, fault c1_strap_missing).
