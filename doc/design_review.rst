@@ -48,7 +48,8 @@ Findings
    * - DR-5 transfer switch without gate drive at slow
      - short-channel S2 shares 20% of C1's charge
      - high
-     - S2 long channel (L = 1 um) with a half-size dummy
+     - S2 of mid channel (L = 0.25 um; first drawn 2u/1u with a half-size dummy on sum), now the T-switch of
+       DR-23: 98.9% shared within pht at slow
      - row ``fvc_share`` (bench fvc)
    * - DR-6 frequency-error budget left terms out
      - C1-node parasitics, duty, leakage, slow phc edges: 3.4 to 4%
@@ -173,16 +174,17 @@ Findings
      - about half of S2's channel stays on C1 at turn-off and S3 empties it: lock at V_C1 = Vref - 5.9 mV,
        +1.5% at typical, +0.9% at slow, +2.1% at fast, 0.3% per 100 mV of supply; the dummy cancels nothing
      - high
-     - not built yet (it redraws the core): S2 sized to the share it needs, the dummy moved or removed, a
-       converter figure for the charge left on C1
-     - pending row ``s2_charge``
+     - S2 as the T-switch of DR-23 (S2a 1u/0.25u on C1's side, S2b 2u/0.25u); the sum-side dummy removed, a
+       0.8u/0.25u dummy on C1's side on phtb; the step S2 leaves on C1 is +0.14 to +0.35 mV over the corners
+       and 1.08 to 1.32 V (0.04 to 0.09%; bench fvc, schematic, 2026-12-24)
+     - rows ``fvc_s2_charge`` and ``fvc_s2_charge_vdd`` (bench fvc, 1 mV)
    * - DR-23 S2 leaks the summing node through every reset at fast and 85 C
      - S2 off with 0.4 V across it for about 180 ns a cycle leaks 14.8 nA at ff and 85 C: -0.7% at 85 C, the
        fast corner's drift curve; row ``fvc_droop`` cannot see the path
      - medium
-     - not built yet (it redraws the core): the smaller S2 of DR-22 or a T-switch with its middle at Vref; a
-       converter figure for sum's current in the reset state at fast
-     - pending row ``s2_leak``
+     - a T-switch with its middle held at vref by S2m (0.3u/0.13u, phtb): 0.0005 nA at fast (bench fvc,
+       schematic, 2026-12-24); no single NMOS met both 1 nA at fast and the share at slow (doc/notes.md)
+     - row ``fvc_sum_reset`` (bench fvc, 1 nA)
    * - DR-24 locked-frequency figures are read from records that have not settled
      - at slow the loop bench's clock still falls at 31.5 us: lock_error reads 1.87% where the settled clock
        gives 2.37%; lock_us takes its final value from the same window, so row ``lock_time`` cannot fail
