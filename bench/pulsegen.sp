@@ -2,8 +2,9 @@ pulsegen bench: phase timing at 2 MHz and at 2.5 f0 = 5 MHz, supply current at 2
 * Two copies of the block, each with its own supply (0.5 ohm, 1 nH) and its own ib, so idd_ua is the
 * 2 MHz copy's alone (it includes the 1.6 uA of ib, which comes from the same supply).
 * Supply: ramped from 0 in 100 ns. ck: 1 ns edges through 1 kohm. Loads: the converter's switch gates
-* and 10 fF of wire each: 20 fF on phc, phcb, phr and phrb; 35 fF on pht (S2, 2u/1u) and 25 fF on phtb
-* (S2's dummy, 1u/1u).
+* and 10 fF of wire each: 20 fF on phc, phcb, phr and phrb; 20 fF on pht (S2's T-switch, 1u/0.25u and
+* 2u/0.25u, 0.75 um2 of gate at about 12.5 fF/um2 with overlaps) and 15 fF on phtb (S2m 0.3u/0.13u and S2's
+* dummy 0.8u/0.25u).
 * Times are taken at vdd/2 for delays and widths; a gap is taken where both signals are below
 * 0.2 vdd (the earlier one falling, the later one rising), so it is the time with both switches off.
 
@@ -19,8 +20,8 @@ Rck cks ck 1k
 X1 vdd 0 ck ib phc phcb pht phtb phr phrb pulsegen
 C1 phc 0 20f
 C2 phcb 0 20f
-C3 pht 0 35f
-C4 phtb 0 25f
+C3 pht 0 20f
+C4 phtb 0 15f
 C5 phr 0 20f
 C6 phrb 0 20f
 
@@ -36,8 +37,8 @@ Rck5 cks5 ck5 1k
 X5 vdd5 0 ck5 ib5 phc5 phcb5 pht5 phtb5 phr5 phrb5 pulsegen
 C51 phc5 0 20f
 C52 phcb5 0 20f
-C53 pht5 0 35f
-C54 phtb5 0 25f
+C53 pht5 0 20f
+C54 phtb5 0 15f
 C55 phr5 0 20f
 C56 phrb5 0 20f
 

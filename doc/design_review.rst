@@ -197,9 +197,11 @@ Findings
      - the pair drawn as one diffusion with the sum input at both ends and nearest the well edge; the kit's
        MOS model takes no stress parameters, so no simulation shows the offset, 0.25% of frequency a mV
      - medium
-     - not built yet (it redraws the core): end dummies and a common-centroid order for the pair, the PMOS
-       mirror and the folding sinks
-     - pending row ``opamp_centroid``
+     - the input pair, the NMOS mirror (now the folding sinks) and the PMOS sources each drawn as finger pairs
+       in the order D A B B A A B B A D with end dummies on the common source, each finger pair with its own
+       drain strip: Magic extracts the same drain and source areas on both sides (layout/core.py)
+     - ``signoff run signoff/core.toml`` (DRC, LVS with the dummies, row ``balance``); the offset itself is
+       not simulated (the kit's MOS model takes no stress parameters)
    * - DR-26 the power-up benches do not set the start that they claim
      - bench loop set vctl's .ic with the supply at 0 V; at slow the operating point fell back to a
        transient start with vctl at 0.07 V, and DR-1's case was met by accident

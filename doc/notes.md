@@ -868,3 +868,21 @@ of the ranges in `doc/crossings.md`.
   1.557% and 1.0231 pF / 0.630% and 1.0002 pF; slow 2.521% and 1.1238 / 0.841% and 1.0985; fast 1.720% and
   0.9242 / 1.221% and 0.9042. `signoff run signoff/core.toml` after: SIGNOFF PASS (DRC, LVS, balance at
   three corners, fault c1_strap_missing).
+
+## The redrawn core in the loop: lock table read again, and the checks before the sign-off run
+- Runs: bench lockv at the three corners on the extracted core with the T-switch S2, C1 at 1.00 pF drawn and
+  the vss-referred op-amp (`signoff sim signoff/rhotick.toml lockv --corner CORNER`, 2026-12-24). The locked
+  frequency at 27 C moved from 1.9735 to 2.0004 MHz at typical, and the slow corner's (-40 C) from 1.7749 to
+  1.8091 MHz, fast's (85 C) from 2.1892 to 2.2147 MHz: C1's drawn node is 1.000 pF where it was 1.023 pF, and
+  S2 no longer leaves its channel on C1 (DR-22). vctl at lock moved by 2.5 mV at typical (517.53 to 515.05),
+  3.9 mV at slow and 1.5 mV at fast; bench/near_lock.sp holds the new quadratics (residuals under 0.12 mV).
+- Design runs on that core and table, each one bench at one corner (2026-12-24, extracted core):
+  - loop at slow (power-up): 1.8094 MHz, lock_error 0.48% (2.36% in the sign-off run of commit df2abb4),
+    lock_us 13.5, window drift 0.010%.
+  - ripple: dev_pct 0.282 / 0.477 / 0.469% (typical / slow / fast; ripple_stretch now met at every corner,
+    1.157% at slow before), vg_mean_mv 0.285 / 1.160 / 0.319 (row ripple_vctl still missed at slow),
+    vctl_mean_mv 0.399 / 1.302 / 0.445, pin_ripple_mv 30.10 at each.
+  - supply at typical: 1.9964 and 2.0029 MHz at 1.08 and 1.32 V, supply_pct 0.325% (0.847% before).
+  - model at typical: the model within 0.074% of the transistors (2.0004 MHz).
+  - pulsegen at the three corners with the T-switch's lighter gate loads on pht and phtb (20 and 15 fF where
+    the old S2 and its dummy made 35 and 25): every row met, pht 40.6 / 41.7 / 39.8 ns.
