@@ -11,16 +11,19 @@ rhotick jitter bench: an estimate of the clock's period jitter from .noise of th
 * takes S_y = (S_n / I_n^2 + S_p / I_p^2) / 2, which treats every device's own noise as common to all ten
 * transitions: an upper estimate for the own part (ten independent devices would average it down).
 * One clk period T0 = 2 ring periods averages y over T0, so sigma_T = T0 sqrt(integral of S_y(f)
-* sinc^2(pi f T0) df). The loop removes frequency error below its bandwidth (about 0.16 of the error a
-* 500 ns cycle: near 50 kHz), so the integral runs from 50 kHz to 1 GHz. Not included: the switches'
+* sinc^2(pi f T0) df). The loop removes frequency error below its bandwidth, so the integral runs from
+* 50 kHz to 1 GHz. Not included: the switches'
 * noise (in triode, in series with the starved current), div2 and the buffers' noise, the converter's.
+* The lower bound stays at 50 kHz, below the loop's band for g = 0.39 to 0.47 (about g / (2 pi T0), 120 to
+* 150 kHz), so the estimate counts some noise that the loop removes: an upper estimate.
 * Prints i_starve_ua, sy_white (S_y at 1 MHz, 1/Hz), jitter_ps (sigma_T of one clk period) and
 * jitter_ppm (sigma_T / T0 in ppm).
 *
-* vctl is held at 0.5175 / 0.5479 / 0.4460 V (typical at 27 C / slow at -40 C / fast at 85 C, told apart by the
-* supply), the loop's locked values with the drawn core and the ring of slope 4.3 to 4.7 /V (bench lockv,
-* 2026-12-24; bench/near_lock.sp). Iref 1.6 uA into ib with 100 Meg beside it.
-.param vctl_lock = {vdd < 1.14 ? 0.5479 : (vdd > 1.26 ? 0.4460 : 0.5175)}
+* vctl is held at 0.5151 / 0.5436 / 0.4435 V (typical at 27 C / slow at -40 C / fast at 85 C, told apart by the
+* supply), the loop's locked values with the redrawn core (T-switch S2, C1 at 1.00 pF, vss-referred op-amp) and
+* the ring of slope 4.3 to 4.7 /V (bench lockv, 2026-12-24; bench/near_lock.sp). Iref 1.6 uA into ib with
+* 100 Meg beside it.
+.param vctl_lock = {vdd < 1.14 ? 0.5436 : (vdd > 1.26 ? 0.4435 : 0.5151)}
 Vsup vdd 0 {vdd} ac 1
 * The ring's operating point is its metastable one, every stage at its trip point (the point of a
 * transition); the nodeset starts the solver there.
