@@ -140,12 +140,15 @@ Findings
      - high
      - ripple split measured on the first ring (doc/notes.md, "Ripple split"): the in-loop term is mostly the
        converter's, the supply edge's kick through the op-amp's output left on C1 when S2 opens, and reaches
-       the ring through C2's steps; a 0.6 MHz low-pass (rppd and cap_cmim) at the vco's V-to-I gate cut the
-       gate's per-period ripple to 1.70 / 2.75 / 1.73 mV (typical / slow / fast), not to 1 mV; the op-amp
-       output stage that holds vctl to vss goes with the redrawn core
-     - row ``ripple_vctl`` (the vco gate's per-period mean under the ripple, at most 1 mV): pending, missed
-       at every corner; locked rows ``ripple`` and ``ripple_stretch`` (stretch missed at slow, 1.157%,
-       pending row ``ripple_stretch``)
+       the ring through C2's steps. Attempt 1: a 0.6 MHz low-pass (rppd and cap_cmim) at the vco's V-to-I
+       gate cut the gate's per-period ripple to 1.70 / 2.75 / 1.73 mV (typical / slow / fast). Attempt 2:
+       the op-amp's output held to vss (its mirror on the NMOS side of the folded cascode, an NMOS second
+       stage with its Miller capacitor to the vss-referred first stage; circuit/opamp.sp): 0.285 / 1.160 /
+       0.319 mV, and the period deviation 0.282 / 0.477 / 0.469% (design runs of bench ripple, 2026-12-24,
+       extracted core)
+     - row ``ripple_vctl`` (the vco gate's per-period mean under the ripple, at most 1 mV): met at typical
+       and fast, missed at slow (pending); locked row ``ripple`` and stretch row ``ripple_stretch`` (now met
+       at every corner)
    * - DR-19 the CI budget did not close on its own shares
      - the loop records over the best factor of 4.5 give 117 core-min, plus blocks and faults about 161,
        over 150; only the settling part of a record shrinks with g, so about 245 core-min; the trim adds
@@ -293,6 +296,21 @@ Findings
        (doc/notes.md, "Default step control on the SoC domain's supply (mc, new ring)", "Bench vco: 'timestep
        too small' once on the SoC domain's supply")
      - every loop bench at every corner of the sign-off run; pending row ``ci_time``
+   * - Own: no single NMOS S2 both shares at slow and holds sum at fast
+     - 0.6u/0.25u leaks 2.51 nA at fast and shares 41% in 8 ns at slow; 1u/0.13u leaks 0.86 nA but shares
+       93.5% within pht (scratch decks and an operating-point scan, schematic, 2026-12-24)
+     - medium
+     - S2 as a T-switch (S2a 1u/0.25u, S2b 2u/0.25u, the middle held at vref by S2m on phtb) with a 0.8u/0.25u
+       dummy on C1's side (doc/notes.md, "S2: no single NMOS shares at slow and keeps sum from leaking at
+       fast")
+     - rows ``fvc_share``, ``fvc_sum_reset``, ``fvc_s2_charge`` and ``fvc_s2_charge_vdd`` (bench fvc)
+   * - Own: records longer than their settling
+     - in the sign-off run of commit df2abb4, mc's samples settled after 9 to 12 of 18 periods and startup_top
+       after 10.8 to 11.8 of 24 us, 111 of its 270 core-minutes
+     - medium
+     - bench mc 16 periods and startup_top 16 us, checked on that run's own records (doc/notes.md, "Records
+       longer than their settling")
+     - the measurement code's settling test on every record of the sign-off run; pending row ``ci_time``
 
 CI budget by bench
 ------------------
