@@ -18,13 +18,14 @@ from dataclasses import dataclass
 # A settled window: the mean frequency of its second half within 0.05 % of its first half's (DR-24).
 SETTLE_TOL = 5e-4
 # The loop gain per cycle is fitted over the periods whose error |T_n/T_final - 1| lies in [GAIN_LOW,
-# GAIN_HIGH]: under 1.5 % the loop is in its small-signal range, and under 0.04 % the final period's own
-# uncertainty is a sizeable part of the error (the loop benches' settled windows moved by 0.0002 to 0.0014 %
-# in the design runs of 2026-12-24; the settling check allows 0.05 %). A start that overshoots leaves only
-# its tail, which at g = 0.4 falls from 0.33 % to 0.1 % in three periods, so the fit reaches 0.04 %.
+# GAIN_HIGH]: under 1.5 % the loop is in its small-signal range, and under 0.01 % the final period's own
+# uncertainty and the loop's residual ringing are a sizeable part of the error (the starts of the sign-off run
+# of commit ad11a6a, 2026-12-24, left tails of 0.002 to 0.006 % after they had settled). Row loop_g reaches
+# g = 0.8, where the error falls by 5 a cycle, so the band holds about three periods (ln 150 / ln 5): three
+# are the least run that the fit takes.
 GAIN_HIGH = 0.015
-GAIN_LOW = 0.0004
-GAIN_POINTS = 4      # least run of settling periods for the fit
+GAIN_LOW = 0.0001
+GAIN_POINTS = 3      # least run of settling periods for the fit
 
 
 class MeasureError(Exception):

@@ -234,7 +234,7 @@ def test_loop_gain_lock_time_is_inside_the_record(capsys):
         ("gain_constant_offset.txt", "does not settle geometrically"),
         ("gain_growing.txt", "too few settling periods: 1"),
         ("gain_ringing.txt", "does not settle geometrically"),
-        ("gain_too_fast.txt", "too few settling periods: 3"),
+        ("gain_too_fast.txt", "too few settling periods: 2"),
         ("steady_2mhz.txt", "too few settling periods: 0"),
     ],
 )
@@ -263,15 +263,22 @@ def test_loop_gain_after_an_overshoot():
 
 
 def test_loop_gain_directly():
-    # Three points in range are too few; four give g; a fitted g at the edge of (0, 2) is refused.
+    # Two points in range are too few; three give g; a fitted g at the edge of (0, 2) is refused.
     final = 1.0
-    pers = window([1.0 + 0.012 * 0.5 ** k for k in range(4)] + [1.0] * 4)
-    assert clock.loop_gain(pers, final, 0.02) == pytest.approx(0.5, abs=1e-9)
     pers = window([1.0 + 0.012 * 0.5 ** k for k in range(3)] + [1.0] * 4)
-    with pytest.raises(clock.MeasureError, match="too few settling periods: 3"):
+    assert clock.loop_gain(pers, final, 0.02) == pytest.approx(0.5, abs=1e-9)
+    pers = window([1.0 + 0.012 * 0.5 ** k for k in range(2)] + [1.0] * 4)
+    with pytest.raises(clock.MeasureError, match="too few settling periods: 2"):
         clock.loop_gain(pers, final, 0.02)
     with pytest.raises(clock.MeasureError, match="never comes within the lock band"):
         clock.loop_gain(window([1.05] * 5), final, 0.02)
+
+
+def test_loop_gain_at_the_rows_upper_bound(capsys):
+    # g = 0.8, row loop_g's upper bound: the error falls from 1 % to 0.04 % in three periods, and is read.
+    status, fig, _ = run("loop", "gain_0p8.txt", "--cmim-scale", "1.0", capsys=capsys)
+    assert status == 0
+    assert fig["g"] == pytest.approx(0.8, abs=1e-3)
 
 
 # --- the ripple's split figures (the plan's design review, DR-18) ----------------------------------------------

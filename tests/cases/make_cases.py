@@ -185,14 +185,16 @@ def main():
     #   growing: 3 periods 5 % long, then 0.15, 0.3, 0.6 and 1.2 %;
     #   sign change: 3 periods 5 % long, then e_n = 1.4 % x (-0.5)^n, 20 periods (a decaying ringing, g = 0.5);
     #   ringing: 3 periods 5 % long, then e_n = 0.5 % x (-1)^n, 20 periods (a ringing that does not decay);
-    #   too fast: g = 0.8 from 5 % (5, 1, 0.2, 0.04, 0.008 %: three periods in the fitted range).
+    #   too fast: g = 0.9 from 5 % (5, 0.5, 0.05, 0.005 %: two periods in the fitted range);
+    #   fastest readable: g = 0.8 from 5 % (5, 1, 0.2, 0.04, 0.008 %: three periods in the fitted range).
     tail = [500e-9] * 30
     cases = {
         "gain_constant_offset.txt": [525e-9] * 5 + [502.5e-9] * 10,
         "gain_growing.txt": [525e-9] * 3 + [500e-9 * (1 + e) for e in (0.0015, 0.003, 0.006, 0.012)],
         "gain_sign_change.txt": [525e-9] * 3 + [500e-9 * (1 + 0.014 * (-0.5) ** n) for n in range(20)],
         "gain_ringing.txt": [525e-9] * 3 + [500e-9 * (1 + 0.005 * (-1) ** n) for n in range(20)],
-        "gain_too_fast.txt": geometric(500e-9, 0.05, 0.8, 20),
+        "gain_too_fast.txt": geometric(500e-9, 0.05, 0.9, 20),
+        "gain_0p8.txt": geometric(500e-9, 0.05, 0.8, 20),
     }
     for name, pers in cases.items():
         rises = from_periods(pers + tail)

@@ -886,3 +886,16 @@ of the ranges in `doc/crossings.md`.
   - model at typical: the model within 0.074% of the transistors (2.0004 MHz).
   - pulsegen at the three corners with the T-switch's lighter gate loads on pht and phtb (20 and 15 fF where
     the old S2 and its dummy made 35 and 25): every row met, pht 40.6 / 41.7 / 39.8 ns.
+
+## g unreadable on the redrawn core: the fit's band held three periods
+- Seen: the sign-off run of commit ad11a6a (`.ci/run` on a clean clone, 2026-12-24) failed bench startup_top
+  at slow and startup_low at typical with "too few settling periods: 3 with an error envelope from 1.5% to
+  0.04%": the redrawn core's loop settles faster there (startup_top at slow: 4.8, 1.85, 0.68, 0.23, 0.066,
+  0.011% a period, then a tail of 0.002 to 0.006%), and the failed g voided the records' other figures.
+- Cause: the measurement's band could not hold four periods at the upper end of row loop_g's own range: at
+  g = 0.8 the error falls by 5 a cycle, and 1.5% to 0.04% is a factor of 37, about 2.2 periods. A test case
+  (g = 0.8 must fail) had written that limit in.
+- Fix (measure/clock.py): the band reaches 0.01%, about twice the largest tail of the settled records of that
+  run, and the fit takes three periods, which g = 0.8 leaves in the band (test cases gain_0p8, read as 0.8,
+  and gain_too_fast at g = 0.9, which still fails). On that run's records: startup_top 0.427 / 0.744 / 0.558
+  (typical / slow / fast), startup_low at typical 0.490, lock_us and freq unchanged.
