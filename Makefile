@@ -79,7 +79,7 @@ layout-png: layout
 
 # datasheet-plots: the datasheet's curves (doc/powerup.png, freq_temp.png, ripple.png, pm.png) from the run
 # folders of the last `signoff run signoff/rhotick.toml` (build/signoff/rhotick); LABEL names that run.
-LABEL ?= the last sign-off run in build/signoff/rhotick, schematic core
+LABEL ?= the last sign-off run in build/signoff/rhotick, extracted core
 .PHONY: datasheet-plots
 
 datasheet-plots:

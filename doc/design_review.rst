@@ -311,18 +311,25 @@ Findings
      - bench mc 16 periods and startup_top 16 us, checked on that run's own records (doc/notes.md, "Records
        longer than their settling")
      - the measurement code's settling test on every record of the sign-off run; pending row ``ci_time``
+   * - Own: the mismatch spread rose with the redrawn core
+     - sigma/mean 0.84% in the sign-off run of commit df2abb4 (25 samples), 1.19% in that of commit 8f78fc4 (30
+       samples, 1.962 to 2.058 MHz), against 1.5%
+     - medium
+     - not split yet: the new op-amp's NMOS mirror in weak inversion (its offset moves the lock by 0.25% a mV)
+       and the T-switch are the changed terms; a Monte Carlo of the op-amp's offset alone is the next run
+     - row ``sigma`` (met)
 
 CI budget by bench
 ------------------
 
 Each bench of signoff/rhotick.toml that ``signoff run`` simulates, and the faults: its runs, its record, its
-measured cost in core-seconds a microsecond of record, and its core-minutes (runs times record times cost).
-The measured cells are of the sign-off run of commit df2abb4 (`.ci/run` on a clean clone, 2026-12-24, extracted
-core, the SoC domain's bench supply, since taken back from the loop benches; eight runs at once on 8 cores):
-each run folder's wall time, one core a run; "-" is not measured yet. That run's benches took about 270
-core-minutes against the 150 of the plan (pending row ci_time); on the bare lead the loop costs about 26 s of
-one core a microsecond (bench lockv the same day). A record "from g"
-is the loop's settling to 0.05% from the largest start of the bench, then a 4-period window (DR-19).
+measured cost in core-seconds a microsecond of record, and its core-minutes. The measured cells are of the
+sign-off run of commit 8f78fc4 (`.ci/run` on a clean clone, 2026-12-24, the redrawn core in the loop, the bare
+supply lead; eight runs at once on 8 cores): each run folder's wall time, one core a run. That run printed
+47.0 minutes and 321.6 core-minutes against the plan's 30 and 150 (pending row ci_time); its benches' runs took
+309 core-minutes. A record "from g" is the loop's settling to 0.05% from the largest start of the bench, then a
+4-period window (DR-19), checked against the records of the sign-off runs (doc/notes.md, "Records longer than
+their settling").
 
 .. list-table::
    :header-rows: 1
@@ -335,72 +342,74 @@ is the loop's settling to 0.05% from the largest start of the bench, then a 4-pe
      - core-min
    * - loop
      - 3 (one a corner)
-     - supply ramp to lock, from g, then a 4-period window
-     - 17.6
-     - 24.6
+     - supply ramp to lock, from g, then a 4-period window: 24 us
+     - 23.3
+     - 27.9
    * - startup_top
      - 3
-     - from vctl's top rail with the supply up, to lock, then a 4-period window
-     - 16.0
-     - 19.2
+     - from vctl's top rail with the supply up, to lock, then a 4-period window: 16 us
+     - 23.3
+     - 18.6
    * - startup_low
      - 3
-     - from vctl = 0 with the supply up, to lock, then a 4-period window
-     - 16.7
-     - 12.5
+     - from vctl = 0 with the supply up, to lock, then a 4-period window: 15 us
+     - 32.0
+     - 24.0
    * - mc
      - 30 (mismatch samples at typical)
-     - near lock, from g (the largest mismatch start), then a 4-period window
-     - 20.5
-     - 92.4
+     - near lock, from g (the largest mismatch start), then a 4-period window: 16 periods, 8 us
+     - 27.3
+     - 109.3
    * - drift
      - 15 (five temperatures at each corner)
-     - near lock, from g, then a 4-period window
-     - 22.6
-     - 33.9
+     - near lock, from g, then a 4-period window: 12 periods, 5.4 to 6.6 us
+     - 28.2
+     - 42.3
    * - supply
      - 2 (1.08 and 1.32 V at typical)
-     - near lock at each supply's own lock vctl, 12 periods (6 us): settled within 0.01% from starts 0.19 and
-       0.22% off, then a 4-period window; measured in design runs of bench supply at typical (2026-12-24, two
-       runs at once): 144 and 152 s
-     - 24.7
-     - 4.9
+     - near lock, 12 periods, 6 us
+     - 26.5
+     - 5.3
    * - ripple
      - 3
-     - near lock, from g, a 4-period quiet reference, then 12 us of ripple
-     - 29.2 (0.5 ns step)
-     - 25.5
+     - near lock, 5 us quiet (a 4-period reference), then 12.5 us of ripple
+     - 30.7 (0.5 ns step)
+     - 26.9
    * - model
      - 3
-     - block runs for the model's parameters; the transistor loop near lock, from g, then a 4-period window
-     - - (blocks and loop together)
-     - 22.2
+     - block runs for the model's parameters; the transistor loop near lock, 7 us
+     - \- (blocks and loop together)
+     - 22.6
    * - vco
      - 3
-     - eleven short transients (range, lock, slope, supply), each 1.5 us and 6 ring periods
-     - - (172 s a corner)
-     - 8.6
+     - eleven short transients (range, lock, slope, supply)
+     - \- (178 s a corner)
+     - 8.9
    * - fvc
+     - 5 (three corners, 1.08 and 1.32 V at typical)
+     - one transient of four converter copies, 7.6 us
+     - \- (163 s a run)
+     - 13.6
+   * - pulsegen
      - 3
-     - one transient of four converter copies (2 MHz, 1.333 MHz, hold, mirror steps)
-     - - (428 s a corner)
-     - 21.4
-   * - pulsegen, div2, opamp, pm
+     - phase timing at 2 and 5 MHz
+     - \- (148 s a corner)
+     - 7.4
+   * - div2, opamp, pm
      - 3 each
      - short block runs
      - \-
-     - \-
+     - 1.2
    * - logic, flow
      - 1 each (no corners)
      - the model in Icarus; the stock flow
      - \-
-     - \-
-   * - faults (``miller_small`` on row ``pm``, ``mirror_wide`` on row ``fvc_mirror``, ``ready_short`` on
-       row ``logic_bench``)
+     - 0.9
+   * - faults (``miller_small`` on row ``pm``, ``mirror_wide`` on row ``fvc_mirror``, ``ready_short`` on row ``logic_bench``)
      - 1 each
      - the bench of the row that each fault must fail
      - \-
-     - \-
+     - 337 s of wall time on 8 cores
    * - trim (not built yet)
      - 3
      - the trim search at each corner; budgeted at about 30 core-min (DR-19)
