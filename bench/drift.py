@@ -38,31 +38,42 @@ def label(temp: int) -> str:
     return f"m{-temp}" if temp < 0 else str(temp)
 
 
-def deck(header: str, netlist: str, body: list[str], temp: int) -> str:
-    lines = [f"* rhotick drift bench at {temp} C"]
+def compose(title: str, header: str, netlist: str, body: list[str], is_line, line: str, before_end: str,
+            who: str, what: str) -> str:
+    """A deck of its own: `title`, the corner header with its one line that `is_line` picks replaced by
+    `line`, the cells' netlist, and `body` (an mc-style deck without its title line) with its relative
+    .include paths made absolute and `before_end` set just before its .end (the last .param wins). `who` and
+    `what` name the bench and the header line in its errors. bench/supply.py writes its decks with this too."""
+    lines = [title]
     replaced = 0
-    for line in header.splitlines():
-        if line.lower().startswith(".temp"):
-            line, replaced = f".temp {temp}", replaced + 1
-        lines.append(line)
+    for text in header.splitlines():
+        if is_line(text):
+            text, replaced = line, replaced + 1
+        lines.append(text)
     if replaced != 1:
-        sys.exit(f"drift: the corner header has {replaced} .temp lines, expected one")
+        sys.exit(f"{who}: the corner header has {replaced} {what} lines, expected one")
     lines.append(f".include {netlist}")
     ended = 0
-    for line in body:                                   # the deck runs in a folder of its own
-        words = line.split()
+    for text in body:                                   # the deck runs in a folder of its own
+        words = text.split()
         if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
-            line = f".include {os.path.join(ROOT, words[1])}"
-        if line.strip().lower() == ".end":
-            # bench/near_lock.sp picks the start's vctl by the temperature tnl, so every start is within 0.3%
-            # of lock (bench/lock_vctl.py): 5 cycles at g = 0.34 bring that within 0.05%, and 4 more are the
-            # settled window, so 12 periods; the last .param wins
-            lines.append(f".param tnl={temp} nper=12")
+            text = f".include {os.path.join(ROOT, words[1])}"
+        if text.strip().lower() == ".end":
+            lines.append(before_end)
             ended += 1
-        lines.append(line)
+        lines.append(text)
     if ended != 1:
-        sys.exit(f"drift: the mc deck has {ended} .end lines, expected one")
+        sys.exit(f"{who}: the mc deck has {ended} .end lines, expected one")
     return "\n".join(lines) + "\n"
+
+
+def deck(header: str, netlist: str, body: list[str], temp: int) -> str:
+    # bench/near_lock.sp picks the start's vctl by the temperature tnl, so every start is within 0.3% of lock
+    # (bench/lock_vctl.py): 5 cycles at g = 0.34 bring that within 0.05%, and 4 more are the settled window,
+    # so 12 periods
+    return compose(f"* rhotick drift bench at {temp} C", header, netlist, body,
+                   lambda text: text.lower().startswith(".temp"), f".temp {temp}",
+                   f".param tnl={temp} nper=12", "drift", ".temp")
 
 
 def run(folder: str, text: str, vdd: float | None = None,

@@ -60,29 +60,11 @@ def body() -> list[str]:
 
 
 def deck(header: str, netlist: str, lines: list[str], vdd: float) -> str:
-    text = [f"* rhotick supply bench at {vdd} V"]
-    replaced = 0
-    for line in header.splitlines():
-        if line.lower().replace(" ", "").startswith(".paramvdd="):
-            line, replaced = f".param vdd={vdd}", replaced + 1
-        text.append(line)
-    if replaced != 1:
-        sys.exit(f"supply: the corner header has {replaced} '.param vdd' lines, expected one")
-    text.append(f".include {netlist}")
-    ended = 0
-    for line in lines:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
-            line = f".include {os.path.join(drift.ROOT, words[1])}"   # the deck runs in a folder of its own
-        if line.strip().lower() == ".end":
-            # bench/near_lock.sp picks vctl's start by the supply as if it told the corners apart; here the
-            # process is typical at every supply, so the start is set outright (the last .param wins)
-            text.append(f".param vctl0={VCTL_START[vdd]} nper={NPER}")
-            ended += 1
-        text.append(line)
-    if ended != 1:
-        sys.exit(f"supply: the mc deck has {ended} .end lines, expected one")
-    return "\n".join(text) + "\n"
+    # bench/near_lock.sp picks vctl's start by the supply as if it told the corners apart; here the process is
+    # typical at every supply, so the start is set outright (the last .param wins)
+    return drift.compose(f"* rhotick supply bench at {vdd} V", header, netlist, lines,
+                         lambda text: text.lower().replace(" ", "").startswith(".paramvdd="), f".param vdd={vdd}",
+                         f".param vctl0={VCTL_START[vdd]} nper={NPER}", "supply", "'.param vdd'")
 
 
 def run(folder: str, text: str, vdd: float) -> tuple[float, float, float] | str:
