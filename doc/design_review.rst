@@ -315,8 +315,12 @@ Findings
      - sigma/mean 0.84% in the sign-off run of commit df2abb4 (25 samples), 1.19% in that of commit 8f78fc4 (30
        samples, 1.962 to 2.058 MHz), against 1.5%
      - medium
-     - not split yet: the new op-amp's NMOS mirror in weak inversion (its offset moves the lock by 0.25% a mV)
-       and the T-switch are the changed terms; a Monte Carlo of the op-amp's offset alone is the next run
+     - split in part, not yet mended: the op-amp's offset under mismatch has a sigma of 2.28 mV (-6.15 to
+       +6.42 mV; 30 samples of bench opamp at typical, `signoff sim ... opamp --samples 30`, schematic,
+       2026-12-24), 0.57% of the frequency at 0.25% a mV, against the plan's 1.5 mV (0.4%) in the
+       architecture, Budgets; the rest, about 1.0% in RSS, is mostly the charge branch's PMOS and NMOS
+       mirrors in moderate inversion (an estimate from their areas, not a run). Larger, strongly inverted
+       folding sinks and PMOS sources in the op-amp are the fix; they redraw the core, and are not made yet
      - row ``sigma`` (met)
 
 CI budget by bench
