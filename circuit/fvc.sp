@@ -20,6 +20,9 @@
 *   14.8 nA, the same review, DR-23).
 *   S3: C1 to vss on phr.
 *   ib_vco, ib_pg, ib_oa: cascoded PMOS copies sourcing 1.6 uA into each consumer's NMOS diode.
+*   The shared supply (row supply_sensitivity): the NMOS copy's cascode is regulated (MNr, fed by the PMOS
+*   copy MP5/MP5c), as its drain py follows vdd; S1's NMOS half is 0.6u, the widest that the hold's leakage
+*   allows (row fvc_droop at fast), as the part of S1's drop that changes with vdd leaves its charge on cn.
 *
 * Every PMOS copy matches the reference device by device (mirror 8u/4u, cascode 4u/2u), and each mirror
 * device sees the reference's drain voltage through its cascode, so the copies are 1:1.
@@ -33,7 +36,12 @@
 XMN0c iref iref nb vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ cascode diode: long for gain; the pin sits 0.71 to 0.86 V
 XMN0 nb nb vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ input mirror device: weak inversion, long for matching
 XMN1 nd nb vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ 1:1 copy into the PMOS reference
-XMN1c py iref nd vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ 1:1 with MN0c
+XMN1c py g1 nd vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ as MN0c; its gate from MNr, not the pin
+* MN1c's drain py sits one Vsg below vdd and follows the supply 1:1. With its gate on the pin, MN1c (gain
+* about 55) passed 4.2 mV of the 1.08 to 1.32 V range to nd, and MN1 (about 23%/V with Vds) moved the charge
+* current by +0.10% (DC runs, typical, 2026-12-24, schematic). MNr holds nd at its own Vgs, a regulated cascode:
+* nd moves 0.3 mV over the range at typical, 0.8 mV at slow (where MP5c is near the edge of saturation).
+XMNr g1 nd vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ regulating amplifier, as MN0: nd 6 mV under nb (MNr's Vds is MN1c's gate, about 0.4 V above MN0's), the copy 0.1% low
 XMN2 pc nb vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ copy for the cascode bias; a few % off moves pc by mV only
 
 * --- PMOS reference: mirror device MP0 (gate and cascode drain on py) under cascode MP0c (gate pc).
@@ -49,13 +57,18 @@ XCF0 pyf vdd cap_cmim w=36.5u l=36.5u                                           
 XRF1 pc pcf vss rppd w=0.5u l=480u                                                         $ 250 kohm
 XCF1 pcf vdd cap_cmim w=25.8u l=25.8u                                                      $ 1 pF: tau 0.25 us on the cascode gates
 
+* --- MNr's load: a 1:1 PMOS copy into g1 (near the pin's voltage), cascoded so that MNr's current, and nd with
+* it, does not follow the supply; 1.6 uA more from the supply (idd 12.8 uA at fast)
+XMP5 pb5 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ as MP0: MNr's load, 1:1
+XMP5c g1 pcf pb5 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ cascode, as MP0c
+
 * --- charge branch, steered
 XMP1 pb1 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 1:1 with MP0
 XMP1c cn pcf pb1 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u      $ 1:1 with MP0c
 * S1 is a transmission gate: at slow, 1.08 V an NMOS alone stops conducting above V_C1 = 0.4 V and a
 * PMOS alone below 0.35 V. Both are short channel: the kit's short channels have the higher Vth, and an
 * off S1 leaks from C1 to cn (held at vss by S1b) for the whole hold.
-XMS1n cn phc c1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ S1, NMOS half: narrow, leaks about 0.26 nA at fast, 85 C
+XMS1n cn phc c1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ S1, NMOS half: the one that conducts near V_C1 = 0.4 V; 0.6u halves its drop at the ramp's top at 1.08 V (27 to 12.5 mV, typical, extracted), the charge that the drop leaves on cn; leaks 0.5 nA at fast, 85 C (droop 0.089% at fast, against 0.1%)
 XMS1p cn phcb c1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ S1, PMOS half: drop under 0.16 V over 0 to 0.6 V at slow
 XMS1b cn phcb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ S1b: cn near vss between charges
 

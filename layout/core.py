@@ -166,7 +166,7 @@ CH_X = {}          # net -> x of the columns on its channel track
 # The channel: one Metal4 track a net between band 2 (below) and band 1 (above). Ports first: they end at the
 # block's left edge, where they are labelled.
 PORTS = ['vss', 'vdd', 'iref', 'vref', 'phc', 'phcb', 'pht', 'phtb', 'phr', 'vctl', 'ib_vco', 'ib_pg']
-INNER = ['sum', 'cn', 'py', 'pyf', 'pc', 'pcf', 'pq', 'ib_oa', 'vbp', 'vcp', 'gn', 'o1', 'rz', 'tail', 'f1', 'f2']
+INNER = ['sum', 'cn', 'py', 'pyf', 'pc', 'pcf', 'pq', 'ib_oa', 'vbp', 'vcp', 'gn', 'o1', 'rz', 'tail', 'f1', 'f2', 'g1']
 Y_CH = 48.0                                  # vss; vdd above it, then the 0.3 um tracks at 0.7 um
 CH_Y = {'vss': Y_CH, 'vdd': Y_CH + 1.6}
 CH_Y.update({n: Y_CH + 3.0 + 0.7 * i for i, n in enumerate(PORTS[2:] + INNER)})
@@ -200,7 +200,8 @@ def ys(rows, net):
 
 def fvc_nmos(x0, y0):
     """MN0, MN1, MN2 (4u/16u each as four 1u fingers) in three rows, common centroid: MN1 MN0 / MN2 MN2 /
-    MN0 MN1 by finger pairs; the cascodes MN0c and MN1c (two 2u fingers each) above them."""
+    MN0 MN1 by finger pairs; the cascodes MN0c and MN1c (two 2u fingers each) above them (MN1c's gate on g1),
+    and MNr (gate nd, drain g1; two 2u fingers), the regulating amplifier of MN1c, in a row of its own on top."""
     L = 16
     rows = []
     for i, (d1, d2) in enumerate((('nd', 'nb'), ('pc', 'pc'), ('nb', 'nd'))):
@@ -211,29 +212,32 @@ def fvc_nmos(x0, y0):
         rows.append(r)
     rc = Row(y0 + 14.5, 2.0)
     rc.mos('nmos', x0 + 2.0, L, [('iref', 't', 0)] * 2, [('nb', 'b', 0), ('iref', 't', 0), ('nb', 'b', 0)])
-    rc.mos('nmos', x0 + 35.5, L, [('iref', 't', 0)] * 2, [('nd', 'b', 1), ('py', 't', 1), ('nd', 'b', 1)])
+    rc.mos('nmos', x0 + 35.5, L, [('g1', 't', 2)] * 2, [('nd', 'b', 1), ('py', 't', 1), ('nd', 'b', 1)])
     rows.append(rc)
-    rg = ring('p', x0, y0, x0 + 74.0, y0 + 19.5, 'vss')
-    cx = {'nb': x0 + 69.2, 'nd': x0 + 69.8, 'pc': x0 + 70.4, 'py': x0 + 71.0, 'iref': x0 + 71.6}
+    rr = Row(y0 + 19.5, 2.0)
+    rr.mos('nmos', x0 + 2.0, L, [('nd', 't', 0)] * 2, [('vss', 'b', 0), ('g1', 't', 1), ('vss', 'b', 0)])
+    rows.append(rr)
+    rg = ring('p', x0, y0, x0 + 74.0, y0 + 24.5, 'vss')
+    cx = {'nb': x0 + 69.2, 'nd': x0 + 69.8, 'pc': x0 + 70.4, 'py': x0 + 71.0, 'iref': x0 + 71.6, 'g1': x0 + 72.2}
     draw_rows(rows, cx, 'vss', rg)
     for n in ('nb', 'nd'):
         col(n, cx[n], ys(rows, n))
-    for n in ('pc', 'py', 'iref'):
+    for n in ('pc', 'py', 'iref', 'g1'):
         col(n, cx[n], ys(rows, n) + [down(n)])
     col('vss', x0 + 5.0, [('m1', rg['y1']), down('vss')])
 
 
 def fvc_pmos(x0, y0):
-    """The PMOS mirror (MP0, MPB, MP1..MP4: 8u/4u each as four 2u fingers) in two rows, each device a finger
+    """The PMOS mirror (MP0, MPB, MP1..MP5: 8u/4u each as four 2u fingers) in two rows, each device a finger
     pair in both, in mirrored order (common centroid); the cascodes (4u/2u, two fingers each) below, each under
     the column of its mirror device's drain. All in one NWell tied to vdd."""
-    order = ['pb2', 'pb1', 'pa', 'pq', 'pb3', 'pb4']
+    order = ['pb2', 'pb1', 'pa', 'pq', 'pb3', 'pb4', 'pb5']
     gate = {'pa': 'py', 'pq': 'pq'}
-    dlev = {'pa': 1, 'pb1': 2, 'pb2': 3, 'pb3': 4, 'pb4': 5}
+    dlev = {'pa': 1, 'pb1': 2, 'pb2': 3, 'pb3': 4, 'pb4': 5, 'pb5': 6}
     glev = {'pyf': 0, 'py': 1, 'pq': 2}
     rows = []
     for i, seq in enumerate((order, order[::-1])):
-        r = Row(y0 + 9.6 + 8.2 * i, 2.0)
+        r = Row(y0 + 10.2 + 8.8 * i, 2.0)
         strips, gates = [('vdd', 'b', 0)], []
         for d in seq:
             gn = gate.get(d, 'pyf')
@@ -242,7 +246,7 @@ def fvc_pmos(x0, y0):
         r.mos('pmos', x0 + 2.0, 4, gates, strips)
         rows.append(r)
     rk = Row(y0 + 2.0, 2.0)
-    cas = [('pa', 'py'), ('pb1', 'cn'), ('pb2', 'ib_vco'), ('pb3', 'ib_pg'), ('pb4', 'ib_oa')]
+    cas = [('pa', 'py'), ('pb1', 'cn'), ('pb2', 'ib_vco'), ('pb3', 'ib_pg'), ('pb4', 'ib_oa'), ('pb5', 'g1')]
     for i, (s, d) in enumerate(cas):
         x = x0 + 2.0 + 7.0 * i
         rk.mos('pmos', x, 2, [('pcf', 't', 0)] * 2, [(s, 'b', 0), (d, 't', 1), (s, 'b', 0)])
@@ -250,8 +254,8 @@ def fvc_pmos(x0, y0):
         for r in rows:
             r.reach(s, x + 1.2)
     rows.append(rk)
-    cx = {'py': x0 + 5.8, 'pyf': x0 + 38.0, 'pq': x0 + 38.6, 'pcf': x0 + 15.0}
-    rg = ring('n', x0, y0, x0 + 57.0, y0 + 22.5, 'vdd')
+    cx = {'py': x0 + 5.8, 'pyf': x0 + 44.0, 'pq': x0 + 44.6, 'pcf': x0 + 15.0}
+    rg = ring('n', x0, y0, x0 + 66.0, y0 + 23.7, 'vdd')
     draw_rows(rows, cx, 'vdd', rg)
     for i, (s, d) in enumerate(cas):
         x = x0 + 2.0 + 7.0 * i
@@ -260,28 +264,30 @@ def fvc_pmos(x0, y0):
             col(d, x + 3.8, rk.y_of(d) + [down(d)])
     col('py', cx['py'], ys(rows, 'py') + [down('py')])
     col('pq', cx['pq'], ys(rows, 'pq') + [down('pq')])
-    col('vdd', x0 + 50.0, [('m1', rg['y1']), down('vdd')])
+    col('vdd', x0 + 59.0, [('m1', rg['y1']), down('vdd')])
     for n in ('pyf', 'pcf'):
         col(n, cx[n], ys(rows, n) + [down(n)])
 
 
 def switches(x0, y0, xsum, xc1):
-    """S1 (NMOS half) and S3 share C1's diffusion; S1b beside them; S2 as one diffusion of three 1u fingers,
+    """S1's NMOS half (0.6u) on a diffusion of its own; S1b beside it; S2 as one diffusion of three 1u fingers,
     c1 | s2m | sum | s2m (S2a on C1's side, S2b the two on sum's side); the dummy on C1 and S2m (the T-switch's
-    middle to vref) each in a diffusion of its own; S1's PMOS half in its own NWell above."""
+    middle to vref) each in a diffusion of its own; S1's PMOS half in its own NWell above. cn's column stands
+    outermost, beside vref's, not beside phc's: 3.1 fF of phc beside cn put a kick of phc's edge, which grows
+    with the supply, into C1 (+0.10% of the charge from 1.08 to 1.32 V; 0.58 fF and -0.02% apart)."""
     r = Row(y0 + 4.5, 1.0)
-    r.mos('nmos', x0 + 2.0, 0.13, [('phc', 't', 0), ('phr', 't', 1)],
-          [('cn', 'b', 0), ('c1', 'b', 1), ('vss', 'b', 2)], wf=0.3)
+    r.mos('nmos', x0 + 2.0, 0.13, [('phc', 't', 0)], [('cn', 'b', 0), ('c1', 'b', 1)], wf=0.6)
     r.mos('nmos', x0 + 4.0, 0.13, [('phcb', 't', 2)], [('cn', 'b', 0), ('vss', 'b', 2)], wf=0.5)
     r.mos('nmos', x0 + 6.0, 0.25, [('pht', 't', 4)] * 3,
           [('c1', 'b', 1), ('s2m', 'b', 4), ('sum', 'b', 3), ('s2m', 'b', 4)])
     r.mos('nmos', x0 + 9.0, 0.25, [('phtb', 't', 3)], [('c1', 'b', 1), ('c1', 'b', 1)], wf=0.8)
     r.mos('nmos', x0 + 10.6, 0.13, [('phtb', 't', 3)], [('s2m', 'b', 4), ('vref', 'b', 5)], wf=0.3)
+    r.mos('nmos', x0 + 12.0, 0.13, [('phr', 't', 1)], [('c1', 'b', 1), ('vss', 'b', 2)], wf=0.3)
     rp = Row(y0 + 12.6, 2.0)
     rp.mos('pmos', x0 + 3.0, 0.13, [('phcb', 'b', 0)], [('cn', 't', 0), ('c1', 't', 1)])
     rg = ring('p', xsum - 3.3, y0, xc1 + 3.8, y0 + 9.6, 'vss')
     rn = ring('n', x0 + 0.5, y0 + 10.6, x0 + 8.0, y0 + 17.6, 'vdd')
-    cx = {'c1': xc1, 'sum': xsum, 'vref': xc1 - 6.8, 'cn': xc1 - 6.2, 'phc': xc1 - 5.6, 'phcb': xc1 - 5.0,
+    cx = {'c1': xc1, 'sum': xsum, 'cn': xc1 - 6.8, 'vref': xc1 - 6.2, 'phc': xc1 - 5.6, 'phcb': xc1 - 5.0,
           'pht': xc1 - 4.4, 'phtb': xc1 - 3.8, 'phr': xc1 - 3.2}
     for n, x in cx.items():
         r.reach(n, x)
@@ -557,7 +563,7 @@ res_bank(160.0, 3.0)
 ex = cap_array(XA, YA)
 sw = switches(ex['sum'] + 3.0, 71.0, ex['sum'], ex['c1'])
 fvc_pmos(80.0, 71.0)
-fvc_nmos(141.0, 71.0)
+fvc_nmos(150.0, 71.0)
 gate_filters(145.6, 175.6, YA, 150.0, 180.0, 170.0)
 for n in ('vctl', 'c1', 'vss'):
     stack(ex[n], YA - 0.75, 3, 4, n)

@@ -899,3 +899,52 @@ of the ranges in `doc/crossings.md`.
   run, and the fit takes three periods, which g = 0.8 leaves in the band (test cases gain_0p8, read as 0.8,
   and gain_too_fast at g = 0.9, which still fails). On that run's records: startup_top 0.427 / 0.744 / 0.558
   (typical / slow / fast), startup_low at typical 0.490, lock_us and freq unchanged.
+
+## The loop's sensitivity to the shared supply split and mended (row supply_sensitivity)
+- Seen: bench supply at typical, extracted core (2026-12-24): 0.325% (1.9964 and 2.0029 MHz at 1.08 and
+  1.32 V), against 0.1%; the phc window shrank by 0.31% while V_C1 at the end of phc stayed, so the charge that
+  the converter puts on C1 a unit of time rose with the supply.
+- Runs (2026-12-24; scratch decks are not committed):
+  - DC scratch deck (schematic fvc, S1 on, C1 forced, vdd 1.08 / 1.32 V, typical): with MN1c's gate on the
+    pin, nd moved 4.2 mV (3.3 mV under nb to 0.9 mV over it) and the charge current at V_C1 = 0.4 V by +0.098%.
+  - Scratch deck A (the extracted core, ideal phases of 0.2 ns edges every 500 ns, phc 250 ns, ideal supply):
+    the charge on C1 over one phc, 1.32 V against 1.08 V. Core of commit 9432c61: +0.236% (the kick at phc's
+    rise +0.017%, the ramp +0.175%, S1's turn-off +0.040%). With a regulated cascode on MN1c and S1's NMOS half
+    at 0.6u: +0.101% (kick +0.034%, ramp +0.068%, turn-off 0.000%). S1's NMOS half at 1.0u / 1.5u: +0.063 /
+    +0.036%; RB at 188 kohm (the mirrors' Vsd 0.3 V): +0.105%; S1's PMOS half at 4u or 8u: +0.11 to +0.18%
+    (its edges' kicks grow).
+  - Scratch deck B (as A with the real pulsegen driven by an ideal 2 MHz clock through a kit buffer, and the
+    bare lead of bench/fixture.sp): +0.158% at equal windows for the regulated cascode and the 0.6u half; the
+    kick at phc's rise alone +0.100% (0.40 mV more at 1.32 V), where deck A's ideal edges gave +0.034%.
+    With the 3.1 fF of wiring between phc and cn taken out of the netlist: +0.037%; with a 1u NMOS dummy on
+    phcb on cn instead: +0.086%.
+  - The loop itself: a copy of bench supply's two decks writing C1, cn, sum and phc (regulated cascode, 0.6u
+    half, cn's column as before): frequency +0.187%; phc window -0.172% (+0.016% against the period: the
+    pulse generator); V_C1 at lock 0.187 mV lower at 1.32 V and S3's step on C1 0.088 mV more negative, so the
+    charge that lock asks for fell by 0.025%; the charge a unit of time +0.147%, its kick at phc's rise +0.101%:
+    deck B reproduces the loop's converter.
+  - Operating point of single 0.13u NMOS, Vgs = 0, 0.4 V across, ff, 85 C: 0.27 nA at 0.3u, 0.50 nA at 0.6u;
+    at L = 0.25u, 2.5 nA at 0.6u (the kit's mid channels leak more).
+- Cause: three terms. (1) MN1c's drain py sits one Vsg under vdd; MN1c, a cascode of gain about 55, passed
+  4 mV of the supply's range to nd, and MN1 (about 23%/V with Vds) raised the charge current by 0.10%. (2)
+  phc's column ran beside cn's for about 17 um (3.1 fF): at phc's rise its edge, vdd high, reaches C1 whole
+  (S1b is already off), while at its fall S1's NMOS half is off after the first part of the edge; +0.10% in
+  the loop. (3) S1's drop at the ramp's top, 27 mV at 1.08 V against 8 mV at 1.32 V (the NMOS half's
+  overdrive near V_C1 = 0.4 V follows vdd; the PMOS half hardly conducts there), left on cn's 25 fF when
+  S1 opens; and the charge branch's output conductance is larger at 1.08 V: +0.07% together.
+- Fix (circuit/fvc.sp, layout/core.py): MNr, an NMOS like MN0, holds nd at its own Vgs and drives MN1c's gate
+  (a regulated cascode), with a cascoded 1:1 PMOS copy (MP5, MP5c) as its load: nd moves 0.3 mV at typical
+  (0.8 mV at slow), the copy stands 0.13% low at 1.2 V (MNr's Vds is 0.4 V above MN0's), the converter draws
+  1.6 uA more. S1's NMOS half 0.3u -> 0.6u: its drop at the top halves; wider fails row fvc_droop at fast
+  (0.089% at 0.6u). cn's column drawn outermost, beside vref's, away from phc's: phc to cn 3.09 -> 0.58 fF.
+  Deck B: +0.060% (kick -0.023%, ramp +0.075%, turn-off +0.016%).
+- Bench supply (`signoff sim signoff/rhotick.toml supply --corner typical`, extracted core): regulated cascode
+  and 0.6u half alone 0.188% (1.9922 / 1.9959 MHz, vctl 519.68 / 506.56 mV); with cn's column moved 0.087%
+  (1.9843 / 1.9860 MHz, vctl 520.43 / 507.67 mV, starts 0.41 / 0.50% off lock): met. The lock vctl moved
+  +0.42 / +0.76 mV from VCTL_START, under 1 mV, which stays.
+- What is left of the 0.087%: the ramp (+0.075% in deck B, S1's drop; S1 cannot widen within fvc_droop's
+  0.1% at fast), the pulse generator's window against the period (+0.016%: phc's rise passes one NAND more
+  than its fall), the charge that lock asks for (+0.025%: S2, its dummy and the op-amp's sum).
+- The lock frequency fell with the kick that phc's column put into C1 (in deck B the charge of one phc fell
+  by 1.7 mV of V_C1 at 1.08 V and 2.1 mV at 1.32 V, 0.43 and 0.52%) and with the copy's 0.13%: 1.9843 and
+  1.9860 MHz at 1.08 and 1.32 V against 1.9964 and 2.0029 before.
