@@ -942,6 +942,15 @@ of the ranges in `doc/crossings.md`.
   and 0.6u half alone 0.188% (1.9922 / 1.9959 MHz, vctl 519.68 / 506.56 mV); with cn's column moved 0.087%
   (1.9843 / 1.9860 MHz, vctl 520.43 / 507.67 mV, starts 0.41 / 0.50% off lock): met. The lock vctl moved
   +0.42 / +0.76 mV from VCTL_START, under 1 mV, which stays.
+- Checks after the change (2026-12-24): bench fvc (`signoff sim signoff/rhotick.toml fvc --corner CORNER`,
+  schematic), typical / slow / fast: mirror_err_pct 0.166 / 0.189 / 0.191, share_pct 99.945 / 98.936 /
+  99.983, inject_mv 0.233 / 0.217 / 0.262, s2_left_mv 0.221 / 0.335 / 0.144 (0.250 and 0.187 at typical, 1.08
+  and 1.32 V), sum_reset_na 6.0e-5 / 6.1e-6 / 0.0005, droop_pct 0.0001 / 0.0001 / 0.089, idd_ua 12.78 /
+  12.70 / 12.83: every row met. `signoff run signoff/core.toml`: SIGNOFF PASS (DRC, LVS, fault
+  c1_strap_missing caught), balance_err_pct 1.045 / 0.731 / 1.621% (c1_node_pf 1.0017 / 1.0985 / 0.9053).
+  Bench mc at typical with --samples 0 (extracted core): 1.9853 MHz; its deck run again writing vctl: lock
+  vctl 515.64 mV over the last 4 periods against bench/near_lock.sp's 515.05, +0.59 mV, under 1 mV: the
+  vctl0 table and bench lockv were not run again.
 - What is left of the 0.087%: the ramp (+0.075% in deck B, S1's drop; S1 cannot widen within fvc_droop's
   0.1% at fast), the pulse generator's window against the period (+0.016%: phc's rise passes one NAND more
   than its fall), the charge that lock asks for (+0.025%: S2, its dummy and the op-amp's sum).
