@@ -957,3 +957,28 @@ of the ranges in `doc/crossings.md`.
 - The lock frequency fell with the kick that phc's column put into C1 (in deck B the charge of one phc fell
   by 1.7 mV of V_C1 at 1.08 V and 2.1 mV at 1.32 V, 0.43 and 0.52%) and with the copy's 0.13%: 1.9843 and
   1.9860 MHz at 1.08 and 1.32 V against 1.9964 and 2.0029 before.
+
+## Bench ripple at slow: the quiet reference window missed its settling test after the converter's change (open)
+- Seen: `signoff sim signoff/rhotick.toml ripple --corner slow` on the changed core (2026-12-24, extracted
+  core, commit f1b1b62's circuit and layout): "the window of the last 4 periods has not settled: its second
+  half's mean frequency is +0.0673% against its first half's (at most 0.05%)"; rows ripple, ripple_stretch,
+  ripple_pin and ripple_vctl gave no value at slow. The window is the last 4 periods before the ripple starts
+  at 5 us.
+- Runs: the ripple deck at slow cut to 5.2 us, the quiet part alone (scratch copies of that run's deck, one
+  core netlist swapped at a time, 2026-12-24, extracted cores). Periods from the start, ns, and the window's
+  halves:
+  - core of commit 9432c61: 550.55 553.10 553.61 553.50 553.28 553.09 552.96 552.88; 0.0484% (the sign-off
+    runs passed it with 3% of the test's margin);
+  - regulated cascode and 0.6u S1 half, cn's column as before: 551.75 553.44 553.14 552.46 551.88 551.49
+    551.26 551.12; 0.0904%;
+  - the committed core: 552.02 554.26 554.43 554.06 553.67 553.39 553.21 553.11; 0.0673%;
+  - the committed core with RB at 188 or 250 kohm: 0.0676 / 0.0673%; with 0.5 pF from g1 to vss: 0.0674%;
+    with MP5c shorted: 0.0646%.
+- Reading: the tail after the start falls by about 0.65 a period in every variant, slower than the loop's
+  own g at slow (0.744, about 0.26 left a period), and the cascode bias line pcf moves by 0.5 to 0.8 mV over
+  the first 2 us in each. The regulated cascode's own dynamics are not it (a capacitor on g1 and MP5c
+  shorted change nothing; a 20 mV supply step in 1 ns, scratch, schematic: nd back within 0.1 mV in 100 ns
+  at typical and slow, no ringing). The cause is not located; the near-lock start at slow is 0.2% off lock
+  (0.42% before).
+- Not mended: row supply_sensitivity's fix stands; the quiet window at slow needs either the start's tail
+  found or a longer quiet record, which is the ripple bench's own business (not changed here).
