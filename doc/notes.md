@@ -978,7 +978,13 @@ of the ranges in `doc/crossings.md`.
   own g at slow (0.744, about 0.26 left a period), and the cascode bias line pcf moves by 0.5 to 0.8 mV over
   the first 2 us in each. The regulated cascode's own dynamics are not it (a capacitor on g1 and MP5c
   shorted change nothing; a 20 mV supply step in 1 ns, scratch, schematic: nd back within 0.1 mV in 100 ns
-  at typical and slow, no ringing). The cause is not located; the near-lock start at slow is 0.2% off lock
-  (0.42% before).
+  at typical and slow, no ringing). In the cut decks the converter's charge rate V_C1/W stands within 0.001%
+  from the second cycle on; the tail is the loop's: V_C1 at lock and vctl (sampled at phc's fall) fall by
+  about 0.65 of their step a period, from an early excursion that is larger on the changed core. The start
+  itself is near the new lock: bench lockv at slow on the changed core (`signoff sim signoff/rhotick.toml
+  lockv --corner slow`, LOCKV_JOBS=2, extracted core, 2026-12-24): vctl 543.13 / 549.61 / 553.58 / 557.15 /
+  560.29 mV at -40 / 0 / 27 / 55 / 85 C (1.8083 to 1.8097 MHz), within 0.51 mV of bench/near_lock.sp's
+  slow quadratic (543.64 / 549.63 / 553.26 / 556.67 / 559.93), so the table stays. The cause of the larger
+  excursion is not located.
 - Not mended: row supply_sensitivity's fix stands; the quiet window at slow needs either the start's tail
   found or a longer quiet record, which is the ripple bench's own business (not changed here).
