@@ -986,5 +986,8 @@ of the ranges in `doc/crossings.md`.
   560.29 mV at -40 / 0 / 27 / 55 / 85 C (1.8083 to 1.8097 MHz), within 0.51 mV of bench/near_lock.sp's
   slow quadratic (543.64 / 549.63 / 553.26 / 556.67 / 559.93), so the table stays. The cause of the larger
   excursion is not located.
+- At typical and fast the changed core passes bench ripple (`signoff sim signoff/rhotick.toml ripple --corner
+  CORNER`, 2026-12-24, extracted core): dev_pct 0.245 / 0.285% (0.282 / 0.469% before), vg_mean_mv 0.157 /
+  0.202 (0.285 / 0.319), pin_ripple_mv 30.10, every ripple row met; f_quiet 1.9852 / 2.1962 MHz.
 - Not mended: row supply_sensitivity's fix stands; the quiet window at slow needs either the start's tail
   found or a longer quiet record, which is the ripple bench's own business (not changed here).
