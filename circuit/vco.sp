@@ -94,8 +94,17 @@ XCwnst nst vss cparasitic c=4f
 * Each stage: PMOS starving device (copy of pst), PMOS and NMOS switches, NMOS starving device
 * (copy of nst). Switches are short channel, 0.5u/1u: their gates are a small part of the load.
 * Starving devices copy the diodes 1:1 and stay saturated with about 0.1 V across them.
-* Load of each stage: cap_cmim 5.5u x 5.5u (about 46 fF, most of the node's capacitance, so the
-* period tracks the MIM corner as C1 does), 2 fF of wire, and one gate pair of the input size of
+* Why the load is split between the rails: a falling node turns the next stage's PMOS switch on at vdd -
+* |Vthp|, a rising one its NMOS switch at vss + Vthn. With the whole load to vss, a supply edge moved the
+* PMOS trigger point and not the falling node, so each ripple edge that met a falling input shifted that
+* edge by the step over the node's slew (about 1.4 ns for a 30 mV step at slow), and edges that met a rising
+* input shifted nothing: the ring turned the 3.3 MHz ripple into period at its beat with the ring. With half
+* the load to each rail every edge moves both trigger points alike, by half the step, and the period keeps only
+* the supply's change from one period's start to its end (ring alone under the ripple at slow, 2026-12-24:
+* largest period move 0.39% before, 0.15% after; doc/notes.md, "Ripple at slow: the ring's trigger points").
+* Load of each stage: two cap_cmim of 3.875u x 3.875u, one to vss and one (bottom plate) to vdd, together
+* the 46 fF of the single 5.5u x 5.5u of before (most of the node's capacitance, so the period tracks the MIM
+* corner as C1 does), 2 fF of wire, and one gate pair of the input size of
 * sg13g2_buf_1 (n 0.55u, p 0.84u): on stage 5 the output inverter, on stages 1 to 4 a dummy pair
 * with drains and sources on their rails, the same gate load without edges or crowbar current.
 * stage 1: o5 -> o1
@@ -103,7 +112,8 @@ XMps1 sp1 pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XMpw1 o1 o5 sp1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMnw1 o1 o5 sn1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMns1 sn1 nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XC1 o1 vss cap_cmim w=5.5u l=5.5u
+XC1 o1 vss cap_cmim w=3.875u l=3.875u
+XC1d o1 vdd cap_cmim w=3.875u l=3.875u
 XLn1 vss o1 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
 XLp1 vdd o1 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
 XCw1 o1 vss cparasitic c=2f
@@ -112,7 +122,8 @@ XMps2 sp2 pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XMpw2 o2 o1 sp2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMnw2 o2 o1 sn2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMns2 sn2 nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XC2 o2 vss cap_cmim w=5.5u l=5.5u
+XC2 o2 vss cap_cmim w=3.875u l=3.875u
+XC2d o2 vdd cap_cmim w=3.875u l=3.875u
 XLn2 vss o2 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
 XLp2 vdd o2 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
 XCw2 o2 vss cparasitic c=2f
@@ -121,7 +132,8 @@ XMps3 sp3 pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XMpw3 o3 o2 sp3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMnw3 o3 o2 sn3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMns3 sn3 nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XC3 o3 vss cap_cmim w=5.5u l=5.5u
+XC3 o3 vss cap_cmim w=3.875u l=3.875u
+XC3d o3 vdd cap_cmim w=3.875u l=3.875u
 XLn3 vss o3 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
 XLp3 vdd o3 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
 XCw3 o3 vss cparasitic c=2f
@@ -130,7 +142,8 @@ XMps4 sp4 pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XMpw4 o4 o3 sp4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMnw4 o4 o3 sn4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMns4 sn4 nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XC4 o4 vss cap_cmim w=5.5u l=5.5u
+XC4 o4 vss cap_cmim w=3.875u l=3.875u
+XC4d o4 vdd cap_cmim w=3.875u l=3.875u
 XLn4 vss o4 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
 XLp4 vdd o4 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
 XCw4 o4 vss cparasitic c=2f
@@ -139,7 +152,8 @@ XMps5 sp5 pst vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XMpw5 o5 o4 sp5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMnw5 o5 o4 sn5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMns5 sn5 nst vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XC5 o5 vss cap_cmim w=5.5u l=5.5u
+XC5 o5 vss cap_cmim w=3.875u l=3.875u
+XC5d o5 vdd cap_cmim w=3.875u l=3.875u
 * Output: an inverter of the dummies' geometry (so stage 5 sees the same load) restores the slow
 * ring edge before the kit buffer, which drives ck4 and div2's flip-flop with sharp edges.
 XI5n ckr o5 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
