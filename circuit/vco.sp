@@ -94,14 +94,15 @@ XCwnst nst vss cparasitic c=4f
 * Each stage: PMOS starving device (copy of pst), PMOS and NMOS switches, NMOS starving device
 * (copy of nst). Switches are short channel, 0.5u/1u: their gates are a small part of the load.
 * Starving devices copy the diodes 1:1 and stay saturated with about 0.1 V across them.
-* Why the load is split between the rails: a falling node turns the next stage's PMOS switch on at vdd -
-* |Vthp|, a rising one its NMOS switch at vss + Vthn. With the whole load to vss, a supply edge moved the
-* PMOS trigger point and not the falling node, so each ripple edge that met a falling input shifted that
-* edge by the step over the node's slew (about 1.4 ns for a 30 mV step at slow), and edges that met a rising
-* input shifted nothing: the ring turned the 3.3 MHz ripple into period at its beat with the ring. With half
-* the load to each rail every edge moves both trigger points alike, by half the step, and the period keeps only
-* the supply's change from one period's start to its end (ring alone under the ripple at slow, 2026-12-24:
-* largest period move 0.39% before, 0.15% after; doc/notes.md, "Ripple at slow: the ring's trigger points").
+* Why each load is split between the rails: a falling node turns the next stage's PMOS switch on near
+* vdd - |Vthp|, a rising one its NMOS switch near Vthn. With the whole load to vss a supply step moved the
+* PMOS switching point and not the falling node, so a ripple edge that met a falling input moved that edge by
+* the step over the node's slew (30 mV over about 22 mV/ns at slow, about 1.4 ns), and one that met a rising
+* input moved nothing: the ring turned the 3.3 MHz ripple into period at its beat with the ring. With half the
+* load on each rail a step moves every node by half of it, against either switching point alike, so no edge
+* depends on which stage is switching. Ring alone under the ripple at slow (2026-12-24, schematic): largest
+* period move 0.39% before, 0.15% after; bench vco's figures, the static S among them, did not move
+* (doc/notes.md, "Ripple at slow: the switching points of the ring and the pulse generator").
 * Load of each stage: two cap_cmim of 3.875u x 3.875u, one to vss and one (bottom plate) to vdd, together
 * the 46 fF of the single 5.5u x 5.5u of before (most of the node's capacitance, so the period tracks the MIM
 * corner as C1 does), 2 fF of wire, and one gate pair of the input size of
