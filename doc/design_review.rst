@@ -145,7 +145,10 @@ Findings
        the op-amp's output held to vss (its mirror on the NMOS side of the folded cascode, an NMOS second
        stage with its Miller capacitor to the vss-referred first stage; circuit/opamp.sp): 0.285 / 1.160 /
        0.319 mV, and the period deviation 0.282 / 0.477 / 0.469% (design runs of bench ripple, 2026-12-24,
-       extracted core)
+       extracted core). Attempt 3: the ring's stage loads split between vss and vdd, so that a supply edge
+       moves both switching points alike (circuit/vco.sp; doc/notes.md, "Ripple at slow: the switching points
+       of the ring and the pulse generator"): 0.172 / 1.094 / 0.225 mV, period deviation 0.226 / 0.454 /
+       0.290%; the rest at slow is the converter's side
      - row ``ripple_vctl`` (the vco gate's per-period mean under the ripple, at most 1 mV): met at typical
        and fast, missed at slow (pending); locked row ``ripple`` and stretch row ``ripple_stretch`` (now met
        at every corner)

@@ -899,3 +899,85 @@ of the ranges in `doc/crossings.md`.
   run, and the fit takes three periods, which g = 0.8 leaves in the band (test cases gain_0p8, read as 0.8,
   and gain_too_fast at g = 0.9, which still fails). On that run's records: startup_top 0.427 / 0.744 / 0.558
   (typical / slow / fast), startup_low at typical 0.490, lock_us and freq unchanged.
+
+## Ripple at slow: the switching points of the ring and the pulse generator (row ripple_vctl, attempt 3)
+- Seen: row ripple_vctl missed at slow after attempts 1 and 2 (vg_mean_mv 1.160 at slow, 0.285 / 0.319 at
+  typical / fast; design runs of bench ripple, 2026-12-24, extracted core of commit 9432c61).
+- Split (design runs at slow, 2026-12-24, extracted core; scratch copies of the composed ripple deck of commit
+  9432c61 in which the named blocks keep the rippled pin and the others take a quiet copy of the supply through
+  their own 0.5 ohm and 1 nH; read with `python3 -m measure ripple` as the bench reads it). A deck with the
+  core alone or the pulse generator alone on the rippled pin found no operating point ("timestep too small",
+  initial point), so div2 rides with each of them; the flip-flop's share of the period is a few ps.
+
+  | ripple on | vg_mean_mv | vctl_mean_mv | dev_pct | conv_err_pct | c1_dev_mv |
+  |---|---|---|---|---|---|
+  | every block (the design run above) | 1.160 | 1.302 | 0.477 | 0.291 | 3.60 |
+  | vco alone | 0.651 | 0.730 | 0.358 | 0.029 | 2.20 |
+  | core and div2 | 0.565 | 0.542 | 0.206 | 0.129 | 0.99 |
+  | pulse generator and div2 | 0.512 | 0.551 | 0.212 | 0.239 | 1.54 |
+
+  Period by period the three records add up to the whole (the run after the fix below, with the vco's term
+  read again on the fixed ring) within 0.10 mV, once the start's own drift (below) is counted once: at the
+  whole run's peak period they give -0.42 (vco), -0.48 (core) and -0.37 mV (pulse generator). Each term is partly a shift of the loop's lock under the ripple (the
+  rippled periods' vg sits 0.2 to 0.4 mV under the quiet reference on average) and partly a swing at the
+  beat |3.3 MHz - 2f|; neither the vco's (about a third) nor the converter's side (the core and the pulse
+  generator, two thirds) alone holds the figure.
+- The start's drift: the same deck without ripple (design run, slow, the vco below) reads 0.123 mV with the
+  row's code: vg falls 0.11 mV from the quiet window to a flat value by 8 us (periods 552.94 ns in the quiet
+  window, 552.76 ns after), within the bench's settling test (0.05% in frequency) but 12% of the row's limit,
+  and counted in every figure at slow. Not changed here: the quiet stretch of bench/ripple.sp is 5 us.
+- Cause, vco: the ring's stages switch at points referred to the two rails, a falling node at the next
+  PMOS switch's vdd - |Vthp|, a rising one at the NMOS switch's Vthn, and each stage's load (a cap_cmim)
+  went to vss. A supply step moved the PMOS point under a falling node that stayed put, so a ripple edge
+  met while a falling input was in flight moved that edge by the step over the slew (30 mV over about 22
+  mV/ns, about 1.4 ns), one met during a rising input moved nothing. The period's move is then not the supply's
+  mean over the period times S: the ring alone under the ripple (scratch deck, schematic vco with div2 and
+  bench vco's loads, vctl held at 0.5533 V, ib ideal, 1.08 V, -40 C) moved its period by at most 0.391% (rms
+  0.192%), and a fit to the supply's per-period mean explained almost none of it (residual rms 0.189%).
+  Bench vco's S (a static figure, 0.887 at slow) is the ring current's rise with vdd (dlnI/dlnvdd 1.07 at
+  slow in a DC study of the bias), a different thing.
+- Fix (circuit/vco.sp): each stage's 5.5u x 5.5u cap_cmim to vss became two of 3.875u x 3.875u, one to vss
+  and one with its bottom plate on vdd (the same 46 fF). A step now moves every node by half of it, against
+  either switching point alike. Ring alone: largest period move 0.148%, rms 0.070% (0.125% and 0.062% with two
+  3.9u halves, whose extra edge ran the ring 1.1% slower; 3.875u keeps the frequency to 0.01%). In the loop
+  the vco's term (vco alone rippled) fell from 0.651 to 0.416 mV.
+- Tried and not kept (circuit/pulsegen.sp): the same cure for the pulse generator's delay cells (the timing
+  capacitor with its bottom plate on vdd, so the discharged node rides on the supply as the threshold does).
+  The generator alone under the ripple (ideal 1.808 MHz ck from a quiet buffer, slow) moved phc's width by
+  at most 0.137% before and 0.028% after, but in the loop the figure did not move (1.118 mV against 1.094 mV
+  without it): the pulse generator's term is not its delays. Left as it was.
+- Tried, no answer: the core's term with the vco's ib from an ideal 1.6 uA in place of the core's copy (core
+  and div2 rippled): the loop's lock moved with the current, the quiet window did not settle (-0.11%), and the
+  figure cannot be compared.
+- Runs after the fix (`signoff sim signoff/rhotick.toml ripple --corner CORNER --out build/x/NAME`, 2026-12-24,
+  extracted core, commit 8d63353), before (the design runs above) / after:
+
+  | figure | slow | typical | fast |
+  |---|---|---|---|
+  | vg_mean_mv (row ripple_vctl, 1 mV) | 1.160 / 1.094 | 0.285 / 0.172 | 0.319 / 0.225 |
+  | vctl_mean_mv | 1.302 / 1.178 | 0.399 / 0.327 | 0.445 / 0.330 |
+  | dev_pct | 0.477 / 0.454 | 0.282 / 0.226 | 0.469 / 0.290 |
+  | vg_pp_mv | - / 1.486 | - / 1.130 | - / 1.501 |
+  | conv_err_pct | 0.291 / 0.281 | 0.157 / 0.161 | 0.218 / 0.220 |
+  | c1_dev_mv | 3.60 / 2.57 | 2.11 / 2.01 | 3.96 / 2.86 |
+  | f_quiet_mhz | 1.808 / 1.8082 | 2.000 / 2.0002 | 2.215 / 2.2148 |
+
+  Row ripple_vctl is still missed at slow (1.094 mV), met at typical and fast. Of the 1.094 mV, the start's
+  drift is about 0.12 mV: the per-period difference between this record and the same deck without ripple is
+  at most 0.971 mV (mean -0.49 mV), so the ripple's own move is also near the limit; the rest is the
+  converter's side (the core and the pulse generator), which this attempt did not change.
+- Bench vco after the fix (`signoff sim signoff/rhotick.toml vco --corner CORNER`, schematic), slow /
+  typical / fast: fmax_ratio 2.028 / 2.230 / 1.855, floor_ratio 0.394 / 0.370 / 0.317, vctl_lock_v 0.544 /
+  0.507 / 0.434, slope_per_v 4.377 / 4.719 / 4.269, s_supply 0.885 / 0.353 / 0.655, idd_ua 12.82 / 15.90 /
+  20.90: every row met, each figure within 1 mV (the lock point) or 1% of the ring's figures in "The loop removed
+  a sixth of its error a cycle".
+  Bench pulsegen at the three corners with the delay cells' capacitor on vdd (the change not kept): every row met.
+- Lock: the loop's vctl over the last four quiet periods, from the same near-lock start, before / after:
+  543.777 / 543.782 mV at slow, 515.065 / 514.945 mV at typical, 443.458 / 443.169 mV at fast (design runs:
+  the before decks are the after decks with the old ring, cut at 5.2 us; f_quiet 2.00019 / 2.00017 and
+  2.21481 / 2.21478 MHz). The moves, +0.005 / -0.12 / -0.29 mV, are within or near the table's own residuals
+  (0.12 mV); bench/near_lock.sp's vctl0 table was not read again.
+- Open: the converter's term at slow, about two thirds of the peak. The records say that the pulse
+  generator's share is not its delays; the test of the vco's bias current gave no answer. Candidates not yet
+  run: S1's drop with phc's level (the pulse generator's supply sets phc's high level), and the op-amp's and
+  the charge branch's answer to the core's own supply; both are in the drawn core or at its pins.
