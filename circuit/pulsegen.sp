@@ -47,7 +47,15 @@ XDR ckd dr rn ib vdd vss pg_dly cw=3.3u                   $ ck rising + d (11 ns
 XL0 q sn qb vdd vss sg13g2_nand2_1
 XL1 qb rn q vdd vss sg13g2_nand2_1
 XO0 phcb q vdd vss sg13g2_inv_1                           $ drives S1b
-XO1 phc qb vdd vss sg13g2_inv_1                           $ drives S1
+XO1 phc qb vdo vss sg13g2_inv_1                           $ drives S1, from the filtered rail vdo (below)
+* vdo: phc's high level, S1's NMOS gate through the charge phase. At slow S1's NMOS half carries much of the
+* charge current near the phase's end, so its drop, and with it the charge branch's node, followed the supply
+* ripple on phc's level (the pulse generator's output drivers on a quiet supply in the loop at slow took its
+* term from 0.51 to 0.20 mV; doc/notes.md, "Ripple at slow: the switching points of the ring and the pulse
+* generator"). rppd and cap_cmim, tau 0.5 us: the 3.3 MHz ripple reaches phc at about a tenth. The driver
+* draws only phc's charge, about 20 fF x vdd a cycle (40 nA at 2 MHz): vdo sits about 4 mV under vdd.
+XRo vdd vdo vss rppd w=0.5u l=192u                                                        $ 384 squares, about 100 kohm
+XCo vdo vss cap_cmim w=57.7u l=57.7u                                                      $ about 5 pF
 
 * pht: gap1 after phc ends, then about 40 ns, cut off by ck
 XG1 dr b b_n ib vdd vss pg_dly cw=2.3u                    $ gap1, about 7 ns

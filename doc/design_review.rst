@@ -147,11 +147,12 @@ Findings
        0.319 mV, and the period deviation 0.282 / 0.477 / 0.469% (design runs of bench ripple, 2026-12-24,
        extracted core). Attempt 3: the ring's stage loads split between vss and vdd, so that a supply edge
        moves both switching points alike (circuit/vco.sp; doc/notes.md, "Ripple at slow: the switching points
-       of the ring and the pulse generator"): 0.172 / 1.094 / 0.225 mV, period deviation 0.226 / 0.454 /
-       0.290%; the rest at slow is the converter's side
-     - row ``ripple_vctl`` (the vco gate's per-period mean under the ripple, at most 1 mV): met at typical
-       and fast, missed at slow (pending); locked row ``ripple`` and stretch row ``ripple_stretch`` (now met
-       at every corner)
+       of the ring and the pulse generator"): 0.172 / 1.094 / 0.225 mV; with phc's driver on an RC-filtered
+       rail as well (S1's NMOS gate level followed the ripple; circuit/pulsegen.sp): 0.173 / 0.704 / 0.222
+       mV, period deviation 0.228 / 0.432 / 0.287% (design runs of bench ripple, 2026-12-24, extracted
+       core); the lock moved -0.13% at slow (pending near_lock_vctl0)
+     - row ``ripple_vctl`` (the vco gate's per-period mean under the ripple, at most 1 mV): met at every
+       corner in design runs; locked row ``ripple`` and stretch row ``ripple_stretch`` met at every corner
    * - DR-19 the CI budget did not close on its own shares
      - the loop records over the best factor of 4.5 give 117 core-min, plus blocks and faults about 161,
        over 150; only the settling part of a record shrinks with g, so about 245 core-min; the trim adds

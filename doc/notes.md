@@ -903,11 +903,12 @@ of the ranges in `doc/crossings.md`.
 ## Ripple at slow: the switching points of the ring and the pulse generator (row ripple_vctl, attempt 3)
 - Seen: row ripple_vctl missed at slow after attempts 1 and 2 (vg_mean_mv 1.160 at slow, 0.285 / 0.319 at
   typical / fast; design runs of bench ripple, 2026-12-24, extracted core of commit 9432c61).
-- Split (design runs at slow, 2026-12-24, extracted core; scratch copies of the composed ripple deck of commit
-  9432c61 in which the named blocks keep the rippled pin and the others take a quiet copy of the supply through
-  their own 0.5 ohm and 1 nH; read with `python3 -m measure ripple` as the bench reads it). A deck with the
-  core alone or the pulse generator alone on the rippled pin found no operating point ("timestep too small",
-  initial point), so div2 rides with each of them; the flip-flop's share of the period is a few ps.
+- Split (design runs at slow, 2026-12-24, extracted core; scratch copies of the composed ripple deck of
+  commit 9432c61 in which the named blocks keep the rippled pin and the others take a quiet copy of the
+  supply through their own 0.5 ohm and 1 nH; read with `python3 -m measure ripple` as the bench reads it). A
+  deck with the core alone or the pulse generator alone on the rippled pin found no operating point
+  ("timestep too small", initial point), so div2 rides with each of them; the flip-flop's share of the
+  period is a few ps.
 
   | ripple on | vg_mean_mv | vctl_mean_mv | dev_pct | conv_err_pct | c1_dev_mv |
   |---|---|---|---|---|---|
@@ -918,39 +919,40 @@ of the ranges in `doc/crossings.md`.
 
   Period by period the three records add up to the whole (the run after the fix below, with the vco's term
   read again on the fixed ring) within 0.10 mV, once the start's own drift (below) is counted once: at the
-  whole run's peak period they give -0.42 (vco), -0.48 (core) and -0.37 mV (pulse generator). Each term is partly a shift of the loop's lock under the ripple (the
-  rippled periods' vg sits 0.2 to 0.4 mV under the quiet reference on average) and partly a swing at the
-  beat |3.3 MHz - 2f|; neither the vco's (about a third) nor the converter's side (the core and the pulse
-  generator, two thirds) alone holds the figure.
+  whole run's peak period they give -0.42 (vco), -0.48 (core) and -0.37 mV (pulse generator). Each term is
+  partly a shift of the loop's lock under the ripple (the rippled periods' vg sits 0.2 to 0.4 mV under the
+  quiet reference on average) and partly a swing at the beat |3.3 MHz - 2f|; neither the vco's (about a
+  third) nor the converter's side (the core and the pulse generator, two thirds) alone holds the figure.
 - The start's drift: the same deck without ripple (design run, slow, the vco below) reads 0.123 mV with the
   row's code: vg falls 0.11 mV from the quiet window to a flat value by 8 us (periods 552.94 ns in the quiet
-  window, 552.76 ns after), within the bench's settling test (0.05% in frequency) but 12% of the row's limit,
-  and counted in every figure at slow. Not changed here: the quiet stretch of bench/ripple.sp is 5 us.
-- Cause, vco: the ring's stages switch at points referred to the two rails, a falling node at the next
-  PMOS switch's vdd - |Vthp|, a rising one at the NMOS switch's Vthn, and each stage's load (a cap_cmim)
-  went to vss. A supply step moved the PMOS point under a falling node that stayed put, so a ripple edge
-  met while a falling input was in flight moved that edge by the step over the slew (30 mV over about 22
-  mV/ns, about 1.4 ns), one met during a rising input moved nothing. The period's move is then not the supply's
-  mean over the period times S: the ring alone under the ripple (scratch deck, schematic vco with div2 and
-  bench vco's loads, vctl held at 0.5533 V, ib ideal, 1.08 V, -40 C) moved its period by at most 0.391% (rms
-  0.192%), and a fit to the supply's per-period mean explained almost none of it (residual rms 0.189%).
-  Bench vco's S (a static figure, 0.887 at slow) is the ring current's rise with vdd (dlnI/dlnvdd 1.07 at
-  slow in a DC study of the bias), a different thing.
+  window, 552.76 ns after), within the bench's settling test (0.05% in frequency) but 12% of the row's
+  limit, and counted in every figure at slow. Not changed here: the quiet stretch of bench/ripple.sp is 5
+  us.
+- Cause, vco: the ring's stages switch at points referred to the two rails, a falling node at the next PMOS
+  switch's vdd - |Vthp|, a rising one at the NMOS switch's Vthn, and each stage's load (a cap_cmim) went to
+  vss. A supply step moved the PMOS point under a falling node that stayed put, so a ripple edge met while a
+  falling input was in flight moved that edge by the step over the slew (30 mV over about 22 mV/ns, about
+  1.4 ns), one met during a rising input moved nothing. The period's move is then not the supply's mean over
+  the period times S: the ring alone under the ripple (scratch deck, schematic vco with div2 and bench vco's
+  loads, vctl held at 0.5533 V, ib ideal, 1.08 V, -40 C) moved its period by at most 0.391% (rms 0.192%),
+  and a fit to the supply's per-period mean explained almost none of it (residual rms 0.189%). Bench vco's S
+  (a static figure, 0.887 at slow) is the ring current's rise with vdd (dlnI/dlnvdd 1.07 at slow in a DC
+  study of the bias), a different thing.
 - Fix (circuit/vco.sp): each stage's 5.5u x 5.5u cap_cmim to vss became two of 3.875u x 3.875u, one to vss
   and one with its bottom plate on vdd (the same 46 fF). A step now moves every node by half of it, against
-  either switching point alike. Ring alone: largest period move 0.148%, rms 0.070% (0.125% and 0.062% with two
-  3.9u halves, whose extra edge ran the ring 1.1% slower; 3.875u keeps the frequency to 0.01%). In the loop
-  the vco's term (vco alone rippled) fell from 0.651 to 0.416 mV.
+  either switching point alike. Ring alone: largest period move 0.148%, rms 0.070% (0.125% and 0.062% with
+  two 3.9u halves, whose extra edge ran the ring 1.1% slower; 3.875u keeps the frequency to 0.01%). In the
+  loop the vco's term (vco alone rippled) fell from 0.651 to 0.416 mV.
 - Tried and not kept (circuit/pulsegen.sp): the same cure for the pulse generator's delay cells (the timing
   capacitor with its bottom plate on vdd, so the discharged node rides on the supply as the threshold does).
   The generator alone under the ripple (ideal 1.808 MHz ck from a quiet buffer, slow) moved phc's width by
   at most 0.137% before and 0.028% after, but in the loop the figure did not move (1.118 mV against 1.094 mV
   without it): the pulse generator's term is not its delays. Left as it was.
 - Tried, no answer: the core's term with the vco's ib from an ideal 1.6 uA in place of the core's copy (core
-  and div2 rippled): the loop's lock moved with the current, the quiet window did not settle (-0.11%), and the
-  figure cannot be compared.
-- Runs after the fix (`signoff sim signoff/rhotick.toml ripple --corner CORNER --out build/x/NAME`, 2026-12-24,
-  extracted core, commit 8d63353), before (the design runs above) / after:
+  and div2 rippled): the loop's lock moved with the current, the quiet window did not settle (-0.11%), and
+  the figure cannot be compared.
+- Runs after the fix (`signoff sim signoff/rhotick.toml ripple --corner CORNER --out build/x/NAME`,
+  2026-12-24, extracted core, commit 8d63353), before (the design runs above) / after:
 
   | figure | slow | typical | fast |
   |---|---|---|---|
@@ -969,15 +971,41 @@ of the ranges in `doc/crossings.md`.
 - Bench vco after the fix (`signoff sim signoff/rhotick.toml vco --corner CORNER`, schematic), slow /
   typical / fast: fmax_ratio 2.028 / 2.230 / 1.855, floor_ratio 0.394 / 0.370 / 0.317, vctl_lock_v 0.544 /
   0.507 / 0.434, slope_per_v 4.377 / 4.719 / 4.269, s_supply 0.885 / 0.353 / 0.655, idd_ua 12.82 / 15.90 /
-  20.90: every row met, each figure within 1 mV (the lock point) or 1% of the ring's figures in "The loop removed
-  a sixth of its error a cycle".
-  Bench pulsegen at the three corners with the delay cells' capacitor on vdd (the change not kept): every row met.
+  20.90: every row met, each figure within 1 mV (the lock point) or 1% of the ring's figures in "The loop
+  removed a sixth of its error a cycle". Bench pulsegen at the three corners with the delay cells' capacitor
+  on vdd (the change not kept): every row met.
 - Lock: the loop's vctl over the last four quiet periods, from the same near-lock start, before / after:
   543.777 / 543.782 mV at slow, 515.065 / 514.945 mV at typical, 443.458 / 443.169 mV at fast (design runs:
   the before decks are the after decks with the old ring, cut at 5.2 us; f_quiet 2.00019 / 2.00017 and
   2.21481 / 2.21478 MHz). The moves, +0.005 / -0.12 / -0.29 mV, are within or near the table's own residuals
   (0.12 mV); bench/near_lock.sp's vctl0 table was not read again.
-- Open: the converter's term at slow, about two thirds of the peak. The records say that the pulse
-  generator's share is not its delays; the test of the vco's bias current gave no answer. Candidates not yet
-  run: S1's drop with phc's level (the pulse generator's supply sets phc's high level), and the op-amp's and
-  the charge branch's answer to the core's own supply; both are in the drawn core or at its pins.
+- The pulse generator's term found (design runs at slow, split decks as above with the ring of the fix, the
+  pulse generator and div2 rippled): with phc's and phcb's drivers (XO0, XO1) on the quiet supply the figure
+  fell from 0.512 to 0.205 mV (conv_err_pct 0.239 to 0.009%; the rest is the start's drift, flat at -0.1 to
+  -0.2 mV); with pht's and phr's drivers there instead it stayed at 0.508 mV. Cause: phc's high level is
+  S1's NMOS gate through the charge phase, and at slow S1's NMOS half carries much of the current near the
+  phase's end (V_C1 near 0.4 V, the PMOS half's Vsg small), so its drop, and the charge that the branch's
+  node takes from C1, followed the ripple on phc's level.
+- Fix (circuit/pulsegen.sp): phc's driver XO1 runs from vdo, vdd through an rppd of 384 squares (about 100
+  kohm) with a 57.7u x 57.7u cap_cmim (about 5 pF) to vss, tau 0.5 us; the ripple reaches phc at about a
+  tenth. The driver draws phc's charge alone (about 40 nA at 2 MHz), so vdo sits about 4 mV under vdd and
+  dips about 4 mV at each rise of phc.
+- Runs with both fixes (`signoff sim signoff/rhotick.toml ripple --corner CORNER`, 2026-12-24, extracted
+  core, the tree of this entry's last commit), slow / typical / fast: vg_mean_mv 0.704 / 0.173 / 0.222 (row
+  ripple_vctl met at every corner), vctl_mean_mv 0.748 / 0.276 / 0.315, dev_pct 0.432 / 0.228 / 0.287,
+  conv_err_pct 0.139 / 0.143 / 0.187, c1_dev_mv 1.56 / 1.85 / 2.88, f_quiet_mhz 1.8058 / 1.9999 / 2.2145.
+  The slow record's vg per period sits 0.2 to 0.7 mV under the quiet reference; its peak, 0.70 mV, still
+  holds the start's drift of about 0.1 mV.
+- The lock moved with phc's lower level: f_quiet 1.80816 to 1.80584 MHz at slow (-0.13%), 2.00017 to 1.99986
+  MHz at typical (-0.015%), 2.21478 to 2.21454 MHz at fast (-0.011%); the loop's vctl over the quiet window
+  +0.30 mV at slow (543.78 to 544.08 mV), +0.03 mV at typical, +0.02 mV at fast. Against the design before
+  both fixes: +0.30 / -0.09 / -0.27 mV (543.777 to 544.079, 515.065 to 514.978, 443.458 to 443.193 mV). At
+  slow that is 0.13% more lock error (row lock_error, 3%: 0.48% at slow in the last loop run, so about
+  0.6%), and more than the vctl0 table's residual (0.12 mV): bench lockv at slow, then bench/near_lock.sp's
+  table, are to be read again (not done). Bench pulsegen at the three corners with vdo: every row met
+  (pg_match 0.139 / 0.024 / 0.019 ns at slow / typical / fast against 1 ns, where the run with the delay
+  cells' capacitor on vdd read 0.012 / 0.022 / 0.007 ns; pg_idd 3.61 / 3.72 / 4.32 uA against 10 uA, where
+  that run read 2.66 / 2.98 / 3.82 uA; the bench starts from a supply ramp, and vdo, 0.5 us behind it, is
+  likely still charging where the bench reads; not checked).
+- Not run with both fixes: bench loop, startup_top, startup_low (vdo comes up with tau 0.5 us after the
+  supply, so phc's level lags the first charge phases of a power-up), mc, drift, supply, lockv.
