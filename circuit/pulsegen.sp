@@ -53,7 +53,8 @@ XO1 phc qb vdo vss sg13g2_inv_1                           $ drives S1, from the 
 * ripple on phc's level (the pulse generator's output drivers on a quiet supply in the loop at slow took its
 * term from 0.51 to 0.20 mV; doc/notes.md, "Ripple at slow: the switching points of the ring and the pulse
 * generator"). rppd and cap_cmim, tau 0.5 us: the 3.3 MHz ripple reaches phc at about a tenth. The driver
-* draws only phc's charge, about 20 fF x vdd a cycle (40 nA at 2 MHz): vdo sits about 4 mV under vdd.
+* draws only phc's charge, about 20 fF x vdd a cycle (40 nA at 2 MHz): by estimate vdo sits about 4 mV
+* under vdd.
 XRo vdd vdo vss rppd w=0.5u l=192u                                                        $ 384 squares, about 100 kohm
 XCo vdo vss cap_cmim w=57.7u l=57.7u                                                      $ about 5 pF
 

@@ -988,8 +988,8 @@ of the ranges in `doc/crossings.md`.
   node takes from C1, followed the ripple on phc's level.
 - Fix (circuit/pulsegen.sp): phc's driver XO1 runs from vdo, vdd through an rppd of 384 squares (about 100
   kohm) with a 57.7u x 57.7u cap_cmim (about 5 pF) to vss, tau 0.5 us; the ripple reaches phc at about a
-  tenth. The driver draws phc's charge alone (about 40 nA at 2 MHz), so vdo sits about 4 mV under vdd and
-  dips about 4 mV at each rise of phc.
+  tenth. The driver draws phc's charge alone (about 40 nA at 2 MHz), so by estimate (not read from a run) vdo sits
+  about 4 mV under vdd and dips about 4 mV at each rise of phc.
 - Runs with both fixes (`signoff sim signoff/rhotick.toml ripple --corner CORNER`, 2026-12-24, extracted
   core, the tree of this entry's last commit), slow / typical / fast: vg_mean_mv 0.704 / 0.173 / 0.222 (row
   ripple_vctl met at every corner), vctl_mean_mv 0.748 / 0.276 / 0.315, dev_pct 0.432 / 0.228 / 0.287,
