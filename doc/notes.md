@@ -1007,5 +1007,10 @@ of the ranges in `doc/crossings.md`.
   cells' capacitor on vdd read 0.012 / 0.022 / 0.007 ns; pg_idd 3.61 / 3.72 / 4.32 uA against 10 uA, where
   that run read 2.66 / 2.98 / 3.82 uA; the bench starts from a supply ramp, and vdo, 0.5 us behind it, is
   likely still charging where the bench reads; not checked).
-- Not run with both fixes: bench loop, startup_top, startup_low (vdo comes up with tau 0.5 us after the
-  supply, so phc's level lags the first charge phases of a power-up), mc, drift, supply, lockv.
+- Bench loop with both fixes (`signoff sim signoff/rhotick.toml loop --corner CORNER`, power-up, extracted
+  core, 2026-12-24), slow / typical: freq_mhz 1.8068 / 2.0001, lock_error_pct 0.624 / 0.004 (slow 0.48% in the
+  run of "The redrawn core in the loop"), lock_us 13.8 / 11.4, g 0.298 / 0.264, idd_ua 64.2 / 74.1, window
+  drift 0.009 / 0.001%. Row freq is read at typical alone (2.0001 MHz, met); the run at slow printed it
+  missed at 1.807 MHz only because `--corner slow` forced it there, as it did before these fixes (1.8094).
+- Not run with both fixes: bench startup_top, startup_low (vdo comes up with tau 0.5 us after the supply,
+  so phc's level lags the first charge phases of a power-up), mc, drift, supply, lockv, and the loop at fast.
