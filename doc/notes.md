@@ -158,6 +158,8 @@ of the ranges in `doc/crossings.md`.
   charge (bias up before the loop closes) is left open.
 
 ## Timestep too small in the whole loop (not solved; trtol=1 stays)
+- Later: the divergence was traced to its two triggers (entry "Timestep too small on the SoC domain's
+  supply: where the NaN comes from").
 - Seen: with ngspice's default truncation-error control (trtol = 7), every whole-loop deck stops with
   "Timestep too small ... trouble with node vs1" (the node between the bench's 0.5 ohm and 1 nH) within 1
   to 12 us. Scratch runs of the loop deck at typical, 12 us from vctl's top rail, and of the near-lock
@@ -187,6 +189,8 @@ of the ranges in `doc/crossings.md`.
   found; the sign-off run is therefore well over the 30-minute aim (README, CI time).
 
 ## Timestep too small in the whole loop: a NaN that every retry starts from (cause narrowed; trtol=1 stays)
+- Later: where the NaN comes from (entry "Timestep too small on the SoC domain's supply: where the NaN
+  comes from").
 - Runs: scratch copies of the mc deck at typical (mismatch sample 1, near-lock start, schematic core), 3 us
   and 14 us, ngspice's default trtol (7) unless said, 2026-12-24.
 - What fails: with `set ngdebug` the failing point prints "non-convergence, node vs1 is nan" at each retry.
@@ -899,3 +903,77 @@ of the ranges in `doc/crossings.md`.
   run, and the fit takes three periods, which g = 0.8 leaves in the band (test cases gain_0p8, read as 0.8,
   and gain_too_fast at g = 0.9, which still fails). On that run's records: startup_top 0.427 / 0.744 / 0.558
   (typical / slow / fast), startup_low at typical 0.490, lock_us and freq unchanged.
+
+
+## Timestep too small on the SoC domain's supply: where the NaN comes from
+- Seen: on the SoC domain's supply (DR-15: the lead's 0.5 ohm and 1 nH, 1 nF with 0.1 ohm, 1 ohm of grid to
+  the pin) the loop decks stopped with "timestep too small ... trouble with node vs1" at random instants: with
+  ngspice's default trtol (7), 3 of the first 10 mismatch samples of a 4 us copy of bench mc at typical
+  (samples 1, 2 and 3 at 0.88, 2.90 and 0.63 us; design runs, 2026-12-24, extracted core), 5 of 16 before
+  (entry "Default step control on the SoC domain's supply"); with trtol=1, 7 of about 60 loop runs of the
+  sign-off run of commit df2abb4 (entry "The SoC domain's supply taken back from the loop benches").
+- How it was traced: a probe of no current on every one of the deck's 212 nodes (a one-terminal Verilog-A
+  module compiled with OpenVAF and loaded as an OSDI model beside the kit's, which prints each Newton iterate
+  of its node outside -0.4 to 1.6 V, or every iterate after a given time; a scratch tool, not kept). The runs
+  stopped at the same instants with the probes as without them, so the probes leave the step sequence alone.
+  "node vs1" only names the first unknown in ngspice's order once every unknown is NaN.
+- First trigger, a rejected step restarted from its flipped latch (mc sample 3, default trtol): at 0.6323 us
+  the pulse generator's delay cell XDF ends, 11 ns after ck fell, and df sets phc's NAND latch (q, qb;
+  circuit/pulsegen.sp). The step from the accepted point at 0.63230 us to 0.63270 us, 0.404 ns (the deck's
+  limit is 0.5 ns), held the latch's whole flip: its iterates reached 3.2 V on phc and -1.95 V inside a NAND,
+  and converged. The point was then rejected on truncation error; the next attempt was at 0.63236 us, a step
+  of 0.057 ns, a seventh (a non-convergence cut is an eighth). ngspice starts that attempt from the rejected
+  solution, where the latch has flipped: the kit's OSDI models (PSP103, r3_cmc) are evaluated at the last
+  iterate and limit no voltage step (the kit's PSP103 source has no $limit), where ngspice's own MOS models
+  start a step from their predicted states and limit each iterate. With the charges' history at the unflipped
+  state and a step seven times shorter, the next iterates put q at 3113 V, qb at -3180 V, phc at 560 V and vdd
+  at -166, then -1943 V, then 1e10 V and NaN, from which every shorter retry starts.
+- Why that step held the flip: ngspice weighs each charge's truncation error against
+  reltol x max(|q|, chgtol) / step (or the current's own tolerance). The default chgtol, 10 fC, is more than
+  any terminal charge of the kit cells' small devices (the gate of a 0.5 by 0.13 um device is about 1 fF,
+  1 fC at 1.2 V), so a latch's flip is weighed against a floor ten times its own charge and holds no step back.
+  On the bare lead the lead rings at every change of the pin's current (Q near 30), and that ringing, the
+  largest truncation error of the deck, held the steps to 1 to 10 ps from the start of every edge; the domain's
+  1 nF damps the lead and takes the pin's current steps, so the steps at the edges grow to the limit. trtol=1
+  shortened every step by about 2.6 (the square root of 7 at second order) and made the divergence rarer.
+- The charge floor: `.option trtol=7 chgtol=1e-15` (1 fC) after the configuration's option line (a later
+  .option line overrides an earlier one), in a scratch copy of bench/fixture.sp with the domain's supply. In
+  sample 3 the steps around that flip were then 6 to 30 ps. Design runs, 2026-12-24, extracted core, 0.5 ns step
+  limit; seconds of one core are ngspice's own analysis time, two runs at a time on a shared machine:
+  - a 6 us copy of bench mc (12 periods), mismatch samples 1 to 30 at typical: 30 of 30 ran through (samples
+    1 to 3 among them); 180 us in all, 2065 s (11.5 s a microsecond), 3691 accepted and 889 rejected time
+    points and 15250 Newton iterations a microsecond. The same at slow (6.6 us) and fast (5.4 us), samples 1
+    to 5 each: 10 of 10 through, 707 s for 60 us (11.8 s a microsecond).
+  - 4 us of bench mc's body at typical, nominal sample: 44.9 s, 14798 accepted and 3543 rejected time points,
+    61188 iterations, 40.2 s of it in the models' load (the bare lead at trtol=1: 116 s, 24767 and 8759).
+  - the loop decks themselves (`signoff sim` of a scratch configuration whose decks add `rusage all`), 13 runs:
+    mc nominal sample at typical (8 us, 90 s, 2.00042 MHz); loop (power-up) at typical / slow / fast: 234 /
+    220 / 252 s for 24 us, lock_error 0.023 / 0.481 / 0.310%, lock_us 11.03 / 13.51 / 9.94, idd 74.12 uA at
+    typical; startup_low at typical (the run that had stopped twice on this supply) / slow / fast: 195 / 184
+    / 201 s for 15 us, lock_us 4.56 / 7.02 / 4.54, g 0.491 / 0.470 / 0.491; startup_top at slow / fast: 146 /
+    157 s for 16 us, g 0.747 / 0.555; ripple at typical / slow / fast: 215 / 197 / 233 s for 17.5 us, dev_pct
+    0.289 / 0.497 / 0.498%, vg_mean_mv 0.266 / 1.180 / 0.349, pin_ripple_mv 30.097; drift at slow, -40 C (the
+    other four temperatures not run: stopped by hand to keep two runs at a time). 12 of the 13 ran through,
+    209.5 us in 2324 s (11.1 s a microsecond). Against the bare lead's sign-off run of commit 8f78fc4
+    (lock_error 0.0198 / 0.4808 / 0.3362%, lock_time 11.03 / 13.51 / 9.94 us, ripple 0.282 / 0.477 / 0.469%,
+    g 0.427 / 0.744 / 0.558) the locked frequencies agree within 0.004% and the ripple's dev_pct within 0.03
+    points: the domain's IR drop (about 0.1 mV) moves no lock point, so bench/near_lock.sp's vctl0 and
+    bench/supply.py's VCTL_START stand.
+  - startup_top at typical stopped at 2.76 us: the second trigger.
+- Second trigger, a plain step over an edge that had not begun (startup_top at typical, the floor in): from
+  the accepted point at 2.76027 us the next step, 0.378 ns, held the fall of ck4 (the ring's buffered output)
+  and the divider's flip. Within that one attempt, from the accepted state, Newton went to ck4 0.44 V and the
+  divider's m at -0.43 V (iterations 3 to 7), then q 21 V, vdd 35 V, ck4 1371 V, 1e7 V and NaN: no rejection
+  came before it. The step control only sees an edge once it has begun; the bare lead saw it at once. The
+  same run with a 0.25 ns step limit and the floor ran through (209 s for 16 us, 13.1 s a microsecond, 5208
+  accepted time points a microsecond, g 0.467 where the bare lead read 0.427), and with trtol=1 and the floor
+  at 0.5 ns (229 s, 14.3 s a microsecond, 4820 a microsecond, g 0.428). One run each.
+- Result: the floor cures the first trigger (0 of 40 mismatch samples stopped, 3 of 10 at the default), not
+  the second (1 of 13 loop runs of the decks; 1 stop in about 450 loop microseconds with the floor, where a
+  sign-off run holds about 600). The loop benches keep the bare lead and trtol=1 (bench/fixture.sp and signoff/rhotick.toml
+  unchanged): a remedy counts after every run of many has run through, and one run of the first wider sweep
+  stopped. Signoff judges a run whose log holds "timestep too small" failed, so an in-deck retry at trtol=1
+  could not pass it either; none was written.
+- Left open: the second trigger is undamped Newton across a latch's flip inside one step, with no voltage
+  limiting in the kit's OSDI models. Next runs: the 0.25 ns limit with the floor over many runs (BATCH);
+  trtol=1 with the floor; whether an edge's start can be seen by the step control on the domain's supply.
