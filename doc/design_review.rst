@@ -117,7 +117,11 @@ Findings
      - tried: bench/fixture.sp as the SoC domain (lead 0.5 ohm and 1 nH, 1 nF with 0.1 ohm, 1 ohm of grid to
        the pin) took 44% fewer time points, but 7 of about 60 loop runs of the sign-off run of commit df2abb4
        stopped with "timestep too small"; the loop benches keep the bare lead, bench vco and the model's vco
-       deck the domain (doc/notes.md, "The SoC domain's supply taken back")
+       deck the domain (doc/notes.md, "The SoC domain's supply taken back"). Traced: a step that holds a
+       latch's whole flip diverges, the kit's OSDI models limiting no Newton step; a 1 fC charge floor cured
+       the rejected-step trigger in design runs (40 of 40 mismatch samples), not the plain-step one (1 of 13
+       loop runs stopped) (doc/notes.md, "Timestep too small on the SoC domain's supply: where the NaN comes
+       from")
      - pending row ``soc_domain_supply``; the ripple bench's ``pin_ripple_mv`` (row ``ripple_pin``, at least
        30 mV)
    * - DR-16 the untrimmed frequency follows the MIM corner
