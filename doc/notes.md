@@ -956,8 +956,9 @@ of the ranges in `doc/crossings.md`.
     other four temperatures not run: stopped by hand to keep two runs at a time). 12 of the 13 ran through,
     209.5 us in 2324 s (11.1 s a microsecond). Against the bare lead's sign-off run of commit 8f78fc4
     (lock_error 0.0198 / 0.4808 / 0.3362%, lock_time 11.03 / 13.51 / 9.94 us, ripple 0.282 / 0.477 / 0.469%,
-    g 0.427 / 0.744 / 0.558) the locked frequencies agree within 0.004% and the ripple's dev_pct within 0.03
-    points: the domain's IR drop (about 0.1 mV) moves no lock point, so bench/near_lock.sp's vctl0 and
+    g 0.427 / 0.744 / 0.558) the locked frequencies agree within 0.003% at typical and slow and 0.026% at
+    fast, and the ripple's dev_pct within 0.03 points. The domain's IR drop (about 0.1 mV, 0.0002% of
+    frequency through the supply's sensitivity) moves no lock point, so bench/near_lock.sp's vctl0 and
     bench/supply.py's VCTL_START stand.
   - startup_top at typical stopped at 2.76 us: the second trigger.
 - Second trigger, a plain step over an edge that had not begun (startup_top at typical, the floor in): from
@@ -970,10 +971,26 @@ of the ranges in `doc/crossings.md`.
   at 0.5 ns (229 s, 14.3 s a microsecond, 4820 a microsecond, g 0.428). One run each.
 - Result: the floor cures the first trigger (0 of 40 mismatch samples stopped, 3 of 10 at the default), not
   the second (1 of 13 loop runs of the decks; 1 stop in about 450 loop microseconds with the floor, where a
-  sign-off run holds about 600). The loop benches keep the bare lead and trtol=1 (bench/fixture.sp and signoff/rhotick.toml
-  unchanged): a remedy counts after every run of many has run through, and one run of the first wider sweep
-  stopped. Signoff judges a run whose log holds "timestep too small" failed, so an in-deck retry at trtol=1
+  sign-off run holds about 600). The loop benches keep the bare lead and trtol=1 (bench/fixture.sp and
+  signoff/rhotick.toml unchanged): a remedy counts after every run of many has run through, and one run of
+  the first wider sweep stopped. Signoff judges a run whose log holds "timestep too small" failed, so an in-deck retry at trtol=1
   could not pass it either; none was written.
+- The candidate for the second trigger, a 0.25 ns step limit with the floor (trtol 7, chgtol 1e-15, the
+  domain's supply; design runs, 2026-12-24, extracted core, scratch copies of the decks), 39 runs, every one
+  through:
+  - the 6 us copy of bench mc, mismatch samples 1 to 30 at typical: 180 us in 2686 s, 14.9 s of one core a
+    microsecond, 5516 accepted and 813 rejected time points and 19900 iterations a microsecond;
+  - startup_top at typical (the run that had stopped): above;
+  - loop at typical / slow / fast: 338 / 281 / 337 s for 24 us, lock_error 0.021 / 0.482 / 0.311%, lock_us
+    11.03 / 13.51 / 9.94; startup_low at typical / slow: 234 / 225 s for 15 us, g 0.487 / 0.470; startup_top
+    at slow / fast: 195 / 216 s for 16 us, g 0.736 / 0.550; ripple at slow: 256 s for 17.5 us, dev_pct 0.499%,
+    vg_mean_mv 1.187. These 8: 151.5 us in 2081 s, 13.7 s a microsecond.
+  About 350 loop microseconds without a stop, where the floor alone stopped once in about 450: not yet a
+  proof, so it is not in bench/fixture.sp. It costs about half of the bare lead's 29 s a microsecond. g at
+  typical read 0.467 there against 0.427 on the bare lead and 0.428 with trtol=1 and the floor (startup_top,
+  one run each); slow and fast agree within 0.01, so that corner's g wants a second look with it.
 - Left open: the second trigger is undamped Newton across a latch's flip inside one step, with no voltage
-  limiting in the kit's OSDI models. Next runs: the 0.25 ns limit with the floor over many runs (BATCH);
-  trtol=1 with the floor; whether an edge's start can be seen by the step control on the domain's supply.
+  limiting in the kit's OSDI models. To take the domain's supply into the loop benches: the lines
+  `.option trtol=7 chgtol=1e-15` in bench/fixture.sp after the domain's elements, and 0.25 ns in place of
+  0.5 ns as the step limit of bench mc, loop, startup_top, startup_low and ripple, then a sign-off run
+  (about 60 loop runs) to show that every run goes through.
