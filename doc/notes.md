@@ -973,8 +973,8 @@ of the ranges in `doc/crossings.md`.
   the second (1 of 13 loop runs of the decks; 1 stop in about 450 loop microseconds with the floor, where a
   sign-off run holds about 600). The loop benches keep the bare lead and trtol=1 (bench/fixture.sp and
   signoff/rhotick.toml unchanged): a remedy counts after every run of many has run through, and one run of
-  the first wider sweep stopped. Signoff judges a run whose log holds "timestep too small" failed, so an in-deck retry at trtol=1
-  could not pass it either; none was written.
+  the first wider sweep stopped. Signoff judges a run whose log holds "timestep too small" failed, so an
+  in-deck retry at trtol=1 could not pass it either; none was written.
 - The candidate for the second trigger, a 0.25 ns step limit with the floor (trtol 7, chgtol 1e-15, the
   domain's supply; design runs, 2026-12-24, extracted core, scratch copies of the decks), 39 runs, every one
   through:
