@@ -3,13 +3,13 @@
 * the loop's locked value at the corner's process and supply and at the temperature tnl (the corner's own;
 * bench/drift.py sets each of its temperatures): a quadratic in tnl through the values that
 * bench/lock_vctl.py read at -40, 0, 27, 55 and 85 C (`signoff sim signoff/rhotick.toml lockv --corner
-* CORNER`, extracted core with the T-switch S2, C1 at 1.00 pF and the vss-referred op-amp, 2026-12-24;
-* residuals under 0.12 mV, 0.06% of frequency). The corners are told apart by their supply. A mismatch sample starts off its own lock by the
+* CORNER`, extracted core with the regulated reference cascode and S1's 0.6u NMOS half, the ring's split
+* stage loads and phc's filtered rail, 2026-12-24; residuals under 0.08 mV, 0.04% of frequency). The corners are told apart by their supply. A mismatch sample starts off its own lock by the
 * ring's mismatch alone.
 .include supply_up.sp
 .param tnl = {vdd < 1.14 ? -40 : (vdd > 1.26 ? 85 : 27)}
 .param dtl = {tnl - 27}
-.param vctl0 = {1m * (vdd < 1.14 ? 553.26 + 0.1283*dtl - 2.28e-4*dtl*dtl
-+                            : (vdd > 1.26 ? 457.38 - 0.2523*dtl + 2.18e-4*dtl*dtl
-+                                          : 515.05 - 0.1270*dtl + 4.36e-5*dtl*dtl))}
+.param vctl0 = {1m * (vdd < 1.14 ? 553.61 + 0.1343*dtl - 3.11e-4*dtl*dtl
++                            : (vdd > 1.26 ? 458.08 - 0.2506*dtl + 2.17e-4*dtl*dtl
++                                          : 515.54 - 0.1254*dtl + 4.09e-5*dtl*dtl))}
 .ic v(xdut.vctl)={vctl0}

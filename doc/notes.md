@@ -1201,3 +1201,24 @@ of the ranges in `doc/crossings.md`.
   `.option trtol=7 chgtol=1e-15` in bench/fixture.sp after the domain's elements, and 0.25 ns in place of
   0.5 ns as the step limit of bench mc, loop, startup_top, startup_low and ripple, then a sign-off run
   (about 60 loop runs) to show that every run goes through.
+
+## Lock vctl table read again: the regulated cascode, the ring's split loads and phc's filtered rail
+- Seen: bench ripple at slow (design run, 2026-12-24, extracted core with the regulated reference cascode and
+  S1's 0.6u NMOS half, the ring's split stage loads and phc's filtered rail) printed no figures: the quiet
+  window's halves differed by 0.0618% (at most 0.05%). Its periods from the start: 552.02, 554.30, 554.54,
+  554.22, 553.86, 553.60, 553.44, 553.34 ns: the first period 0.2% short of the lock near 553.2 ns, then the
+  loop's one overshoot (the vco's input filter is a second pole) and a tail still falling by about 0.6 of
+  itself a cycle when the window began.
+- Cause: the start. The near-lock table (bench/near_lock.sp) was read before these three changes; bench lockv
+  on the changed design put the lock at slow and -40 C 0.40 mV under the table's vctl, which is 0.18% of
+  frequency at the slow ring's 4.38 /V, the first period's error.
+- Runs: bench lockv (`signoff sim signoff/rhotick.toml lockv --corner CORNER`, extracted core, 2026-12-24)
+  at the three corners, vctl at lock (mV) at -40 / 0 / 27 / 55 / 85 C, and the table before minus it:
+  | corner | vctl at lock | table before minus run | freq at -40 / 27 / 85 C (MHz) |
+  |---|---|---|---|
+  | slow | 543.24 / 549.68 / 553.63 / 557.19 / 560.32 | +0.40 / -0.05 / -0.37 / -0.52 / -0.39 | 1.8075 / 1.8089 / 1.8095 |
+  | typical | 524.13 / 518.93 / 515.54 / 512.08 / 508.39 | -0.38 / -0.42 / -0.49 / -0.55 / -0.56 | 1.9851 / 1.9852 / 1.9852 |
+  | fast | 475.86 / 464.97 / 458.09 / 451.27 / 444.26 | -0.60 / -0.62 / -0.71 / -0.78 / -0.78 | 2.1972 / 2.1966 / 2.1958 |
+- Fix: the quadratic fits of bench/near_lock.sp from these runs (residuals under 0.08 mV). bench/supply.py's
+  VCTL_START stands: bench supply on the same design read vctl at lock 520.33 / 507.56 mV at 1.08 / 1.32 V,
+  within 0.7 mV of it, and supply_pct 0.0876% with every window settled within 0.01%.
