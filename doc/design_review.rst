@@ -330,6 +330,31 @@ Findings
        mirrors in moderate inversion (an estimate from their areas, not a run). Larger, strongly inverted
        folding sinks and PMOS sources in the op-amp are the fix; they redraw the core, and are not made yet
      - row ``sigma`` (met)
+   * - Own: the loop's sensitivity to the shared supply after the converter's repair
+     - the locked frequency moved 0.325% from 1.08 to 1.32 V at typical (bench supply, extracted core with the
+       T-switch S2, 2026-12-24), against 0.1%: the reference copy's node nd followed the supply through MN1c
+       (+0.10%), phc's edge coupled into cn (+0.10%), S1's drop at the ramp's top left on cn (about +0.07%)
+     - medium
+     - MN1c as a regulated cascode (MNr with a cascoded PMOS copy as its load), S1's NMOS half 0.6u (the
+       widest that row fvc_droop allows at fast), cn's column drawn away from phc's (doc/notes.md, "The loop's
+       sensitivity to the shared supply split and mended"): 0.0876% (bench supply at typical, design
+       run of 2026-12-24, extracted core, with the ring's split loads and phc's filtered rail)
+     - row ``supply_sensitivity`` (bench supply, at most 0.1%)
+   * - Own: the ripple bench's quiet window at slow did not settle on the changed design
+     - the window's halves differed by 0.0618% (at most 0.05%), so bench ripple printed no figures at slow:
+       the near-lock table was 0.40 mV off the new lock at slow and -40 C, a start 0.2% off
+     - medium
+     - bench lockv at the three corners and the table of bench/near_lock.sp read again (doc/notes.md, "Lock
+       vctl table read again")
+     - bench ripple at slow in the sign-off run (rows ``ripple``, ``ripple_stretch``, ``ripple_pin``,
+       ``ripple_vctl``)
+   * - Own: the mirror fault's patch no longer applied to the redrawn PMOS mirror row
+     - tests/faults/mirror_wide.patch was written for the row without MP5, and ``git apply --check`` refused
+       it after the regulated cascode's copy was drawn into that row
+     - medium
+     - the patch written again for the row with MP5 (the well, its vdd column and the NMOS block beside it
+       moved 9 um further right); the faulted core builds and extracts (`make extract` on a copy)
+     - signoff's faults check (fault ``mirror_wide``, row ``fvc_mirror``) in the sign-off run
 
 CI budget by bench
 ------------------
