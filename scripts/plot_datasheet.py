@@ -26,7 +26,7 @@ from measure import clock  # noqa: E402
 CORNERS = (("typical", 1.2), ("slow", 1.08), ("fast", 1.32))
 TEMPS = (-40, 0, 27, 55, 85)          # the drift bench's temperatures (bench/drift.py)
 DRIFT_LAST = 4                        # settled periods averaged at each temperature, as in the drift bench
-RIPPLE_FROM = 5e-6                    # the ripple bench's ripple start (tripple of bench/ripple.sp)
+RIPPLE_FROM = 6e-6                    # the ripple bench's ripple start (tripple of bench/ripple.sp)
 RIPPLE_LAST = 4                       # quiet periods averaged for the reference, as in its post line
 
 

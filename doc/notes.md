@@ -1222,3 +1222,17 @@ of the ranges in `doc/crossings.md`.
 - Fix: the quadratic fits of bench/near_lock.sp from these runs (residuals under 0.08 mV). bench/supply.py's
   VCTL_START stands: bench supply on the same design read vctl at lock 520.33 / 507.56 mV at 1.08 / 1.32 V,
   within 0.7 mV of it, and supply_pct 0.0876% with every window settled within 0.01%.
+
+## Ripple bench's quiet record at slow: the start's first period, not its vctl
+- Seen: with the near-lock table read again (entry above), bench ripple at slow still printed no figures:
+  "its second half's mean frequency is +0.0510% against its first half's (at most 0.05%)" (design run,
+  2026-12-24, extracted core). The periods from the start: 551.12, 553.69, 554.17, 554.01, 553.76, 553.55,
+  553.41, 553.33 ns, against 552.02, 554.30, ... with the table before.
+- Cause: the first period is 0.4% short of the lock near 553.2 ns whatever the start's vctl (0.40 mV nearer
+  lock moved it by 0.16%), so it is the start's other states (the latches and C1 set by bench/supply_up.sp),
+  not the table; the loop answers it with one overshoot (the vco's input filter is a second pole) and then
+  removes only about 0.4 of its error a cycle at slow. At 5 us (9 periods) the tail still moved the
+  4-period window by 0.05%; the same bench passed by 0.002% before these changes (0.048%).
+- Fix: bench ripple's quiet part is 6 us (about 11 periods at slow; the ripple from 6 us, the record
+  18.5 us, the post's --ripple-from 6e-6, the plot's RIPPLE_FROM): the tail falls by another 0.4 x 0.4,
+  to about 0.01% between the halves. Cost: 1 us more a corner, about 1.5 core-minutes a sign-off run.
