@@ -61,6 +61,13 @@ XCF1 pcf vdd cap_cmim w=25.8u l=25.8u                                           
 * it, does not follow the supply; 1.6 uA more from the supply (idd 12.8 uA at fast)
 XMP5 pb5 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ as MP0: MNr's load, 1:1
 XMP5c g1 pcf pb5 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ cascode, as MP0c
+* Start-up: MNr's load MP5 copies the current that MN1c itself passes to py, so the loop MN1c, MP0, MP5, MNr also
+* holds with no current at all; a power-up from 0 V stayed there (bench loop at typical and slow, the sign-off run
+* of commit 4569af6: no clock in 24 us). MPSU sources a small current into g1 from MPB's branch (pq), which Iref
+* sets through MN2 alone, so g1 rises and MN1c turns on whatever the loop's state. Always on: it adds about 3% to
+* MNr's current (nd about 1 mV higher, a fixed share), and its own move with the supply (MN2 is not cascoded)
+* is 0.2% of MNr's current, under 0.1 mV at nd.
+XMPSU g1 pq vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ start-up, about MPB's current x 0.3/8
 
 * --- charge branch, steered
 XMP1 pb1 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 1:1 with MP0

@@ -355,6 +355,14 @@ Findings
      - the patch written again for the row with MP5 (the well, its vdd column and the NMOS block beside it
        moved 9 um further right); the faulted core builds and extracts (`make extract` on a copy)
      - signoff's faults check (fault ``mirror_wide``, row ``fvc_mirror``) in the sign-off run
+   * - Own: a power-up from 0 V stayed at zero current
+     - bench loop gave no clock in 24 us at typical and slow in the sign-off run of commit 4569af6 (and on the
+       schematic at typical): the regulated cascode's loop (MN1c, the PMOS mirror, MP5, MNr) holds with no
+       current at all
+     - high
+     - a start-up device MPSU (0.3u/4u PMOS from MPB's branch into g1, which Iref sets alone), drawn beside
+       the cascodes (doc/notes.md, "Power-up stayed at zero current")
+     - bench loop (a real power-up) at every corner: rows ``lock_time``, ``freq``, ``lock_error``, ``idd``
 
 CI budget by bench
 ------------------

@@ -230,7 +230,8 @@ def fvc_nmos(x0, y0):
 def fvc_pmos(x0, y0):
     """The PMOS mirror (MP0, MPB, MP1..MP5: 8u/4u each as four 2u fingers) in two rows, each device a finger
     pair in both, in mirrored order (common centroid); the cascodes (4u/2u, two fingers each) below, each under
-    the column of its mirror device's drain. All in one NWell tied to vdd."""
+    the column of its mirror device's drain, and the start-up device MPSU beside them. All in one NWell tied
+    to vdd."""
     order = ['pb2', 'pb1', 'pa', 'pq', 'pb3', 'pb4', 'pb5']
     gate = {'pa': 'py', 'pq': 'pq'}
     dlev = {'pa': 1, 'pb1': 2, 'pb2': 3, 'pb3': 4, 'pb4': 5, 'pb5': 6}
@@ -245,6 +246,12 @@ def fvc_pmos(x0, y0):
             strips += [(d, 't', 2) if d == 'pq' else (d, 'b', dlev[d]), ('vdd', 'b', 0)]
         r.mos('pmos', x0 + 2.0, 4, gates, strips)
         rows.append(r)
+    # MPSU (0.3u/4u, gate pq, drain g1), the start-up current into g1: a row of its own at the cascodes' height,
+    # right of the columns pyf and pq, drawn after the others: its gate track reaches the pq column, its drain
+    # track the g1 column, its source track the ring's right side only (the cascodes' sources share its level)
+    rs = Row(y0 + 2.0, 0.3)
+    rs.mos('pmos', x0 + 48.0, 4, [('pq', 't', 0)], [('vdd', 'b', 0), ('g1', 't', 1)])
+    rs.reach('g1', x0 + 40.8)
     rk = Row(y0 + 2.0, 2.0)
     cas = [('pa', 'py'), ('pb1', 'cn'), ('pb2', 'ib_vco'), ('pb3', 'ib_pg'), ('pb4', 'ib_oa'), ('pb5', 'g1')]
     for i, (s, d) in enumerate(cas):
@@ -257,16 +264,22 @@ def fvc_pmos(x0, y0):
     cx = {'py': x0 + 5.8, 'pyf': x0 + 44.0, 'pq': x0 + 44.6, 'pcf': x0 + 15.0}
     rg = ring('n', x0, y0, x0 + 66.0, y0 + 23.7, 'vdd')
     draw_rows(rows, cx, 'vdd', rg)
+    rs.reach('pq', cx['pq'])
+    rs.reach('vdd', rg['x2'])
+    rs.draw()
+    for y in rs.y_of('vdd'):
+        stack(rg['x2'], y, 1, 2, 'vdd')
     for i, (s, d) in enumerate(cas):
         x = x0 + 2.0 + 7.0 * i
         col(s, x + 1.2, ys(rows, s))
         if d != 'py':
             col(d, x + 3.8, rk.y_of(d) + [down(d)])
     col('py', cx['py'], ys(rows, 'py') + [down('py')])
-    col('pq', cx['pq'], ys(rows, 'pq') + [down('pq')])
+    col('pq', cx['pq'], ys(rows, 'pq') + rs.y_of('pq') + [down('pq')])
     col('vdd', x0 + 59.0, [('m1', rg['y1']), down('vdd')])
     for n in ('pyf', 'pcf'):
         col(n, cx[n], ys(rows, n) + [down(n)])
+    col('g1', x0 + 40.8, rs.y_of('g1'))
 
 
 def switches(x0, y0, xsum, xc1):

@@ -1236,3 +1236,26 @@ of the ranges in `doc/crossings.md`.
 - Fix: bench ripple's quiet part is 6 us (about 11 periods at slow; the ripple from 6 us, the record
   18.5 us, the post's --ripple-from 6e-6, the plot's RIPPLE_FROM): the tail falls by another 0.4 x 0.4,
   to about 0.01% between the halves. Cost: 1 us more a corner, about 1.5 core-minutes a sign-off run.
+
+## Power-up stayed at zero current: the regulated cascode's loop needed a start-up
+- Seen: the sign-off run of commit 4569af6 (`.ci/run` on a clean clone, 2026-12-24) ended SIGNOFF FAIL: bench
+  loop (the power-up from 0 V) gave no clock in 24 us at typical and slow ("0 periods where at least 4 are
+  needed"; the supply current about 6 to 9 uA against 75), and at fast its window had not settled
+  (-0.0535%). Every bench that starts from an operating point with the supply up (startup_top, startup_low,
+  mc, drift, supply, ripple, model) passed in that run. A design run of bench loop at typical on the
+  schematic of that commit (`signoff sim ... loop --corner typical --schematic`) gave no clock either.
+- Cause: the regulated cascode of the reference copy (entry "The loop's sensitivity to the shared supply split
+  and mended") closed a loop: MNr's load MP5 copies the PMOS mirror's current, which is the current that MN1c
+  passes, and MN1c's gate g1 is MNr's drain. With no current anywhere (a supply ramp from 0 V) every device of
+  that loop stays off: the mirror has a second, zero-current operating point. The operating point at full
+  supply, which the other benches start from, finds the working one.
+- Fix: a start-up device MPSU (0.3u/4u PMOS, gate on pq, drain on g1; circuit/fvc.sp, drawn in
+  layout/core.py beside the cascodes): it sources a small current into g1 from MPB's branch, which Iref sets
+  through MN2 alone, so MN1c turns on whatever the mirror's state. It stays on, adding a few % to MNr's current
+  (a fixed share; its move with the supply is a small part of it).
+- Runs (design runs, 2026-12-24): bench loop on the schematic with MPSU: a clock at every corner (typical /
+  slow / fast: lock_us 12.8 / 15.3 / 11.2 us, idd 75.5 / 65.7 / 87.0 uA; the schematic leaves C1's wiring
+  out, so its lock_error of about 3.1% is not the extracted core's). `signoff run signoff/core.toml` with
+  MPSU drawn: SIGNOFF PASS. The extracted core's loop benches: the next entry's runs, or the sign-off run.
+- The fault mirror_wide's patch was written again for the PMOS block with MPSU (it applies with
+  `git apply --check`, and its faulted core builds and extracts).
