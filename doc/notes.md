@@ -1256,6 +1256,12 @@ of the ranges in `doc/crossings.md`.
 - Runs (design runs, 2026-12-24): bench loop on the schematic with MPSU: a clock at every corner (typical /
   slow / fast: lock_us 12.8 / 15.3 / 11.2 us, idd 75.5 / 65.7 / 87.0 uA; the schematic leaves C1's wiring
   out, so its lock_error of about 3.1% is not the extracted core's). `signoff run signoff/core.toml` with
-  MPSU drawn: SIGNOFF PASS. The extracted core's loop benches: the next entry's runs, or the sign-off run.
+  MPSU drawn: SIGNOFF PASS. The extracted core with MPSU (design runs of the same day): bench loop at
+  typical / slow / fast: 1.9870 / 1.8099 / 2.1982 MHz, lock_error 0.65 / 0.46 / 1.08%, lock_us 13.1 / 15.4 /
+  11.1 us, window drift 0.005 / 0.037 / 0.001%, idd 75.7 / 65.8 / 87.2 uA; bench supply at typical 0.0923%
+  (1.9856 and 1.9875 MHz; 0.0876% before MPSU); bench ripple at slow vg_mean_mv 0.814, dev_pct 0.492%. MPSU
+  moved the lock by about +0.1% (bench loop's 1.9870 MHz at typical against bench lockv's 1.9852 MHz before
+  it), about 0.2 mV of vctl: the near-lock table of bench/near_lock.sp was not read again for it (its starts
+  stay within about 0.1% of lock).
 - The fault mirror_wide's patch was written again for the PMOS block with MPSU (it applies with
   `git apply --check`, and its faulted core builds and extracts).
