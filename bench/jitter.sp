@@ -44,6 +44,10 @@ Hp hp 0 Vdp 1e6
 * Probe of the corner's MIM scale (T0 follows C1), not connected to the circuit.
 Vpcms pcms 0 {cmim_scale}
 Rpcms pcms 0 1Meg
+* ngspice's noise analysis does not run with KLU ("Noise simulation is not (yet) supported with 'option KLU'"),
+* which the configuration's [spice] options set for the loop decks; this deck has no extracted core and a small
+* matrix, so it takes ngspice's own sparse solver back (this line follows the configuration's options).
+.option sparse
 .control
 * Vectors used across analyses are made first, in the constant plot, so later analyses keep them.
 let in = 0

@@ -1265,3 +1265,12 @@ of the ranges in `doc/crossings.md`.
   stay within about 0.1% of lock).
 - The fault mirror_wide's patch was written again for the PMOS block with MPSU (it applies with
   `git apply --check`, and its faulted core builds and extracts).
+
+## Jitter bench: noise analysis refused under KLU
+- Seen: `signoff sim signoff/rhotick.toml jitter --corner CORNER` (2026-12-24) aborted at every corner: "Noise
+  simulation is not (yet) supported with 'option KLU'", as the configuration's [spice] options set KLU for the
+  loop decks (entry "Extracted core in the loop").
+- Fix: bench/jitter.sp sets `.option sparse` after the configuration's options (its matrix is the vco alone).
+- Runs (design runs of bench jitter, schematic vco with the split stage loads, 2026-12-24): jitter_ps 1013.1 /
+  1053.1 / 832.8 (typical / slow / fast), the figures of the datasheet's table before the split loads: the
+  estimate reads the starved currents' noise through replica starving devices, which the loads do not enter.
