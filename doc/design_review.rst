@@ -321,7 +321,8 @@ Findings
      - the measurement code's settling test on every record of the sign-off run; pending row ``ci_time``
    * - Own: the mismatch spread rose with the redrawn core
      - sigma/mean 0.84% in the sign-off run of commit df2abb4 (25 samples), 1.19% in that of commit 8f78fc4 (30
-       samples, 1.962 to 2.058 MHz), against 1.5%
+       samples, 1.962 to 2.058 MHz), 1.39% in that of commit aa1fcf4 (30 samples, 1.953 to 2.055 MHz), against
+       1.5%
      - medium
      - split in part, not yet mended: the op-amp's offset under mismatch has a sigma of 2.28 mV (-6.15 to
        +6.42 mV; 30 samples of bench opamp at typical, `signoff sim ... opamp --samples 30`, schematic,
@@ -374,7 +375,11 @@ supply lead; eight runs at once on 8 cores): each run folder's wall time, one co
 47.0 minutes and 321.6 core-minutes against the plan's 30 and 150 (pending row ci_time); its benches' runs took
 309 core-minutes. A record "from g" is the loop's settling to 0.05% from the largest start of the bench, then a
 4-period window (DR-19), checked against the records of the sign-off runs (doc/notes.md, "Records longer than
-their settling").
+their settling"). The sign-off run of commit aa1fcf4 (`.ci/run` on a clean clone, 2026-12-24,
+with the regulated cascode, the split ring loads, phc's filtered rail and bench ripple's 6 us of quiet; SIGNOFF
+PASS) printed 37.3 minutes and 253.2 core-minutes; its run folders' wall times add up to 247 core-minutes: mc
+92.8, drift 33.9, ripple 22.5, loop 20.9, startup_low 19.0, model 16.8, startup_top 13.9, fvc 10.1, vco 6.5,
+pulsegen 5.6, supply 4.4 (the cells below are still those of commit 8f78fc4).
 
 .. list-table::
    :header-rows: 1

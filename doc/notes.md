@@ -1274,3 +1274,18 @@ of the ranges in `doc/crossings.md`.
 - Runs (design runs of bench jitter, schematic vco with the split stage loads, 2026-12-24): jitter_ps 1013.1 /
   1053.1 / 832.8 (typical / slow / fast), the figures of the datasheet's table before the split loads: the
   estimate reads the starved currents' noise through replica starving devices, which the loads do not enter.
+
+## Sign-off run of commit aa1fcf4: both configurations SIGNOFF PASS; its cost
+- Run: `.ci/run` on a clean clone of commit aa1fcf4 with an empty HOME (2026-12-24): exit 0; `signoff/core.toml`
+  SIGNOFF PASS, `signoff/rhotick.toml` SIGNOFF PASS (45 of 45 row items, faults miller_small, mirror_wide and
+  ready_short caught); 'CI time: wall 37.3 min on 8 cores; CPU 253.2 core-min'.
+- Figures (extracted core in every loop bench): freq 1.9870 MHz; lock_error 0.65 / 0.46 / 1.08% (typical /
+  slow / fast); lock_time 13.1 / 15.4 / 11.1 us; supply_sensitivity 0.092%; ripple_vctl 0.240 / 0.814 / 0.331 mV;
+  ripple 0.238 / 0.492 / 0.380%; drift 0.010 / 0.085 / 0.025%; sigma/mean 1.39% (30 samples, mean 1.9926 MHz);
+  loop_g 0.46 / 0.70 / 0.70; model 0.094 / 0.069 / 0.105%.
+- Seen: sigma/mean rose from 1.19% (commit 8f78fc4) to 1.39%, against 1.5%: the regulated cascode adds MNr and
+  MP5 to the reference copy's mismatch (MNr's offset moves nd, and MN1's current with its Vds). Not split by a
+  run; the margin is 0.11 points.
+- Cost: the runs took 247 core-minutes by their folders' wall times (mc 92.8, drift 33.9, ripple 22.5, loop 20.9,
+  startup_low 19.0, model 16.8, startup_top 13.9, fvc 10.1, vco 6.5, pulsegen 5.6, supply 4.4): the bare lead
+  with trtol=1 stays the cost's cause (pending row ci_time).
