@@ -1283,9 +1283,9 @@ of the ranges in `doc/crossings.md`.
   slow / fast); lock_time 13.1 / 15.4 / 11.1 us; supply_sensitivity 0.092%; ripple_vctl 0.240 / 0.814 / 0.331 mV;
   ripple 0.238 / 0.492 / 0.380%; drift 0.010 / 0.085 / 0.025%; sigma/mean 1.39% (30 samples, mean 1.9926 MHz);
   loop_g 0.46 / 0.70 / 0.70; model 0.094 / 0.069 / 0.105%.
-- Seen: sigma/mean rose from 1.19% (commit 8f78fc4) to 1.39%, against 1.5%: the regulated cascode adds MNr and
-  MP5 to the reference copy's mismatch (MNr's offset moves nd, and MN1's current with its Vds). Not split by a
-  run; the margin is 0.11 points.
+- Seen: sigma/mean rose from 1.19% (commit 8f78fc4) to 1.39%, against 1.5%. A likely term, not split by a run:
+  the regulated cascode adds MNr and MP5 to the reference copy's mismatch (MNr's offset moves nd, and MN1's
+  current with its Vds). The margin is 0.11 points.
 - Cost: the runs took 247 core-minutes by their folders' wall times (mc 92.8, drift 33.9, ripple 22.5, loop 20.9,
   startup_low 19.0, model 16.8, startup_top 13.9, fvc 10.1, vco 6.5, pulsegen 5.6, supply 4.4): the bare lead
   with trtol=1 stays the cost's cause (pending row ci_time).
