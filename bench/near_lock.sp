@@ -4,7 +4,8 @@
 * bench/drift.py sets each of its temperatures): a quadratic in tnl through the values that
 * bench/lock_vctl.py read at -40, 0, 27, 55 and 85 C (`signoff sim signoff/rhotick.toml lockv --corner
 * CORNER`, extracted core with the regulated reference cascode and S1's 0.6u NMOS half, the ring's split
-* stage loads and phc's filtered rail, 2026-12-24; residuals under 0.08 mV, 0.04% of frequency). The corners are told apart by their supply. A mismatch sample starts off its own lock by the
+* stage loads and phc's filtered rail, 2026-12-24; residuals under 0.08 mV, 0.04% of frequency; the start-up
+* device MPSU, added after this reading, moved the lock by about 0.2 mV, about 0.1%, not read again). The corners are told apart by their supply. A mismatch sample starts off its own lock by the
 * ring's mismatch alone.
 .include supply_up.sp
 .param tnl = {vdd < 1.14 ? -40 : (vdd > 1.26 ? 85 : 27)}

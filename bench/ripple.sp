@@ -1,7 +1,7 @@
 * rhotick ripple bench: peak period deviation under a 30 mVpp, 3.3 MHz square supply ripple with 2 ns edges
 * From near lock with the supply up (bench/near_lock.sp): quiet until 6 us, then ripple for 12.5 us (the
 * measurement needs at least 12 us of it: 24 clock periods hold 40 ripple periods, so every phase of the
-* ripple against the clock occurs). The start's vctl is within 0.1 mV of lock, but its first period is 0.4%
+* ripple against the clock occurs). The start's vctl is within about 0.2 mV of lock, but its first period is 0.4%
 * short at slow and the loop overshoots once (the vco's input filter is a second pole), then removes about 0.4
 * of its error a cycle: at 5 us of quiet the window's halves still differed by 0.051% at slow (design run,
 * 2026-12-24, extracted core; doc/notes.md, "Ripple bench's quiet record at slow"), so the quiet part is 6 us,

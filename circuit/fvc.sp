@@ -21,7 +21,7 @@
 *   S3: C1 to vss on phr.
 *   ib_vco, ib_pg, ib_oa: cascoded PMOS copies sourcing 1.6 uA into each consumer's NMOS diode.
 *   The shared supply (row supply_sensitivity): the NMOS copy's cascode is regulated (MNr, fed by the PMOS
-*   copy MP5/MP5c), as its drain py follows vdd; S1's NMOS half is 0.6u, the widest that the hold's leakage
+*   copy MP5/MP5c, started by MPSU), as its drain py follows vdd; S1's NMOS half is 0.6u, the widest that the hold's leakage
 *   allows (row fvc_droop at fast), as the part of S1's drop that changes with vdd leaves its charge on cn.
 *
 * Every PMOS copy matches the reference device by device (mirror 8u/4u, cascode 4u/2u), and each mirror
@@ -64,9 +64,10 @@ XMP5c g1 pcf pb5 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 * Start-up: MNr's load MP5 copies the current that MN1c itself passes to py, so the loop MN1c, MP0, MP5, MNr also
 * holds with no current at all; a power-up from 0 V stayed there (bench loop at typical and slow, the sign-off run
 * of commit 4569af6: no clock in 24 us). MPSU sources a small current into g1 from MPB's branch (pq), which Iref
-* sets through MN2 alone, so g1 rises and MN1c turns on whatever the loop's state. Always on: it adds about 3% to
-* MNr's current (nd about 1 mV higher, a fixed share), and its own move with the supply (MN2 is not cascoded)
-* is 0.2% of MNr's current, under 0.1 mV at nd.
+* sets through MN2 alone, so g1 rises and MN1c turns on whatever the loop's state. Always on: by estimate it adds
+* a few % to MNr's current (a fixed share), and its own move with the supply (MN2 is not cascoded) a small part of
+* that; measured, it moved the lock by about +0.1% and bench supply from 0.0876% to 0.0923% (design runs,
+* 2026-12-24, extracted core).
 XMPSU g1 pq vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ start-up, about MPB's current x 0.3/8
 
 * --- charge branch, steered
