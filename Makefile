@@ -9,7 +9,8 @@ PY      ?= python3
 B       ?= loop
 C       ?= typical
 
-.PHONY: loop test unit signoff bench pending crossings flow
+.PHONY: loop test unit signoff bench pending crossings flow mc-long
+JOBS    ?= 8
 
 # loop and bench simulate the drawn core's reduced extraction (build/extracted/core_reduced.spice), so they build it
 # first: extract depends on layout.
@@ -90,3 +91,17 @@ datasheet-plots:
 .PHONY: model-records
 model-records:
 	$(PY) scripts/model_records.py --config $(CONFIG)
+
+# mc-long: the mismatch run of the sigma row at 100 samples at typical (DR-27), outside CI, with the loop,
+# start-up and ripple decks at the three corners and 20 mismatch samples each at slow and fast: every loop
+# record on the SoC domain's supply (bench/fixture.sp), at least 150 in one run. Each run folder's log says
+# whether it ran through; the figures and every failure, with its time, are recorded in doc/notes.md.
+mc-long: extract
+	@t0=$$(date +%s); rc=0; \
+	signoff sim $(CONFIG) mc loop startup_top startup_low ripple --samples 100 -j $(JOBS) --out build/mc_long/typical_decks \
+	  > build/mc_long.typical.log 2>&1 || rc=1; \
+	signoff sim $(CONFIG) mc --corner slow,fast --samples 20 -j $(JOBS) --out build/mc_long/corners \
+	  > build/mc_long.corners.log 2>&1 || rc=1; \
+	cat build/mc_long.typical.log build/mc_long.corners.log; \
+	echo "== runs that stopped with 'timestep too small':"; grep -l 'timestep too small' -r build/mc_long --include=run.log || true; \
+	echo "== mc-long: wall time $$(( $$(date +%s) - t0 )) s"; exit $$rc

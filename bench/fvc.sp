@@ -12,6 +12,12 @@ fvc bench: mirror error, charge sharing, injection, S2's charge, droop, sum's le
 *       slow (the gate-line filters). In a design run at slow (2026-12-24, this start on bare leads) that
 *       cycle read c1_node_pf and idd_ua within 0.1% of the values that they approach and inject_mv within
 *       0.001 mV; a ramp of the converter's own supply, as before, left them 0.5% off at 12.25 us.
+*   xf  also the vref pin's average current over those two cycles (vref_pin_na): the pin feeds gates only
+*       once S2's middle has its own buffer (DR-29).
+*   xq  S1 and S3 held off, C1 started at Vref, so that C1 and sum meet at Vref at every pht: S2's net charge
+*       into sum a cycle at V_C1 = Vref (s2_net_fc), from the average current of sum's source over two
+*       cycles; pht and phtb from a pulse generator of its own at 2 MHz. The loop locks where V_C1 before
+*       the share is Vref plus this charge over C1: 1 fC is 0.25% of frequency, as 1 mV on C1 is.
 *   xs  the same at 1.333 MHz, so that V_C1 ends near 0.6 V, well away from sum: charge sharing (the cycle
 *       after 6.5 us; within 0.001% of its settled share in the same run).
 *   xh  phases held by bench levels in the hold state (S1, S2, S3 off), C1 started at 0.4 V: droop; then
@@ -47,7 +53,8 @@ Rgd vdm vdd 1
 Iir vdd iref 1.6u
 Rir iref 0 100Meg
 Cir iref 0 1p
-xf vdd 0 iref vrs phc phcb pht phtb phr sum ib_vco ib_pg ib_oa fvc
+xf vdd 0 iref vrf1 phc phcb pht phtb phr sum ib_vco ib_pg ib_oa fvc
+Vrf1 vrf1 0 0.4
 XLv ib_vco ib_vco 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ consumer's diode
 XLo ib_oa ib_oa 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ consumer's diode
 Vrs vrs 0 0.4
@@ -70,6 +77,32 @@ XW3 pht 0 cparasitic c=10f
 XW4 phtb 0 cparasitic c=10f
 XW5 phr 0 cparasitic c=10f
 XW6 ib_pg 0 cparasitic c=10f
+
+* ================= xq: S2's net charge at V_C1 = Vref (S1 and S3 held off)
+Vddq vdsq 0 {vdd}
+Rddq vdsq vdlq 0.5
+Lddq vdlq vdmq 1n
+Rdcq vdmq vdcq 0.1
+Cdcq vdcq 0 1n
+Rgdq vdmq vddq 1
+Iirq vddq irefq 1.6u
+Rirq irefq 0 100Meg
+Cirq irefq 0 1p
+xq vddq 0 irefq vrfq loq hiq phtq phtbq loq sumq ib_vcoq ib_pgq ib_oaq fvc
+Vrfq vrfq 0 0.4
+Rloq loq 0 1k
+Rhiq hiq vddq 1k
+XLvq ib_vcoq ib_vcoq 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLoq ib_oaq ib_oaq 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Vsq vsq 0 0.4
+Rsumq vsq sumq 1k
+XC2q sumq vsq cap_cmim w=57.7u l=57.7u
+.ic v(xq.c1)=0.4
+Xbufq ckq cki vddp 0 sg13g2_buf_1
+xpgq vddp 0 ckq ib_pgq phcq phcbq phtq phtbq phrq phrbq pulsegen
+XWq6 ib_pgq 0 cparasitic c=10f
+XWq3 phtq 0 cparasitic c=10f
+XWq4 phtbq 0 cparasitic c=10f
 
 * ================= xs: 1.333 MHz copy for charge sharing
 Vdd2 vdds2 0 {vdd}
@@ -148,6 +181,7 @@ Vpt4 pt4 0 1.32
 
 .control
 * ---- one transient for every figure
+save vrf1#branch vsq#branch v(xq.c1)
 save v(vdd) vdd#branch v(iref) v(phc) v(xf.c1) v(pht) v(sum)
 save v(vdd2) v(pht2) v(sum2) v(xs.c1) v(xh.c1) vrs3#branch v(iref4) vsw#branch vpt4#branch
 tran 1n 7.6u
@@ -238,6 +272,27 @@ if tpr > tcf & tpf > tpr & tpf < 7.59e-6
   end
 else
   echo "error: pht edges after phc not found"
+end
+
+* the vref pin (xf) over two periods, and S2's net charge into sum at V_C1 = Vref (xq), both the signed figures
+* positive where the bench source gives charge to the block, the figures absolute
+let ivr = 1
+meas tran ivr avg vrf1#branch from=6.5u to=7.5u
+let isq = 1
+meas tran isq avg vsq#branch from=6.5u to=7.5u
+let cq = -1
+meas tran cq find v(xq.c1) at=7.5u
+if abs(ivr) < 1e-6 & abs(isq) < 1e-6 & cq > 0.3 & cq < 0.5
+  let vref_pin_na = 1e9*abs(ivr)
+  let vref_pin_signed_na = -1e9*ivr
+  let s2_net_fc = 1e15*abs(isq)*500e-9
+  let s2_net_signed_fc = -1e15*isq*500e-9
+  echo "vref_pin_na = $&vref_pin_na"
+  echo "vref_pin_signed_na = $&vref_pin_signed_na"
+  echo "s2_net_fc = $&s2_net_fc"
+  echo "s2_net_signed_fc = $&s2_net_signed_fc"
+else
+  echo "error: vref pin or xq's sum current not found"
 end
 
 * current: two periods, Iref included (it comes from this supply)

@@ -31,7 +31,7 @@ def body() -> list[str]:
     out, edits = [], 0
     for line in lines:
         if line.startswith("tran "):
-            line, edits = f"tran 0.5n {RECORD} 0 0.5n", edits + 1
+            line, edits = f"tran 0.25n {RECORD} 0 0.25n", edits + 1
         elif line.startswith("save "):
             line, edits = line + " v(xdut.vctl)", edits + 1
         elif line.startswith("wrdata clk.txt"):

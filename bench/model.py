@@ -237,7 +237,7 @@ def model(folder: str, params: dict[str, float], vdd: float, temp: float, costs:
 # --- 4. the transistor loop near lock ---------------------------------------------------------------------------
 def loop_body() -> list[str]:
     """bench/mc.sp's body, LOOP_US in place of its nper periods, with vctl written beside the clock."""
-    edits = {"tran 0.5n $&tstop 0 0.5n": f"tran 0.5n {LOOP_US}u 0 0.5n",
+    edits = {"tran 0.25n $&tstop 0 0.25n": f"tran 0.25n {LOOP_US}u 0 0.25n",
              "save v(clk) i(vsup)": "save v(clk) i(vsup) v(xdut.vctl)",
              "wrdata clk.txt v(clk) i(vsup)": "wrdata clk.txt v(clk) i(vsup) v(xdut.vctl)"}
     body, done = [], set()

@@ -1,11 +1,9 @@
 * rhotick ripple bench: peak period deviation under a 30 mVpp, 3.3 MHz square supply ripple with 2 ns edges
 * From near lock with the supply up (bench/near_lock.sp): quiet until 6 us, then ripple for 12.5 us (the
 * measurement needs at least 12 us of it: 24 clock periods hold 40 ripple periods, so every phase of the
-* ripple against the clock occurs). The start's vctl is within about 0.2 mV of lock, but its first period is 0.4%
-* short at slow and the loop overshoots once (the vco's input filter is a second pole), then removes about 0.4
-* of its error a cycle: at 5 us of quiet the window's halves still differed by 0.051% at slow (design run,
-* 2026-12-24, extracted core; doc/notes.md, "Ripple bench's quiet record at slow"), so the quiet part is 6 us,
-* about 11 periods at slow. The mean of the last 4 quiet periods (up to 6 us) is T_quiet,
+* ripple against the clock occurs). The start's first period is 0.4% short at slow and
+* the loop overshoots once (the vco's input filter is a second pole), so the quiet part is 6 us, about 11
+* periods at slow (doc/notes.md, "Ripple bench's quiet record at slow"). The mean of the last 4 quiet periods (up to 6 us) is T_quiet,
 * read only from a settled window (its halves' mean frequencies within 0.05%). The measurement code (measure/)
 * prints f_quiet_mhz, dev_pct = max |T_i/T_quiet - 1| over the rippled periods, and the terms of that
 * deviation (the plan's design review, DR-18) from the vectors written beside the clock:
@@ -19,19 +17,15 @@
 *                  the square, from 7 us on), so the record shows that the lead passes it in full
 * The deck prints pin_ripple_pk_mv, the pin's peak to peak from 7 to 18 us, which the edges' overshoot
 * raises above the plateau step. The core is its extracted netlist, where C1's node is xfvc_c1.
-* Step limit 0.5 ns, four steps on each 2 ns ripple edge: with 2 ns (the other loop benches' limit) ngspice
-* stopped at slow with "timestep too small" 1 to 19 us into the ripple in five runs; with 0.5 ns, or with
-* trtol 0.5 in its place, it ran through (doc/notes.md, "Ripple bench at slow stopped").
-* The source's square is 30.1 mVpp, so that the pin's plateau step is at least the specification's 30 mV:
-* with a 30 mV source the IP's own current through the SoC domain's lead and grid left 29.999 mV at the pin (design runs at
-* typical and slow, 2026-12-24).
+* The source's square is 30.1 mVpp, so that the pin's plateau step is at least the specification's 30 mV
+* once the IP's own current through the domain's lead and grid is taken off.
 .param tramp=1u ripple_pp=30.1m tripple=6u
 .include circuit/rhotick.sp
 .include bench/fixture.sp
 .include bench/near_lock.sp
 .control
 save v(clk) v(vdd) v(xdut.vctl) v(xdut.xvco.vg) v(xdut.xcore.xfvc_c1) v(xdut.phc)
-tran 0.5n 18.5u 0 0.5n
+tran 0.25n 18.5u 0 0.25n
 meas tran vpin_max max v(vdd) from=7u to=18u
 meas tran vpin_min min v(vdd) from=7u to=18u
 let pin_ripple_pk_mv = 1000*(vpin_max - vpin_min)

@@ -60,8 +60,8 @@ def body() -> list[str]:
 
 
 def deck(header: str, netlist: str, lines: list[str], vdd: float) -> str:
-    # bench/near_lock.sp picks vctl's start by the supply as if it told the corners apart; here the process is
-    # typical at every supply, so the start is set outright (the last .param wins)
+    # bench/near_lock.sp picks vctl's start by the corner's process, typical here at both supplies; the lock
+    # moves with the supply, so each supply's start is set outright (the last .param wins)
     return drift.compose(f"* rhotick supply bench at {vdd} V", header, netlist, lines,
                          lambda text: text.lower().replace(" ", "").startswith(".paramvdd="), f".param vdd={vdd}",
                          f".param vctl0={VCTL_START[vdd]} nper={NPER}", "supply", "'.param vdd'")
