@@ -16,11 +16,11 @@
 *   S3: C1 to vss on phr.
 *   ib_vco, ib_pg, ib_oa: cascoded PMOS copies sourcing 1.6 uA into each consumer's NMOS diode.
 *
-* Matching (DR-27): the charge path's mirror devices MN0, MN1, MP0 and MP1 have four times the gate area of
-* the first cut at the same W/L (NMOS 8u/32u, 256 um2; PMOS 16u/8u, 128 um2), so no node moved. MNr and MP5,
-* whose mismatch reaches the charge current only through nd (about 0.02%), run at a quarter of the current
-* at MN0's and MP0's L: MNr's gate is nd's load, and at MN0's size it made the regulated cascode ring at
-* 1 MHz. Copies for the other blocks keep MP0's W/L at 8u/4u.
+* Matching (DR-27): the charge path's mirror devices MN0, MN1, MNr and MP0, MP1, MP5 have four times the gate
+* area of the first cut at the same W/L (NMOS 8u/32u, 256 um2; PMOS 16u/8u, 128 um2), so no node moved. MNr
+* must be MN0's twin (a 4u/16u MNr put nd 24 mV above MN0's Vgs, +0.6% of charge current), and its larger
+* gate on nd made the regulated cascode ring near 1 MHz until Cg1 set its dominant pole. Copies for the other
+* blocks keep MP0's W/L at 8u/4u: their mismatch moves a consumer's bias only.
 
 .subckt fvc vdd vss iref vref phc phcb pht phtb phr sum ib_vco ib_pg ib_oa
 
@@ -40,7 +40,7 @@ XMPB pq pq vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16
 XRB pq pc vss rppd w=0.5u l=240u                                                            $ 125 kohm: IR = 0.2 V, the mirrors' Vsd
 * gate-line filters to vdd
 XRF0 py pyf vss rppd w=0.5u l=960u                                                          $ 500 kohm
-XCF0 pyf vdd cap_cmim w=36.5u l=36.5u                                                       $ 2 pF, and the mirror gates' own: tau near 2 us
+XCF0 pyf vdd cap_cmim w=36.5u l=36.5u                                                       $ 2 pF, with the mirror gates' own capacitance to vdd beside it
 XRF1 pc pcf vss rppd w=0.5u l=480u                                                          $ 250 kohm
 XCF1 pcf vdd cap_cmim w=25.8u l=25.8u                                                       $ 1 pF: tau 0.25 us on the cascode gates
 
