@@ -2,12 +2,14 @@
 # from the kit's PCells (library SG13_dev) on a hand-chosen grid. Writes build/layout/core.gds.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 #
-# Floorplan, top to bottom: the MIM band (C1 and C2 in one common-centroid array with a dummy ring, the
-# gate-line filter caps CF1 and CF0 beside it); band 1, left to right (switches under the array's exits, fvc
-# PMOS beside them, fvc NMOS); the channel (one Metal4 track a net, ports at its left end, where they are
-# labelled); band 2 (op-amp NMOS, input pair, op-amp PMOS, Miller cap, the rppd bank). Every MOS terminal goes on poly or Metal1 to a Metal2 track above or below its row; Metal3
-# columns join a net's tracks and run to its channel track. Groups sit in guard rings (substrate ties to vss,
-# NWell ties to vdd; the input pair's NWell to tail).
+# Floorplan, top to bottom: the MIM band (C1 and C2 in one common-centroid array with a dummy ring; beside it
+# the gate-line filter caps CF1 and CF0 and the regulated cascode's Cg1); band 1, left to right (the buffer of
+# vref for the T-switch's middle with its hold cap CB over it, the switches under the array's exits, fvc PMOS
+# beside them, fvc NMOS); the channel (one Metal4 track a net, ports at its left end, where they are
+# labelled); band 2 (op-amp NMOS, input pair, op-amp PMOS, Miller cap, the rppd bank). Every MOS terminal goes
+# on poly or Metal1 to a Metal2 track above or below its row; Metal3 columns join a net's tracks and run to its
+# channel track. Groups sit in guard rings (substrate ties to vss, NWell ties to vdd; the input pair's NWell to
+# tail). MIM caps may lie over a group: they use Metal5 and TopMetal1 only, and no group goes above Metal3.
 import os
 import pya
 
@@ -166,7 +168,8 @@ CH_X = {}          # net -> x of the columns on its channel track
 # The channel: one Metal4 track a net between band 2 (below) and band 1 (above). Ports first: they end at the
 # block's left edge, where they are labelled.
 PORTS = ['vss', 'vdd', 'iref', 'vref', 'phc', 'phcb', 'pht', 'phtb', 'phr', 'vctl', 'ib_vco', 'ib_pg']
-INNER = ['sum', 'cn', 'py', 'pyf', 'pc', 'pcf', 'pq', 'ib_oa', 'vbp', 'vcp', 'gn', 'o1', 'rz', 'tail', 'f1', 'f2', 'g1']
+INNER = ['sum', 'cn', 'py', 'pyf', 'pc', 'pcf', 'pq', 'ib_oa', 'vbp', 'vcp', 'gn', 'o1', 'rz', 'tail', 'f1', 'f2', 'g1',
+         'x', 'vrb']
 Y_CH = 48.0                                  # vss; vdd above it, then the 0.3 um tracks at 0.7 um
 CH_Y = {'vss': Y_CH, 'vdd': Y_CH + 1.6}
 CH_Y.update({n: Y_CH + 3.0 + 0.7 * i for i, n in enumerate(PORTS[2:] + INNER)})
@@ -198,71 +201,107 @@ def ys(rows, net):
     return sum((r.y_of(net) for r in rows), [])
 
 
+# fvc's device sizes (circuit/fvc.sp), one constant each (W, L in um); the groups below draw from them
+MN_W, MN_L = 8.0, 32.0        # MN0, MN1, MNr: two fingers of MN_W / 2 each
+MN2_W, MN2_L = 4.0, 16.0      # MN2, MN1c: one finger each
+MSI_W, MSI_L = 1.0, 1.0       # start-up: senses nd
+MSU_W, MSU_L = 1.0, 0.5       # start-up: lifts g1
+MP_W, MP_L = 16.0, 8.0        # MP0, MP1, MP5: a finger pair of MP_W / 4 in each mirror row
+MPS_W, MPS_L = 8.0, 4.0       # MPB, MP2, MP3, MP4: likewise
+MPC_W, MPC_L = 4.0, 2.0       # every cascode: two fingers
+MPSU_W, MPSU_L = 0.3, 4.0     # start-up pull-up on x
+MP6_W, MP6_L = 4.0, 4.0       # vrb buffer: tail, two fingers
+MPI_W, MPI_L = 2.0, 1.0       # vrb buffer: input pair MPBa, MPBb, two fingers each
+MNB_W, MNB_L = 1.0, 4.0       # vrb buffer: mirror MNBa, MNBb, one finger each
+CF0W, CF1W, CG1W, CBW = 36.5, 25.8, 36.5, 14.0     # cap_cmim sides: CF0, CF1, Cg1, CB
+
+
+def span(l, ng):
+    """width of a MOS PCell's diffusion: ng fingers of length l"""
+    return 0.3 + ng * (l + 0.38)
+
+
 def fvc_nmos(x0, y0):
-    """MN0, MN1, MN2 (4u/16u each as four 1u fingers) in three rows, common centroid: MN1 MN0 / MN2 MN2 /
-    MN0 MN1 by finger pairs; the cascodes MN0c and MN1c (two 2u fingers each) above them (MN1c's gate on g1),
-    and MNr (gate nd, drain g1; two 2u fingers), the regulating amplifier of MN1c, in a row of its own on top."""
-    L = 16
-    rows = []
-    for i, (d1, d2) in enumerate((('nd', 'nb'), ('pc', 'pc'), ('nb', 'nd'))):
-        r = Row(y0 + 2.0 + 4.0 * i, 1.0)
-        k = lambda n: 0 if n == 'nb' else 1
-        r.mos('nmos', x0 + 2.0, L, [('nb', 't', 0)] * 4,
-              [('vss', 'b', 0), (d1, 't', k(d1)), ('vss', 'b', 0), (d2, 't', k(d2)), ('vss', 'b', 0)])
-        rows.append(r)
-    rc = Row(y0 + 14.5, 2.0)
-    rc.mos('nmos', x0 + 2.0, L, [('iref', 't', 0)] * 2, [('nb', 'b', 0), ('iref', 't', 0), ('nb', 'b', 0)])
-    rc.mos('nmos', x0 + 35.5, L, [('g1', 't', 2)] * 2, [('nd', 'b', 1), ('py', 't', 1), ('nd', 'b', 1)])
-    rows.append(rc)
-    rr = Row(y0 + 19.5, 2.0)
-    rr.mos('nmos', x0 + 2.0, L, [('nd', 't', 0)] * 2, [('vss', 'b', 0), ('g1', 't', 1), ('vss', 'b', 0)])
-    rows.append(rr)
-    rg = ring('p', x0, y0, x0 + 74.0, y0 + 24.5, 'vss')
-    cx = {'nb': x0 + 69.2, 'nd': x0 + 69.8, 'pc': x0 + 70.4, 'py': x0 + 71.0, 'iref': x0 + 71.6, 'g1': x0 + 72.2}
+    """Rows 1 and 2: MN0 (A) and MN1 (B), one finger each in each row, as a cross-coupled quad about their
+    shared source, iref | A | vss | B | nd over nd | B | vss | A | iref: common centroid, each device with one
+    finger of each orientation, one at the row's outer end and one beside MNr. MNr (one finger in each row, at
+    the same L and orientation) beside the quad on its left. Row 3: MN2, the cascode MN1c and the start-up
+    pair MSI, MSU. Returns the ring, and the x and top of g1's column (which Cg1 joins)."""
+    wf = max(MN_W / 2, MN2_W)
+    wq, wr = span(MN_L, 2), span(MN_L, 1)
+    ya = y0 + 2.2
+    yb = ya + wf + 3.2
+    yc = yb + wf + 4.4
+    r1, r2, r3 = Row(ya, wf), Row(yb, wf), Row(yc, wf)
+    quad1 = [('iref', 't', 0), ('vss', 'b', 0), ('nd', 't', 1)]
+    quad2 = quad1[::-1]
+    for r, q, rr in ((r1, quad1, [('g1', 'b', 1), ('vss', 'b', 0)]), (r2, quad2, [('vss', 'b', 0), ('g1', 'b', 1)])):
+        r.mos('nmos', x0 + 2.0, MN_L, [('nd', 't', 1)], rr, wf=MN_W / 2)
+        r.mos('nmos', x0 + 2.8 + wr, MN_L, [('iref', 't', 0)] * 2, q, wf=MN_W / 2)
+    # row 3: four nets a side, each on a level of its own
+    x = x0 + 2.0
+    r3.mos('nmos', x, MN2_L, [('iref', 't', 0)], [('vss', 'b', 0), ('pc', 'b', 1)], wf=MN2_W)
+    x += span(MN2_L, 1) + 0.8
+    r3.mos('nmos', x, MN2_L, [('g1', 't', 1)], [('py', 'b', 2), ('nd', 'b', 3)], wf=MN2_W)
+    x += span(MN2_L, 1) + 0.8
+    r3.mos('nmos', x, MSI_L, [('nd', 'b', 3)], [('vss', 'b', 0), ('x', 't', 2)], wf=MSI_W)
+    x += span(MSI_L, 1) + 0.8
+    r3.mos('nmos', x, MSU_L, [('x', 't', 2)], [('g1', 't', 1), ('vdd', 't', 3)], wf=MSU_W)
+    x += span(MSU_L, 1)
+    rows = [r1, r2, r3]
+    xr = x0 + 2.8 + wq + wr
+    rg = ring('p', x0, y0, xr + 2.0, yc + wf + 3.6, 'vss')
+    lanes = ['iref', 'nd', 'g1', 'py', 'pc', 'x', 'vdd']
+    cx = {n: max(x, x0 + 40.0) + 3.0 + 0.6 * i for i, n in enumerate(lanes)}
     draw_rows(rows, cx, 'vss', rg)
-    for n in ('nb', 'nd'):
-        col(n, cx[n], ys(rows, n))
-    for n in ('pc', 'py', 'iref', 'g1'):
+    col('nd', cx['nd'], ys(rows, 'nd'))
+    for n in ('iref', 'g1', 'py', 'pc', 'x', 'vdd'):
         col(n, cx[n], ys(rows, n) + [down(n)])
-    col('vss', x0 + 5.0, [('m1', rg['y1']), down('vss')])
+    col('vss', x0 + 3.0, [('m1', rg['y1']), down('vss')])
+    return rg, cx['g1'], max(ys(rows, 'g1'))
 
 
 def fvc_pmos(x0, y0):
-    """The PMOS mirror (MP0, MPB, MP1..MP5: 8u/4u each as four 2u fingers) in two rows, each device a finger
-    pair in both, in mirrored order (common centroid); the cascodes (4u/2u, two fingers each) below, each under
-    the column of its mirror device's drain, and the start-up device MPSU beside them. All in one NWell tied
-    to vdd."""
-    order = ['pb2', 'pb1', 'pa', 'pq', 'pb3', 'pb4', 'pb5']
+    """The PMOS mirror in two rows, each device a finger pair of its own diffusion in both rows, in mirrored
+    order (common centroid): MP0, MP1 and MP5 (16u/8u) in the middle, MP0 at the centre and MP1 beside it on
+    opposite sides in the two rows, MPB and MP2..MP4 (8u/4u) outside them. The cascodes (4u/2u, two fingers
+    each) below, each under the column of its mirror device's drain, and the start-up device MPSU beside them.
+    All in one NWell tied to vdd. Returns the ring."""
+    order = ['pb2', 'pb3', 'pb5', 'pa', 'pb1', 'pq', 'pb4']
     gate = {'pa': 'py', 'pq': 'pq'}
+    size = {d: (MP_W, MP_L) if d in ('pa', 'pb1', 'pb5') else (MPS_W, MPS_L) for d in order}
     dlev = {'pa': 1, 'pb1': 2, 'pb2': 3, 'pb3': 4, 'pb4': 5, 'pb5': 6}
     glev = {'pyf': 0, 'py': 1, 'pq': 2}
+    wf = max(MP_W, MPS_W) / 4
     rows = []
     for i, seq in enumerate((order, order[::-1])):
-        r = Row(y0 + 10.2 + 8.8 * i, 2.0)
-        strips, gates = [('vdd', 'b', 0)], []
+        r = Row(y0 + 10.2 + (wf + 6.8) * i, wf)
+        x = x0 + 2.0
         for d in seq:
+            w, l = size[d]
             gn = gate.get(d, 'pyf')
-            gates += [(gn, 't', glev[gn])] * 2
-            strips += [(d, 't', 2) if d == 'pq' else (d, 'b', dlev[d]), ('vdd', 'b', 0)]
-        r.mos('pmos', x0 + 2.0, 4, gates, strips)
+            dr = (d, 't', 2) if d == 'pq' else (d, 'b', dlev[d])
+            r.mos('pmos', x, l, [(gn, 't', glev[gn])] * 2, [('vdd', 'b', 0), dr, ('vdd', 'b', 0)], wf=w / 4)
+            x += span(l, 2) + 0.8
         rows.append(r)
-    # MPSU (0.3u/4u, gate pq, drain g1), the start-up current into g1: a row of its own at the cascodes' height,
-    # right of the columns pyf and pq, drawn after the others: its gate track reaches the pq column, its drain
-    # track the g1 column, its source track the ring's right side only (the cascodes' sources share its level)
-    rs = Row(y0 + 2.0, 0.3)
-    rs.mos('pmos', x0 + 48.0, 4, [('pq', 't', 0)], [('vdd', 'b', 0), ('g1', 't', 1)])
-    rs.reach('g1', x0 + 40.8)
-    rk = Row(y0 + 2.0, 2.0)
+    xr = x - 0.8
+    # MPSU (gate pq, drain x), the start-up pull-up: a row of its own at the cascodes' height, right of the
+    # columns pyf and pq, drawn after the others: its gate track reaches the pq column, its drain track the x
+    # column, its source track the ring's right side only (the cascodes' sources share its level)
+    rs = Row(y0 + 2.0, MPSU_W)
+    rs.mos('pmos', x0 + 48.0, MPSU_L, [('pq', 't', 0)], [('vdd', 'b', 0), ('x', 't', 1)])
+    rs.reach('x', x0 + 54.0)
+    rk = Row(y0 + 2.0, MPC_W / 2)
     cas = [('pa', 'py'), ('pb1', 'cn'), ('pb2', 'ib_vco'), ('pb3', 'ib_pg'), ('pb4', 'ib_oa'), ('pb5', 'g1')]
     for i, (s, d) in enumerate(cas):
         x = x0 + 2.0 + 7.0 * i
-        rk.mos('pmos', x, 2, [('pcf', 't', 0)] * 2, [(s, 'b', 0), (d, 't', 1), (s, 'b', 0)])
+        rk.mos('pmos', x, MPC_L, [('pcf', 't', 0)] * 2, [(s, 'b', 0), (d, 't', 1), (s, 'b', 0)])
         rk.reach(d, x + 3.8)
         for r in rows:
             r.reach(s, x + 1.2)
     rows.append(rk)
     cx = {'py': x0 + 5.8, 'pyf': x0 + 44.0, 'pq': x0 + 44.6, 'pcf': x0 + 15.0}
-    rg = ring('n', x0, y0, x0 + 66.0, y0 + 23.7, 'vdd')
+    rg = ring('n', x0, y0, xr + 2.0, rows[1].y + wf + 2.7, 'vdd')
     draw_rows(rows, cx, 'vdd', rg)
     rs.reach('pq', cx['pq'])
     rs.reach('vdd', rg['x2'])
@@ -276,31 +315,70 @@ def fvc_pmos(x0, y0):
             col(d, x + 3.8, rk.y_of(d) + [down(d)])
     col('py', cx['py'], ys(rows, 'py') + [down('py')])
     col('pq', cx['pq'], ys(rows, 'pq') + rs.y_of('pq') + [down('pq')])
+    col('x', x0 + 54.0, rs.y_of('x') + [down('x')])
     col('vdd', x0 + 59.0, [('m1', rg['y1']), down('vdd')])
     for n in ('pyf', 'pcf'):
         col(n, cx[n], ys(rows, n) + [down(n)])
-    col('g1', x0 + 40.8, rs.y_of('g1'))
+    return rg
+
+
+def vrb_buffer(x0, y0):
+    """The unity-gain buffer of vref that holds the T-switch's middle (vrb): the mirror MNBa (A, diode on dba)
+    and MNBb (B, out on vrb) as one diffusion, dba | A | vss | B | vrb, in a ring of its own; above it, in an
+    NWell on vdd, the tail MP6 (a finger pair) and the input pair MPBa (A, on vref) and MPBb (B, on vrb) as
+    one diffusion A B B A about their source pt6. Its hold cap CB lies over both rings, bottom plate on vss."""
+    rm = Row(y0 + 2.0, MNB_W)
+    rm.mos('nmos', x0 + 2.0, MNB_L, [('dba', 't', 0)] * 2, [('dba', 't', 0), ('vss', 'b', 0), ('vrb', 't', 1)])
+    yn = y0 + 2.0 + MNB_W + 2.2                               # the NMOS ring's top, then 1 um to the NWell's ring
+    wf = max(MP6_W, MPI_W) / 2
+    yp = yn + 1.0 + 0.5 + 2.2
+    rp = Row(yp, wf)
+    rp.mos('pmos', x0 + 2.0, MP6_L, [('pyf', 't', 0)] * 2, [('vdd', 'b', 0), ('pt6', 'b', 1), ('vdd', 'b', 0)],
+           wf=MP6_W / 2)
+    xa = x0 + 2.8 + span(MP6_L, 2)
+    rp.mos('pmos', xa, MPI_L, [('vref', 't', 1), ('vrb', 't', 2), ('vrb', 't', 2), ('vref', 't', 1)],
+           [('dba', 'b', 2), ('pt6', 'b', 1), ('vrb', 't', 2), ('pt6', 'b', 1), ('dba', 'b', 2)], wf=MPI_W / 2)
+    xr = max(xa + span(MPI_L, 4), x0 + 2.0 + span(MNB_L, 2))
+    cx = {'vrb': xr + 1.0, 'dba': xr + 1.6, 'vref': xr + 2.2, 'pyf': xr + 2.8}
+    x2 = xr + 4.0
+    rg = ring('p', x0, y0, x2, yn, 'vss')
+    rn = ring('n', x0, yn + 1.0, x2, yp + wf + 2.75, 'vdd')
+    draw_rows([rm], cx, 'vss', rg)
+    draw_rows([rp], cx, 'vdd', rn)
+    # CB over both rings: its top plate leaves down the vrb column, its bottom plate ties to the vss column
+    b, t = unit(cx['vrb'] + 1.5 - CBW / 2, y0 + 4.0 + CBW / 2 + 0.6, CBW)
+    rect('TopMetal1', cx['vrb'] - 0.9, b[1] - 2.5, cx['vrb'] + 0.9, t[1] + 1.0, 'vrb')
+    tm1_down(cx['vrb'], b[1] - 2.5, 'vrb', 3)
+    xv = b[0] + 1.0
+    stack(xv, b[1] + 0.3, 3, 5, 'vss')
+    col('vss', xv, [('m3', b[1] + 0.3), ('m1', rg['y2']), ('m1', rg['y1']), down('vss')])
+    col('vrb', cx['vrb'], [('m3', b[1] - 2.5)] + rm.y_of('vrb') + rp.y_of('vrb') + [down('vrb')])
+    col('dba', cx['dba'], rm.y_of('dba') + rp.y_of('dba'))
+    for n in ('vref', 'pyf'):
+        col(n, cx[n], rp.y_of(n) + [down(n)])
+    col('vdd', xv + 0.6, [('m1', rn['y1']), down('vdd')])
 
 
 def switches(x0, y0, xsum, xc1):
     """S1's NMOS half (0.6u) on a diffusion of its own; S1b beside it; S2 as one diffusion of three 1u fingers,
     c1 | s2m | sum | s2m (S2a on C1's side, S2b the two on sum's side); the dummy on C1 and S2m (the T-switch's
-    middle to vref) each in a diffusion of its own; S1's PMOS half in its own NWell above. cn's column stands
-    outermost, beside vref's, not beside phc's: 3.1 fF of phc beside cn put a kick of phc's edge, which grows
-    with the supply, into C1 (+0.10% of the charge from 1.08 to 1.32 V; 0.58 fF and -0.02% apart)."""
+    middle to vrb, the buffer's output) each in a diffusion of its own; S1's PMOS half in its own NWell above.
+    cn's column stands outermost, beside vrb's (a quiet line, as vref's was), not beside phc's: 3.1 fF of phc
+    beside cn put a kick of phc's edge, which grows with the supply, into C1 (+0.10% of the charge from 1.08 to
+    1.32 V; 0.58 fF and -0.02% apart)."""
     r = Row(y0 + 4.5, 1.0)
     r.mos('nmos', x0 + 2.0, 0.13, [('phc', 't', 0)], [('cn', 'b', 0), ('c1', 'b', 1)], wf=0.6)
     r.mos('nmos', x0 + 4.0, 0.13, [('phcb', 't', 2)], [('cn', 'b', 0), ('vss', 'b', 2)], wf=0.5)
     r.mos('nmos', x0 + 6.0, 0.25, [('pht', 't', 4)] * 3,
           [('c1', 'b', 1), ('s2m', 'b', 4), ('sum', 'b', 3), ('s2m', 'b', 4)])
     r.mos('nmos', x0 + 9.0, 0.25, [('phtb', 't', 3)], [('c1', 'b', 1), ('c1', 'b', 1)], wf=0.8)
-    r.mos('nmos', x0 + 10.6, 0.13, [('phtb', 't', 3)], [('s2m', 'b', 4), ('vref', 'b', 5)], wf=0.3)
+    r.mos('nmos', x0 + 10.6, 0.13, [('phtb', 't', 3)], [('s2m', 'b', 4), ('vrb', 'b', 5)], wf=0.3)
     r.mos('nmos', x0 + 12.0, 0.13, [('phr', 't', 1)], [('c1', 'b', 1), ('vss', 'b', 2)], wf=0.3)
     rp = Row(y0 + 12.6, 2.0)
     rp.mos('pmos', x0 + 3.0, 0.13, [('phcb', 'b', 0)], [('cn', 't', 0), ('c1', 't', 1)])
     rg = ring('p', xsum - 3.3, y0, xc1 + 3.8, y0 + 9.6, 'vss')
     rn = ring('n', x0 + 0.5, y0 + 10.6, x0 + 8.0, y0 + 17.6, 'vdd')
-    cx = {'c1': xc1, 'sum': xsum, 'cn': xc1 - 6.8, 'vref': xc1 - 6.2, 'phc': xc1 - 5.6, 'phcb': xc1 - 5.0,
+    cx = {'c1': xc1, 'sum': xsum, 'cn': xc1 - 6.8, 'vrb': xc1 - 6.2, 'phc': xc1 - 5.6, 'phcb': xc1 - 5.0,
           'pht': xc1 - 4.4, 'phtb': xc1 - 3.8, 'phr': xc1 - 3.2}
     for n, x in cx.items():
         r.reach(n, x)
@@ -312,7 +390,7 @@ def switches(x0, y0, xsum, xc1):
         stack(rg['x1'], y, 1, 2, 'vss')
     for n in ('c1', 'cn', 'sum', 'phcb'):
         col(n, cx[n], r.y_of(n) + rp.y_of(n) + ([] if n == 'c1' else [down(n)]))
-    for n in ('phc', 'pht', 'phtb', 'phr', 'vref'):
+    for n in ('phc', 'pht', 'phtb', 'phr', 'vrb'):
         col(n, cx[n], r.y_of(n) + [down(n)])
     col('vss', xc1 - 2.6, [('m1', rg['y1']), down('vss')])
     col('vdd', x0 + 7.0, [('m1', rn['y1']), down('vdd')])
@@ -535,18 +613,26 @@ def miller(x0, y0):
 
 
 # ---------------------------------------------------------------------------------------------------------
-def gate_filters(x1, x0, y0, xpcf, xpyf, xvdd):
-    """CF1 (1 pF, pcf) and CF0 (2 pF, pyf) side by side, bottom plates on vdd (joined on Metal5); each top plate
-    leaves on TopMetal1 at its bottom edge, and Metal3 columns take both nets and vdd down to the channel."""
-    b1, t1 = unit(x1 + 13.5, y0 + 13.5, 25.8)
-    b0, t0 = unit(x0 + 18.85, y0 + 18.85, 36.5)
-    for (b, t), net, x in (((b1, t1), 'pcf', xpcf), ((b0, t0), 'pyf', xpyf)):
+def gate_filters(x1, y0, xpcf, xpyf, xvdd, xg1, yvss):
+    """CF1 (1 pF, pcf) from x1, CF0 (2 pF, pyf) and Cg1 (2 pF, g1) side by side, 3 um apart; CF1's and CF0's
+    bottom plates on vdd (joined on Metal5), Cg1's on vss. Each top plate leaves on TopMetal1 at its bottom
+    edge; Metal3 columns take pcf, pyf and vdd down to the channel, g1 down to the fvc NMOS group's g1 column
+    (at xg1) and Cg1's bottom plate down to that group's ring (its top side at yvss)."""
+    b1, t1 = unit(x1 + CF1W / 2 + 0.6, y0 + CF1W / 2 + 0.6, CF1W)
+    x0 = b1[2] + 3.0
+    b0, t0 = unit(x0 + CF0W / 2 + 0.6, y0 + CF0W / 2 + 0.6, CF0W)
+    xg = b0[2] + 3.0
+    bg, tg = unit(xg + CG1W / 2 + 0.6, y0 + CG1W / 2 + 0.6, CG1W)
+    for (b, t), net, x in (((b1, t1), 'pcf', xpcf), ((b0, t0), 'pyf', xpyf), ((bg, tg), 'g1', xg1)):
         rect('TopMetal1', x - 0.9, b[1] - 2.5, x + 0.9, t[1] + 1.0, net)
         tm1_down(x, b[1] - 2.5, net, 3)
-        col(net, x, [('m3', b[1] - 2.5), down(net)])
+        if net != 'g1':
+            col(net, x, [('m3', b[1] - 2.5), down(net)])
     rect('Metal5', b1[2], y0 + 10.0, b0[0], y0 + 12.0, 'vdd')
     stack(xvdd, b1[1] + 0.3, 3, 5, 'vdd')
     col('vdd', xvdd, [('m3', b1[1] + 0.3), down('vdd')])
+    stack(bg[2] - 2.0, bg[1] + 0.3, 3, 5, 'vss')
+    col('vss', bg[2] - 2.0, [('m3', bg[1] + 0.3), ('m1', yvss)])
 
 
 def short_check():
@@ -575,9 +661,12 @@ miller(138.5, 2.0)
 res_bank(160.0, 3.0)
 ex = cap_array(XA, YA)
 sw = switches(ex['sum'] + 3.0, 71.0, ex['sum'], ex['c1'])
-fvc_pmos(80.0, 71.0)
-fvc_nmos(150.0, 71.0)
-gate_filters(145.6, 175.6, YA, 150.0, 180.0, 170.0)
+vrb_buffer(2.0, 71.0)
+rp = fvc_pmos(80.0, 71.0)
+XN = rp['x2'] + 4.25                                 # the fvc NMOS group beside the PMOS group
+rn, xg1, yg1 = fvc_nmos(XN, 71.0)
+gate_filters(145.6, YA, 150.0, 180.0, 170.0, xg1, rn['y2'])
+col('g1', xg1, [('m3', YA - 2.5), yg1])
 for n in ('vctl', 'c1', 'vss'):
     stack(ex[n], YA - 0.75, 3, 4, n)
 col('vctl', ex['vctl'], [('m3', YA - 0.75), down('vctl')])

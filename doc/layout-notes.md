@@ -5,6 +5,27 @@ from the kit's PCells and judged by `signoff run signoff/core.toml`: the kit's D
 against the schematic, and row `balance` (bench `bench/core.sp`) on the extracted netlist at the three
 corners. Each entry below is a failure met while drawing it: symptom, cause, fix.
 
+## The converter's floorplan
+Band 1 (between the MIM band and the channel) holds the converter, left to right:
+- the buffer of vref for the T-switch's middle (vrb): its NMOS mirror MNBa/MNBb in a substrate ring, the
+  tail MP6 and the input pair MPBa/MPBb (one diffusion, A B B A about pt6) in an NWell ring above, and its
+  hold cap CB (cap_cmim, bottom plate on vss) over both rings; vrb reaches S2m by its own channel track;
+- the switches under the cap array's exits, unchanged but for S2m's source (vrb, on the column where vref was);
+- the PMOS group: the mirror devices in two rows in mirrored order, each device a finger pair on its own
+  diffusion in both rows, MP0 at the centre, MP1 and MP5 (16u/8u) beside it on opposite sides in the two rows,
+  MPB and MP2..MP4 (8u/4u) outside them, so every device's centroid is the group's centre; the cascodes and the
+  start-up pull-up MPSU (drain on x, its own channel track) below, at the places they had, so that cn's
+  route to the switches is unchanged;
+- the NMOS group: MN0 and MN1 (8u/32u, one 4u finger each in each of two rows) as a cross-coupled quad
+  about their shared source, iref | A | vss | B | nd over nd | B | vss | A | iref, each with one finger at the
+  row's end and one beside MNr; MNr (8u/32u, one finger a row) beside the quad at the same L and
+  orientation; a third row with MN2, the cascode MN1c and the start-up pair MSI, MSU (x on its own track,
+  MSU's drain on vdd).
+The MIM band holds, right of the array, CF1, CF0 and Cg1 (bottom plate on vss, tied to the NMOS group's
+ring; its top plate down the NMOS group's g1 column). Every size of the converter is one constant in
+`layout/core.py` (MN_W, MN_L, ..., CF0W, CF1W, CG1W, CBW), and the groups, rings, columns and caps follow
+them. Redrawn so, the core is 282.8 x 212.5 um (it was 224.1 um wide).
+
 ## Test cell: Metal1 and Metal2 minimum area
 - Symptom: on a first test cell of the row scheme, DRC M1.d (0.09 um2) on every gate contact pad and M2.d
   (0.144 um2) on tracks with one via.
@@ -91,3 +112,33 @@ corners. Each entry below is a failure met while drawing it: symptom, cause, fix
   vss track between columns 0 and 1, far from c1: c1 to vss 13.2 fF (1.6 fF less).
 - Left open: where the other 13 fF lie; the extraction gives c1 to vss as one capacitor. They stay in C1's
   sizing and do not follow the corners' MIM factor.
+
+## Short: the NMOS group's vss column on the rppd bank's lane
+- Symptom: with the converter redrawn for MN0, MN1 and MNr at 8u/32u, the script's short check stopped at
+  Metal3 vss (x 184.0, y 47.8 to 71.5) against pcf (x 184.05, y 43.0 to 61.8).
+- Cause: the wider PMOS group moved the NMOS group to x 179, and its vss column (5 um into the group) fell on
+  the lane that takes RF1's pcf end up from band 2 to the channel.
+- Fix: the column 3 um into the group, clear of band 2's lanes.
+
+## DRC pSD.b between the PMOS mirror's diffusions
+- Symptom: 13 of pSD space 0.31 um in the PMOS group, at the gaps between the mirror devices (first DRC of
+  the redrawn converter; LVS matched).
+- Cause: each mirror device is now a finger pair on its own diffusion, 0.6 um from the next; the PCells draw
+  pSD 0.18 um around their Activ, which leaves 0.24 um between two pSD.
+- Fix: the diffusions 0.8 um apart (and the buffer's tail and input pair likewise); 0.44 um of pSD space.
+
+## DRC TM1.b with a larger CB
+- Symptom: trying the drawing with the converter's caps a few % larger (CB 15.5 um, Cg1 39 um, CF0 37.5 um,
+  CF1 26.5 um, a copy of the project with the schematic changed to match), DRC found TopMetal1 space 1.64 um
+  broken at (13.7, 96.4).
+- Cause: CB's top edge stood 0.9 um under the cap array's bottom row of dummy tabs, so any growth of CB
+  brought its top plate within 1.64 um of a dummy's TopMetal1 tab.
+- Fix: CB starts 4 um above the buffer's base (over both rings), room to about 19 um sides; with that, the
+  trial sizes passed DRC and LVS.
+
+The redrawn converter's sign-off (`signoff run signoff/core.toml`, 2026-12-25, circuit/fvc.sp with MN0 as the
+pin's diode, the regulated cascode's Cg1 and start-up MSI/MSU, and the vrb buffer): SIGNOFF PASS; DRC no
+violation; LVS 72 devices and 12 ports match; row balance 0.603% at typical, 0.164% at slow, 1.334% at fast
+(at most 3%); C1's node 1.0009 pF at typical, 23.6 fF of it extracted wiring on c1 (23.7 fF before the redraw);
+the fault c1_strap_missing caught by LVS. `make extract` wrote build/extracted/core_reduced.spice (153 MOS
+fingers as 53 devices). The loop benches (signoff/rhotick.toml) were not run on this extraction.
