@@ -92,4 +92,20 @@ XMP3 pb3 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=
 XMP3c ib_pg pcf pb3 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ cascode, as MP0c
 XMP4 pb4 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u     $ MP0's W/L: ib_oa, 1:1
 XMP4c ib_oa pcf pb4 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ cascode, as MP0c
+* --- Power-up bypass of the gate-line filters: after power-up the filtered lines settle with RF0's time
+* constant (about 2 us), and the clock followed them for 10 us. While the timer capacitor CT charges from
+* MPB's branch (so the timer starts once Iref flows), tb is high and en low, and the transmission gates MB0
+* and MB1 short RF0 and RF1, so the lines settle with the bias. CT crosses the first inverter's threshold about
+* 3 us after Iref arrives; then both gates stay off (PMOS gate at vdd, NMOS gate at vss) and the filters work
+* as before. From an operating point with the supply up, CT stands at vdd and the bypass is off.
+XMPT ct pq vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ timer current, as MPSU: about 60 nA
+XCT ct vss cap_cmim w=15u l=15u                                                            $ 0.35 pF: 0.6 V in about 3.5 us at 60 nA
+XMTn1 tb ct vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ first inverter: long, so its crowbar current while CT ramps stays under a few uA
+XMTp1 tb ct vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ first inverter, PMOS half
+XMTn2 en tb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ second inverter: a sharp en for the gates' release
+XMTp2 en tb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ second inverter, PMOS half
+XMB0n py tb pyf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ bypass of RF0, NMOS half: minimum size, as its channel charge lands on pyf at release
+XMB0p py en pyf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ bypass of RF0, PMOS half: its charge opposes the NMOS half's
+XMB1n pc tb pcf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ bypass of RF1, NMOS half: pc sits 0.3 to 0.5 V, where a PMOS alone would not conduct
+XMB1p pc en pcf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ bypass of RF1, PMOS half
 .ends fvc
