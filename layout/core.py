@@ -6,10 +6,12 @@
 # the gate-line filter caps CF1 and CF0 and the regulated cascode's Cg1); band 1, left to right (the buffer of
 # vref for the T-switch's middle with its hold cap CB over it, the switches under the array's exits, fvc PMOS
 # beside them, fvc NMOS); the channel (one Metal4 track a net, ports at its left end, where they are
-# labelled); band 2 (op-amp NMOS, input pair, op-amp PMOS, Miller cap, the rppd bank). Every MOS terminal goes
-# on poly or Metal1 to a Metal2 track above or below its row; Metal3 columns join a net's tracks and run to its
-# channel track. Groups sit in guard rings (substrate ties to vss, NWell ties to vdd; the input pair's NWell to
-# tail). MIM caps may lie over a group: they use Metal5 and TopMetal1 only, and no group goes above Metal3.
+# labelled); band 2 (op-amp NMOS, input pair, op-amp PMOS, Miller cap, the rppd bank, and the gate-line
+# filters' power-up bypass with its timer cap CT over it). Every MOS terminal goes on poly or Metal1 to a Metal2
+# track above or below its row; Metal3 columns join a net's tracks and run to its channel track (the bypass's
+# pcf, pyf and pq instead join the resistors' ends over the bank). Groups sit in guard rings (substrate ties to
+# vss, NWell ties to vdd; the input pair's NWell to tail). MIM caps may lie over a group: they use Metal5 and
+# TopMetal1 only, and no group goes above Metal3.
 import os
 import pya
 
@@ -213,7 +215,11 @@ MPSU_W, MPSU_L = 0.3, 4.0     # start-up pull-up on x
 MP6_W, MP6_L = 4.0, 4.0       # vrb buffer: tail, two fingers
 MPI_W, MPI_L = 2.0, 1.0       # vrb buffer: input pair MPBa, MPBb, two fingers each
 MNB_W, MNB_L = 1.0, 4.0       # vrb buffer: mirror MNBa, MNBb, one finger each
-CF0W, CF1W, CG1W, CBW = 36.5, 25.8, 36.5, 14.0     # cap_cmim sides: CF0, CF1, Cg1, CB
+MPT_W, MPT_L = 0.3, 4.0       # filter bypass: the timer's current source MPT, as MPSU
+MTI_W, MTI_L = 0.3, 1.0       # filter bypass: the timer's first inverter MTn1, MTp1 (long: little crowbar current)
+MTS_W, MTS_L = 0.3, 0.13      # filter bypass: the second inverter MTn2, MTp2
+MBY_W, MBY_L = 0.3, 0.13      # filter bypass: the transmission gates MB0n/MB0p (across RF0), MB1n/MB1p (across RF1)
+CF0W, CF1W, CG1W, CBW, CTW = 36.5, 25.8, 36.5, 14.0, 15.0     # cap_cmim sides: CF0, CF1, Cg1, CB, CT
 
 
 def span(l, ng):
@@ -588,8 +594,9 @@ RES = [('XRZ', 2, 20, 'o1', 'rz'), ('XRP', 6, 40, 'vbp', 'vcp'),
 
 def res_bank(x0, y0):
     """Every rppd (w = 0.5 um) as straight segments in series, heads joined on Metal1 alternately at the top
-    and the bottom; both ends of each resistor at the top, taken up to the channel."""
-    x = x0
+    and the bottom; both ends of each resistor at the top, taken up to the channel. Returns the bank's right
+    end and the x of each end's column, by (resistor, net)."""
+    x, ends = x0, {}
     for name, n, l, a, b in RES:
         for k in range(n):
             pcell('rppd', x + 0.85 * k, y0 + 40 - l, w='0.5u', l='%gu' % l, b=0, ps='0.18u')
@@ -598,8 +605,71 @@ def res_bank(x0, y0):
                 rect('Metal1', x + 0.85 * k + 0.02, yb - 0.15, x + 0.85 * (k + 1) + 0.48, yb + 0.15)
         for net, xe in ((a, x + 0.25), (b, x + 0.85 * (n - 1) + 0.25)):
             col(net, xe, [('m1', y0 + 40.28), up(net)])
+            ends[name, net] = xe
         x += 0.85 * (n + 1)
-    return x
+    return x, ends
+
+
+def bypass(x0, y0, xpcf, xpyf, xpq):
+    """The power-up bypass of the gate-line filters, beside RF0 and RF1 at the rppd bank's end and just under
+    the channel. Below, in a substrate ring: the NMOS halves MB0n (py | pyf) and MB1n (pc | pcf), then the
+    timer's MTn2 and MTn1. Above, in an NWell on vdd: the PMOS halves MB0p and MB1p, then MTp2, MTp1 and the
+    timer's source MPT. Every device on a diffusion of its own, the transmission gates nearest the columns, so
+    that the filters' tracks are short. The filtered lines pyf and pcf are kept from their unfiltered ends py
+    and pc, since a coupling across RF0 or RF1 passes supply steps by the filter: on levels apart (the row's
+    rail and en between, so that en's edge at release does not land on pcf) and on columns apart (vdd's between
+    pc's and pcf's). py and pc go up to the channel; pcf, pyf and pq join the ends of RF1, RF0 and RB over the
+    bank; ct, tb and en stay in the group. The timer cap CT lies over both rings, bottom plate on vss, its top
+    plate down the ct column."""
+    lanes = ['py', 'pc', 'vdd', 'pcf', 'pyf', 'vss', 'tb', 'en', 'ct', 'pq']
+    cx = {n: x0 + 1.2 + 0.6 * i for i, n in enumerate(lanes)}
+    xd = cx[lanes[-1]] + 1.2
+    # NMOS row: gates above, the 0.13u devices' strips below; levels below: pyf, pcf, vss, en, py, pc
+    rm = Row(y0 + 4.6, MBY_W)
+    x = xd
+    rm.mos('nmos', x, MBY_L, [('tb', 't', 0)], [('py', 'b', 4), ('pyf', 'b', 0)], wf=MBY_W)
+    x += span(MBY_L, 1) + 0.8
+    rm.mos('nmos', x, MBY_L, [('tb', 't', 0)], [('pc', 'b', 5), ('pcf', 'b', 1)], wf=MBY_W)
+    x += span(MBY_L, 1) + 0.8
+    rm.mos('nmos', x, MTS_L, [('tb', 't', 0)], [('vss', 'b', 2), ('en', 'b', 3)], wf=MTS_W)
+    x += span(MTS_L, 1) + 0.8
+    rm.mos('nmos', x, MTI_L, [('ct', 't', 1)], [('vss', 'b', 2), ('tb', 't', 0)], wf=MTI_W)
+    # PMOS row: gates below, the 0.13u devices' strips above; levels above: pyf, pcf, vdd, en, py, pc
+    yp = y0 + 8.6
+    rp = Row(yp + 3.5, MBY_W)
+    x = xd
+    rp.mos('pmos', x, MBY_L, [('en', 'b', 0)], [('py', 't', 4), ('pyf', 't', 0)], wf=MBY_W)
+    x += span(MBY_L, 1) + 0.8
+    rp.mos('pmos', x, MBY_L, [('en', 'b', 0)], [('pc', 't', 5), ('pcf', 't', 1)], wf=MBY_W)
+    x += span(MBY_L, 1) + 0.8
+    rp.mos('pmos', x, MTS_L, [('tb', 'b', 1)], [('vdd', 't', 2), ('en', 't', 3)], wf=MTS_W)
+    x += span(MTS_L, 1) + 0.8
+    rp.mos('pmos', x, MTI_L, [('ct', 'b', 2)], [('vdd', 't', 2), ('tb', 'b', 1)], wf=MTI_W)
+    x += span(MTI_L, 1) + 0.8
+    rp.mos('pmos', x, MPT_L, [('pq', 'b', 3)], [('vdd', 't', 2), ('ct', 'b', 2)], wf=MPT_W)
+    x2 = x + span(MPT_L, 1) + 1.2
+    rg = ring('p', x0, y0, x2, y0 + 7.6, 'vss')
+    rn = ring('n', x0, yp, x2, yp + 8.4, 'vdd')
+    draw_rows([rm], cx, 'vss', rg)
+    draw_rows([rp], cx, 'vdd', rn)
+    # CT over both rings: its top plate leaves down the ct column, its bottom plate ties to the vss column
+    b, t = unit(x0 + 0.8 + CTW / 2, y0 + 4.6 + CTW / 2, CTW)
+    rect('TopMetal1', cx['ct'] - 0.9, b[1] - 2.5, cx['ct'] + 0.9, t[1] + 1.0, 'ct')
+    tm1_down(cx['ct'], b[1] - 2.5, 'ct', 3)
+    stack(cx['vss'], b[1] + 0.3, 3, 5, 'vss')
+    col('vss', cx['vss'], [('m3', b[1] + 0.3), ('m1', rg['y1']), ('m1', rg['y2']), up('vss')])
+    col('vdd', cx['vdd'], [('m1', rn['y2']), up('vdd')])
+    col('ct', cx['ct'], [('m3', b[1] - 2.5)] + rm.y_of('ct') + rp.y_of('ct'))
+    for n in ('tb', 'en'):
+        col(n, cx[n], rm.y_of(n) + rp.y_of(n))
+    for n in ('py', 'pc'):
+        col(n, cx[n], rm.y_of(n) + rp.y_of(n) + [up(n)])
+    # pcf, pyf and pq join the ends of RF1, RF0 and RB over the bank on Metal2, which crosses columns only: on
+    # the channel, pcf's track would have run 27 um on between pc's and pq's, and pq's 15 um beside pcf's
+    for n, xe, y in (('pcf', xpcf, y0 + 19.4), ('pyf', xpyf, y0 + 20.0), ('pq', xpq, y0 + 21.2)):
+        hw(2, xe - 0.25, cx[n] + 0.25, y, n)
+        rect('Via2', xe - 0.095, y - 0.095, xe + 0.095, y + 0.095)
+        col(n, cx[n], rm.y_of(n) + rp.y_of(n) + [y])
 
 
 def miller(x0, y0):
@@ -658,7 +728,8 @@ oa_nmos(0.0, 2.0)
 oa_pair(59.0, 2.0)
 oa_pmos(94.0, 2.0)
 miller(138.5, 2.0)
-res_bank(160.0, 3.0)
+xb, rx = res_bank(160.0, 3.0)
+bypass(xb + 2.0, 25.0, rx['RF1', 'pcf'], rx['RF0', 'pyf'], rx['RB', 'pq'])
 ex = cap_array(XA, YA)
 sw = switches(ex['sum'] + 3.0, 71.0, ex['sum'], ex['c1'])
 vrb_buffer(2.0, 71.0)

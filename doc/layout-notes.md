@@ -22,9 +22,18 @@ Band 1 (between the MIM band and the channel) holds the converter, left to right
   orientation; a third row with MN2, the cascode MN1c and the start-up pair MSI, MSU (x on its own track,
   MSU's drain on vdd).
 The MIM band holds, right of the array, CF1, CF0 and Cg1 (bottom plate on vss, tied to the NMOS group's
-ring; its top plate down the NMOS group's g1 column). Every size of the converter is one constant in
-`layout/core.py` (MN_W, MN_L, ..., CF0W, CF1W, CG1W, CBW), and the groups, rings, columns and caps follow
-them. Redrawn so, the core is 282.8 x 212.5 um (it was 224.1 um wide).
+ring; its top plate down the NMOS group's g1 column).
+Band 2 holds, right of the rppd bank and just under the channel, the power-up bypass of the gate-line filters:
+the transmission gates MB0n/MB1n and the timer's second and first inverters' NMOS halves in a substrate ring,
+MB0p/MB1p, MTp2, MTp1 and the timer's source MPT in an NWell ring above it, the transmission gates nearest the
+group's columns; the timer cap CT (cap_cmim, bottom plate on vss) over both rings, its top plate down the ct
+column. ct, tb and en stay in the group; py and pc go up to their channel tracks (which already passed
+there); pcf, pyf and pq join the ends of RF1, RF0 and RB on Metal2 over the bank, so no channel track grew but
+vss's. In the group, the filtered lines' tracks are two levels off the unfiltered ones' (the row's rail and en
+between), and vdd's column stands between pc's and pcf's.
+Every size of the converter is one constant in `layout/core.py` (MN_W, MN_L, ..., MBY_W, MBY_L, CF0W, CF1W,
+CG1W, CBW, CTW), and the groups, rings, columns and caps follow them. Redrawn so, the core is 282.8 x 212.5 um
+(it was 224.1 um wide); the bypass fits in band 2 without growing it.
 
 ## Test cell: Metal1 and Metal2 minimum area
 - Symptom: on a first test cell of the row scheme, DRC M1.d (0.09 um2) on every gate contact pad and M2.d
@@ -135,6 +144,31 @@ them. Redrawn so, the core is 282.8 x 212.5 um (it was 224.1 um wide).
   brought its top plate within 1.64 um of a dummy's TopMetal1 tab.
 - Fix: CB starts 4 um above the buffer's base (over both rings), room to about 19 um sides; with that, the
   trial sizes passed DRC and LVS.
+
+## The bypass's first placement coupled the filters across their resistors
+- Symptom: with the bypass drawn at the bottom of band 2 and all its nets taken up to the channel, the
+  extraction put 12.6 fF more between py and pyf (30.7 to 43.3 fF), 7.8 fF more between pc and pcf (1.5 to
+  9.2 fF) and 12.4 fF more between pq and pcf (5.7 to 18.1 fF); DRC, LVS and the balance row passed. A
+  capacitance across RF0 or RF1 passes a step on the unfiltered line past the filter in its ratio to CF0 or
+  CF1: pcf's coupling to pc and pq went from 0.7 to 2.7 % of CF1.
+- Cause: the group's columns ran 40 to 55 um up to the channel side by side at 0.6 um, py beside pyf, pcf
+  beside pq; in the rows, py's and pyf's tracks were on adjacent levels; and pcf's and pq's channel tracks
+  grew by 27 and 43 um beside pc's and each other's.
+- Fix: the group moved up under the channel; lanes py, pc, vdd, pcf, pyf, vss (vdd's column between pc's and
+  pcf's), levels pyf, pcf, rail, en, py, pc in both rows; pcf, pyf and pq to the resistors' ends over the bank
+  on Metal2 instead of the channel. Added by the bypass now: py to pyf 0.44 fF, pc to pcf 1.0 fF, pq to pcf
+  0.68 fF. An arrangement with en on the level next to pcf put 1.7 fF of en on pcf: about 2 fC on CF1 at the
+  release edge (1.7 fF x 1.2 V), some ten times MB1p's own channel charge (estimated, not simulated); with the
+  rail between, en to pcf is 0.10 fF, en to pyf 0.21 fF, tb to pyf 0.19 fF, ct to either under 0.07 fF.
+
+The bypass's sign-off (`signoff run signoff/core.toml`, 2026-12-25, circuit/fvc.sp with the power-up bypass
+MPT, CT, MTn1/MTp1, MTn2/MTp2, MB0n/MB0p, MB1n/MB1p): SIGNOFF PASS; DRC no violation; LVS 82 devices and 12
+ports match; row balance 0.601% at typical, 0.162% at slow, 1.348% at fast (at most 3%; 0.603, 0.164 and
+1.334% before); C1's node 1.0009 pF at typical, 23.6 fF of it extracted wiring on c1, as before; the fault
+c1_strap_missing caught by LVS; both fault patches (c1_strap_missing, mirror_wide) apply, their layout hunks'
+line numbers moved 6 lines down, and with mirror_wide applied the layout still builds (300.7 um wide).
+`make extract` wrote build/extracted/core_reduced.spice (162 MOS fingers as 62 devices). The loop benches
+(signoff/rhotick.toml) were not run on this extraction.
 
 The redrawn converter's sign-off (`signoff run signoff/core.toml`, 2026-12-25, circuit/fvc.sp with MN0 as the
 pin's diode, the regulated cascode's Cg1 and start-up MSI/MSU, and the vrb buffer): SIGNOFF PASS; DRC no
