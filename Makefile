@@ -44,18 +44,25 @@ flow:
 # supply range, the last two the passive crossings of bench/crossings.toml. One run folder a run,
 # build/crossings/NAME/BENCH, its printout in NAME/BENCH.log; XJOBS runs at a time, one ngspice each; the
 # longest benches go first. Every printout is shown at the end, then the wall time; any failed run fails it.
+# The loop and model benches run at the two supply crossings as well (the near-lock start is keyed on the
+# corner's process, so a crossing starts from its own process's lock).
 XBENCHES   := vco fvc div2 pulsegen opamp pm
 XCROSSINGS := ss_1v32_m40:signoff/rhotick.toml:slow:1.32 ff_1v08_85:signoff/rhotick.toml:fast:1.08 \
               ss_bcs:bench/crossings.toml:ss_bcs: ff_wcs:bench/crossings.toml:ff_wcs:
+XLOOP      := loop model
+XLOOPCROSS := ss_1v32_m40:signoff/rhotick.toml:slow:1.32 ff_1v08_85:signoff/rhotick.toml:fast:1.08
 XJOBS      ?= 3
 
-crossings:
+crossings: extract
 	@t0=$$(date +%s); date -u '+== crossings: started %Y-%m-%d %H:%M UTC'; rc=0; \
-	for b in $(XBENCHES); do for x in $(XCROSSINGS); do echo "$$x:$$b"; done; done | \
+	{ for b in $(XLOOP); do for x in $(XLOOPCROSS); do echo "$$x:$$b"; done; done; \
+	  for b in $(XBENCHES); do for x in $(XCROSSINGS); do echo "$$x:$$b"; done; done; } | \
 	xargs -P $(XJOBS) -n 1 sh -c 'IFS=:; set -- $$1; IFS=" "; d=build/crossings/$$1; at=; \
 	  if [ -n "$$4" ]; then at="--at vdd=$$4"; fi; mkdir -p $$d; \
 	  signoff sim $$2 $$5 --corner $$3 $$at --out $$d/$$5 >$$d/$$5.log 2>&1; r=$$?; \
 	  echo "== $$1 $$5: signoff sim $$2 $$5 --corner $$3 $$at: exit $$r"; exit $$r' run || rc=1; \
+	for x in $(XLOOPCROSS); do n=$${x%%:*}; for b in $(XLOOP); do \
+	  echo "== $$n $$b"; cat build/crossings/$$n/$$b.log; done; done; \
 	for x in $(XCROSSINGS); do n=$${x%%:*}; for b in $(XBENCHES); do \
 	  echo "== $$n $$b"; cat build/crossings/$$n/$$b.log; done; done; \
 	echo "== crossings: wall time $$(( $$(date +%s) - t0 )) s"; exit $$rc
@@ -105,3 +112,11 @@ mc-long: extract
 	cat build/mc_long.typical.log build/mc_long.corners.log; \
 	echo "== runs that stopped with 'timestep too small':"; grep -l 'timestep too small' -r build/mc_long --include=run.log || true; \
 	echo "== mc-long: wall time $$(( $$(date +%s) - t0 )) s"; exit $$rc
+
+# mismatch-split: the untrimmed frequency spread under mismatch split by device group, outside CI: one run of
+# bench/mismatch_split.sp at typical on the schematic (DC sensitivities of the charge current and of the op-amp's
+# offset to each device's Vt and current factor), times the kit's local sigmas (scripts/mismatch_split.py, which
+# writes its own scratch configuration beside build/mismatch_split). Prints the table; figures in doc/notes.md.
+.PHONY: mismatch-split
+mismatch-split:
+	$(PY) scripts/mismatch_split.py --config $(CONFIG) --out build/mismatch_split

@@ -16,8 +16,8 @@ fvc bench: mirror error, charge sharing, injection, S2's charge, droop, sum's le
 *       once S2's middle has its own buffer (DR-29).
 *   xq  S1 and S3 held off, C1 started at Vref, so that C1 and sum meet at Vref at every pht: S2's net charge
 *       into sum a cycle at V_C1 = Vref (s2_net_fc), from the average current of sum's source over two
-*       cycles; pht and phtb from a pulse generator of its own at 2 MHz. The loop locks where V_C1 before
-*       the share is Vref plus this charge over C1: 1 fC is 0.25% of frequency, as 1 mV on C1 is.
+*       cycles; pht and phtb are xs's (1.333 MHz: the charge is per transfer, whatever the period). The loop
+*       locks where V_C1 before the share is Vref plus this charge over C1: 1 fC is 0.25% of frequency.
 *   xs  the same at 1.333 MHz, so that V_C1 ends near 0.6 V, well away from sum: charge sharing (the cycle
 *       after 6.5 us; within 0.001% of its settled share in the same run).
 *   xh  phases held by bench levels in the hold state (S1, S2, S3 off), C1 started at 0.4 V: droop; then
@@ -88,7 +88,7 @@ Rgdq vdmq vddq 1
 Iirq vddq irefq 1.6u
 Rirq irefq 0 100Meg
 Cirq irefq 0 1p
-xq vddq 0 irefq vrfq loq hiq phtq phtbq loq sumq ib_vcoq ib_pgq ib_oaq fvc
+xq vddq 0 irefq vrfq loq hiq pht2 phtb2 loq sumq ib_vcoq ib_pgq ib_oaq fvc
 Vrfq vrfq 0 0.4
 Rloq loq 0 1k
 Rhiq hiq vddq 1k
@@ -279,14 +279,14 @@ end
 let ivr = 1
 meas tran ivr avg vrf1#branch from=6.5u to=7.5u
 let isq = 1
-meas tran isq avg vsq#branch from=6.5u to=7.5u
+meas tran isq avg vsq#branch from=6u to=7.5u
 let cq = -1
 meas tran cq find v(xq.c1) at=7.5u
 if abs(ivr) < 1e-6 & abs(isq) < 1e-6 & cq > 0.3 & cq < 0.5
   let vref_pin_na = 1e9*abs(ivr)
   let vref_pin_signed_na = -1e9*ivr
-  let s2_net_fc = 1e15*abs(isq)*500e-9
-  let s2_net_signed_fc = -1e15*isq*500e-9
+  let s2_net_fc = 1e15*abs(isq)*750e-9
+  let s2_net_signed_fc = -1e15*isq*750e-9
   echo "vref_pin_na = $&vref_pin_na"
   echo "vref_pin_signed_na = $&vref_pin_signed_na"
   echo "s2_net_fc = $&s2_net_fc"

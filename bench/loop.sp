@@ -3,12 +3,13 @@
 * at 0 V and no .ic (a .ic set while the supply is at 0 V does not hold once it ramps). vctl_start_v, vctl at
 * 3 us, shows where the loop starts from once the bias is up. The measurement code (measure/) prints
 * freq_mhz, lock_error_pct, lock_us and idd_ua from clk.txt, the last 4 periods read only from a settled window.
-* The record, 24 us, is sized at slow, the slowest corner to settle; its tail is the converter's filtered
-* bias, not the loop (doc/notes.md, "g from the power-up record read the bias, not the loop").
+* The record, 16 us, is sized at slow, the slowest corner to settle. The converter bypasses its gate-line
+* filters for the first microseconds (circuit/fvc.sp), so the bias settles with the supply and the tail left
+* is the loop's own, with a kick of about 0.03% at the bypass's release (doc/notes.md, "The power-up tail").
 * iref_room_v: vdd at the pin less the iref pin's voltage over the last microsecond, the compliance left to an
 * SoC's current source (DR-30).
-.csparam tstop = 24u
-.csparam tavg = 23u
+.csparam tstop = 16u
+.csparam tavg = 15u
 .param tramp=2u up=0 ripple_pp=0 tripple=1
 .include circuit/rhotick.sp
 .include bench/fixture.sp

@@ -1,7 +1,7 @@
 Review table
 ============
 
-Each finding of "rhotick: design review of the plan" (DR-1 to DR-26) and of this project's own runs, with
+Each finding of "rhotick: design review of the plan" (DR-1 to DR-30) and of this project's own runs, with
 its failing case, its severity, the fix (or the reason for none) and the row, test or run that answers it.
 Rows are those of signoff/rhotick.toml and signoff/core.toml; a row still unmet or a part not built stands in
 signoff/pending. Figures are in the README's results table with the run and netlist that made them.
@@ -220,6 +220,40 @@ Findings
      - bench loop is a real power-up (supply ramp, no .ic on vctl) that prints where vctl goes; the two rail
        starts (benches ``startup_top`` and ``startup_low``) begin from an operating point with the supply up
      - rows ``lock_time_top`` and ``lock_time_low``
+   * - DR-27 the mismatch spread passes by less than its own sampling error
+     - the sigma row's 1.39% against 1.5% from 30 samples (sigma known to +-13%); the charge path's mirrors in
+       moderate inversion at 64 and 32 um2 give 0.7 to 1.0% alone
+     - high
+     - MN0, MN1, MNr at 8u/32u and MP0, MP1, MP5 at 16u/8u, four times the gate area at the same W/L; MNr
+       stays MN0's twin (smaller or narrower, it put nd 21 to 49 mV off MN0's Vgs), and a 2 pF Cg1 makes g1
+       the regulated cascode's dominant pole, as MNr's larger gate on nd made it ring near 1 MHz; the start-up
+       senses nd (MSI, MSU), as MPSU's 60 nA took 16 us to lift Cg1 (doc/notes.md, "The regulated cascode rang
+       once MNr was MN0's twin", "Power-up started 16 us late with Cg1 on g1")
+     - row ``sigma`` (30 samples in the sign-off run); ``make mc-long``, 100 samples at typical, recorded in
+       doc/notes.md with its 95% interval; ``make mismatch-split``, the split by device group
+   * - DR-28 a trim steered at the slices' drains moves C1 with the code
+     - a slice on cn while on adds its drain to C1: the centre code's step 0.5 to 1.25% against 0.25%
+     - high (for the trim, not built)
+     - to be built with the trim: every slice and k steered at the cascode's source
+     - pending row ``trim``
+   * - DR-29 the T-switch's middle dumps S2's channel charge into the vref pin
+     - about 1.5 fC a cycle and S2a's leakage at fast through the pin: 3 to 5 nA, a 10 to 15 mV spike each
+       cycle into the op-amp's input; 1% of frequency through a 1 Mohm source
+     - medium
+     - the middle held by a unity-gain buffer of vref (vrb: a PMOS-input five-transistor OTA, 0.8 uA, 0.3 pF
+       hold) in place of the pin, so the pin feeds gates only; S2's net charge into sum at V_C1 = Vref is
+       printed by bench fvc and replaces C1's step as S2's term in the budget (doc/notes.md, "S2's channel
+       charge moved off the vref pin")
+     - row ``vref_pin`` (bench fvc, at most 1 nA at every corner); bench fvc's ``s2_net_fc``; the datasheet's
+       pin table
+   * - DR-30 the iref pin leaves an SoC's current source 0.22 V at slow
+     - MN0c lifted the pin to 0.71 to 0.86 V; a cascoded PMOS source in the SoC drops into triode at ss,
+       1.08 V, -40 C
+     - medium
+     - MN0c deleted: the pin sits at MN0's Vgs (0.31 to 0.38 V by bench fvc on the schematic); MN1's drain is
+       held at the same Vgs by MNr, so the copy stays 1:1; the near-lock table read again
+     - row ``iref_pin`` (bench loop: vdd less the pin's voltage, at least 0.5 V at every corner); the
+       datasheet's pin table
    * - Own: the core was schematic in the loop
      - drift and ripple are specified on the extracted core; Magic's extraction in the loop cost 2.3 to 2.7
        times the schematic
@@ -235,9 +269,9 @@ Findings
    * - Own: the iref pin sits at 0.71 to 0.86 V
      - the bench's 100 Meg takes 0.44 to 0.54% of Iref, above the 0.3% share
      - medium
-     - none: a pin near 0.5 V gave 1.3 to 2.3% mirror error (doc/notes.md, "Charge mirror error"); the loss
-       stays inside lock_error's 3%
-     - locked row ``lock_error``
+     - first none (a pin near 0.5 V gave 1.3 to 2.3% mirror error then, doc/notes.md, "Charge mirror error");
+       since DR-30 the pin sits at one Vgs with MN1's drain regulated to it, and the 100 Meg takes 0.19 to 0.24%
+     - locked row ``lock_error``; row ``iref_pin``
    * - Own: mc and drift averaged the settling tail
      - 20 to 30 us of a loop still settling; a first charge phase cut short set the clock 7% off; drift's
        starts 0.1 to 19% off at the other temperatures
@@ -364,6 +398,20 @@ Findings
      - a start-up device MPSU (0.3u/4u PMOS from MPB's branch into g1, which Iref sets alone), drawn beside
        the cascodes (doc/notes.md, "Power-up stayed at zero current")
      - bench loop (a real power-up) at every corner: rows ``lock_time``, ``freq``, ``lock_error``, ``idd``
+   * - Own: the power-up tail was the gate-line filters
+     - after power-up the clock closed its last error by 0.77 a period (tau about 1.9 us) at every corner, so
+       the power-up record needed 24 us; the larger mirror gates (DR-27) add to the lines' capacitance
+     - low
+     - a timer (CT from MPB's branch) holds transmission gates across RF0 and RF1 for about 3 us after Iref
+       arrives, then leaves the filters as before (doc/notes.md, "The power-up tail")
+     - bench loop (rows ``lock_time``, ``freq``, ``lock_error``) on a 16 us record at every corner
+   * - Own: the near-lock start told the corners apart by the supply
+     - a run at a supply crossing (slow at 1.32 V) started from another corner's lock and failed its settled
+       window
+     - medium
+     - bench/near_lock.sp keys its start on the process that the kit's corner section sets
+       (sg13g2_lv_nmos_toxo), and the temperature with it
+     - ``make crossings``: the loop and model benches at the two supply crossings (doc/crossings.md)
 
 CI budget by bench
 ------------------

@@ -1289,3 +1289,54 @@ of the ranges in `doc/crossings.md`.
 - Cost: the runs took 247 core-minutes by their folders' wall times (mc 92.8, drift 33.9, ripple 22.5, loop 20.9,
   startup_low 19.0, model 16.8, startup_top 13.9, fvc 10.1, vco 6.5, pulsegen 5.6, supply 4.4): the bare lead
   with trtol=1 stays the cost's cause (pending row ci_time).
+
+## The regulated cascode rang once MNr was MN0's twin (DR-27)
+- Seen: bench fvc's mirror copy read 6.6% at typical (design run, 2026-12-25, schematic) after MN0, MN1, MNr
+  went to 8u/32u and MP0, MP1, MP5 to 16u/8u; nd and g1 rang near 1 MHz, growing from 2.5 us (a scratch copy
+  of bench fvc's mirror copy xm with nd, g1 and py written).
+- Cause: MNr's gate is nd's load. Four times its area put nd's pole (MN1c's gm over nd's capacitance) under
+  the loop's unity gain (MNr's gm over g1's capacitance).
+- Tried in the same deck: MNr at 4u/16u (stable, but nd 24 mV above MN0's Vgs: mirror +0.67% at V_C1 = 0);
+  2u/32u at a quarter of the current (nd +49 mV); 4u/32u at half (nd +21 mV, and it rang). So MNr must be
+  MN0's twin, geometry and current.
+- Fix: MNr 8u/32u with Cg1 (2 pF cap_cmim, g1 to vss) as the loop's dominant pole. nd then sits 1 mV under
+  MN0's Vgs and the mirror error runs +0.25% to -0.14% over V_C1 = 0 to 0.6 V at typical; 1 pF also settled
+  at typical, 2 pF keeps margin for the corners. Bench fvc at the three corners and 1.08 / 1.32 V (design
+  runs, schematic): every fvc row met, mirror at most 0.34% (slow), idd 13.3 to 13.7 uA.
+
+## Power-up started 16 us late with Cg1 on g1
+- Seen: bench loop at typical (design run, 2026-12-25, schematic) gave its first clock edge at 16.8 us.
+- Cause: the start-up device MPSU sourced a fixed 60 nA into g1, which now carries Cg1's 2 pF.
+- Fix: a start-up that senses nd: while nd is low (MN1c off) MSI is off, MPSU pulls x up and the follower MSU
+  lifts g1; once nd stands at its Vgs, MSI holds x low and MSU is off with its gate under its source. g1 then
+  carries no start-up current (MPSU's 60 nA into g1 had been a fixed +3.7% on MNr's current). Bench loop at
+  typical, schematic: locked within 2% at 12.0 us.
+
+## S2's channel charge moved off the vref pin (DR-29)
+- The T-switch's middle is now held by a unity-gain buffer of vref (vrb: PMOS-input five-transistor OTA,
+  0.8 uA, 0.3 pF hold), so the vref pin feeds gates only: 0.0009 / 0.0015 / 0.0016 nA at typical / slow /
+  fast, averaged over two cycles (bench fvc, design runs, 2026-12-25, schematic; row vref_pin, at most 1 nA).
+- S2's net charge into sum at V_C1 = Vref (bench fvc's copy xq, S1 and S3 held off): 1.74 / 1.72 / 1.58 fC a
+  cycle at typical / slow / fast and 1.62 / 1.89 fC at 1.08 / 1.32 V (same runs): 0.40 to 0.47% of frequency,
+  the loop locking high by that much. This is the charge that went to the pin before; the buffer does not
+  change it, and the converter's balance on the schematic moved +0.34% (bench core, design runs at typical:
+  2.0585 MHz before, 2.0654 MHz after), of which the iref pin's 100 Mohm, now taking 3.5 nA where it took
+  7.8 nA, is +0.27%.
+- A dummy on the middle (gate phtb, 0.6u to 1.4u by 0.25u) took back at most a quarter of it (1.76 to 1.33 fC
+  at 1.4u; a scratch deck of four copies of xq, typical): the buffer refills the middle while the dummy's
+  channel forms. Not taken; the charge is a fixed share that the trim takes out, in the budget in place of
+  C1's step.
+
+## The power-up tail: the gate-line filters bypassed until the bias has settled
+- Seen (the sign-off run of commit aa1fcf4, bench loop): after power-up the clock closed its last error by
+  0.77 a period at every corner (tau about 1.9 us), where the loop alone closes 0.3 to 0.6; lock within 2% at
+  11 to 15 us, settled (4-period window within 0.05%) near 19 us, so the record was 24 us.
+- Cause: the converter's gate lines settle through RF0 (500 kohm) and RF1 with their filter caps and, since
+  the mirrors grew (DR-27), the mirror gates' own capacitance to vdd: the charge current follows them.
+- Fix: a timer (CT, 0.35 pF, charged from MPB's branch, so it starts once Iref flows) holds two transmission
+  gates across RF0 and RF1 for about 3 us; then they stay off and the filters work as before. From an
+  operating point with the supply up, CT stands at vdd and the bypass is off, so the near-lock and rail
+  starts, the ripple and the supply rows see the filters as before.
+- Run: bench loop at typical on the schematic (design runs, 2026-12-25, the same deck): without the bypass
+  lock within 2% at 12.0 us; with it at 6.4 us, within 0.03% of final by 8.4 us, the release's kick -0.03% at
+  9.3 us, the last window's drift 0.00003%. The record goes from 24 to 16 us.
