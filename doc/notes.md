@@ -1340,3 +1340,65 @@ of the ranges in `doc/crossings.md`.
 - Run: bench loop at typical on the schematic (design runs, 2026-12-25, the same deck): without the bypass
   lock within 2% at 12.0 us; with it at 6.4 us, within 0.03% of final by 8.4 us, the release's kick -0.03% at
   9.3 us, the last window's drift 0.00003%. The record goes from 24 to 16 us.
+
+## Lock vctl table read again for the matched branch
+- Run: `signoff sim` of bench lockv at the three corners on the extracted core with the enlarged mirrors, the
+  iref pin at one Vgs and the vref buffer (2026-12-25, before the power-up bypass was drawn; the bypass is off
+  in a near-lock start, as its timer capacitor stands at vdd from the operating point).
+- vctl at lock, mV, at -40 / 0 / 27 / 55 / 85 C: typical 545.25 / 540.12 / 536.83 / 533.45 / 529.83; slow
+  560.52 / 567.65 / 572.10 / 576.12 / 579.70; fast 502.94 / 491.18 / 483.78 / 476.46 / 468.93 (21 to 25 mV
+  above the table before, as the ring's I0 copy and the charge current moved with the new mirror). Locked
+  frequency at the corner's own temperature: 1.9949 / 1.8197 / 2.2049 MHz. bench/near_lock.sp's quadratics
+  fit them within 0.1 mV.
+- With the table before, bench ripple at slow failed its quiet window's settling test (halves 0.12% apart) on
+  the same extraction; bench startup_top at slow, which starts from vctl's top rail, locked within 2% at 7.4 us
+  with g 0.66.
+
+## Mismatch split by device group: DC sensitivities times the kit's sigmas
+- Run: `make mismatch-split` (scripts/mismatch_split.py: bench/mismatch_split.sp through a scratch configuration,
+  `signoff sim ... --corner typical --schematic`), 2026-12-25, schematic, circuit/ of commit 37df65a (the
+  converter with its power-up bypass); one ngspice, 65 s. A first-order sum, not a Monte Carlo run: no mismatch
+  sample was simulated.
+- How: at the operating point (C1 held at 0.2 V, mid ramp; the op-amp a follower of 0.4 V with its output at the
+  locked vctl, 0.537 V) each device's PSP delvto (+-1 mV) and factuo (1 +- 0.01) were moved in turn, and
+  d ln(I_charge)/dVt, dVos/dVt and their factuo twins multiplied by the kit's own local sigmas: sigma Vt
+  3.9 mV.um (NMOS) and 2.2 mV.um (PMOS) over sqrt(W L), factuo 0.5 / 0.33 %.um, w 4 nm and l 2 nm absolute
+  (sg13g2_moslv_mismatch.lib, as sg13g2_moslv_mod_mismatch.lib applies them), MIM 1 %.um on each cap_cmim
+  (capacitors_mod_mismatch.lib). These are the sections that `signoff sim --samples` loads (mos_tt_mismatch,
+  cap_typ_mismatch); the Vt numbers are the plan review's. Op-amp offset: from this run, not the op-amp bench.
+- Split, sigma of the locked frequency in % (from Vt / from current factor, or MIM for C1 / both):
+
+  | group | Vt | current factor or MIM | both |
+  |---|---|---|---|
+  | NMOS mirror MN0/MN1 | 0.334 | 0.084 | 0.345 |
+  | regulated cascode MNr/MN1c | 0.004 | 0.001 | 0.004 |
+  | PMOS mirror MP0/MP1 | 0.258 | 0.056 | 0.264 |
+  | MP5 (MNr's load) | 0.003 | 0.001 | 0.003 |
+  | PMOS cascodes MP0c/MP1c/MP5c | 0.202 | 0.038 | 0.205 |
+  | others (cascode bias, start-up, bypass, switches, vrb buffer, current outputs) | 0.009 | 0.002 | 0.010 |
+  | op-amp offset, sigma Vos 2.25 mV over Vref 0.4 V | 0.556 | 0.085 | 0.563 |
+  | C1, two MIM units of 17.785 um square | - | 0.038 | 0.038 |
+  | root sum of squares | 0.727 | 0.143 | 0.741 |
+
+- Seen: the op-amp's offset, 2.25 mV (0.56%), matches the plan's 2.3 mV; its terms are the folding sinks XN3/XN4
+  (1.35 mV each), the PMOS sources XP7/XP8 (0.64 mV each) and the input pair (0.49 mV each). The two mirrors
+  together, 0.43%, are inside the plan's 0.5%; C1 0.04% against 0.05%. The regulated cascode and MNr's load are
+  not a term here: MNr's offset moves nd by its own size, which moves MN1's current only through MN1's output
+  conductance (0.16 /V). So the term proposed for the sigma rise at commit aa1fcf4 is not one on this
+  converter; that commit's smaller devices were not split.
+- Seen, outside the plan's budget: the PMOS cascodes MP0c and MP1c (4u/2u, 8 um2) give 0.20%. Cause: the mirror
+  devices MP0, MP1 and MP5 sit at Vsd 0.12 V, under their saturation voltage of 0.164 V (PSP's vdss), where
+  gds/Id is 2.5 /V; so a cascode's Vt sets its mirror device's Vsd and moves the charge current by 1.8 to 1.9 /V.
+  RB drops 0.157 V, not 0.2 V, as MN2 (4u/16u) carries 1.29 uA where MN0 (8u/32u) carries 1.6 uA, and the
+  cascodes' Vsg (0.49 V, with body effect) exceeds MPB's (0.45 V). Not changed here: a Vsd above saturation
+  (MN2 at MN0's geometry, or a larger RB within the headroom at slow), or cascodes of four times the area,
+  would remove most of it.
+- Not in the split, as no DC operating point sees them: phc's width from the pulse generator's delay copies
+  (plan 0.2%), the switches' charge (plan 0.1%), the resistors. With those two budget figures beside it: 0.77%,
+  against the row's 1.5%. The last mismatch run (sigma/mean 1.39%, sign-off run of commit aa1fcf4, extracted
+  core) predates the fourfold mirror areas; bench mc has not been run on this converter to check the sum.
+- Also seen at this point: nd stands 5.3 mV under MN0's Vgs (MNr at Vds 0.75 V against MN0's 0.35 V), a
+  systematic -0.08% of charge current through MN1's output conductance, which the trim takes out.
+- The first run, at reltol 1e-7, stepped gmin and the sources at many operating points, took 20 min and
+  stopped at one that did not converge. At 1e-6 (the deck's) no point needed more than dynamic gmin stepping,
+  and the sensitivities that the first run had read agree within a part in 1e5 (MN0, MN1, MP0, MP1, MP0c, MP1c).
