@@ -30,7 +30,7 @@ XMN1 nd iref vss vss sg13_lv_nmos w=8u l=32u ng=1 ad=2.72p as=2.72p pd=16.68u ps
 XMN1c py g1 nd vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u         $ cascode, its gate from MNr: py follows vdd 1:1, and nd must not
 XMNr g1 nd vss vss sg13_lv_nmos w=8u l=32u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u       $ regulating amplifier, as MN0 at MN0's current: nd sits at MN0's Vgs
 XCg1 g1 vss cap_cmim w=36.5u l=36.5u                                                        $ 2 pF: the regulated cascode's dominant pole, well under nd's (MNr's large gate), so it does not ring
-XMN2 pc iref vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       $ copy for the cascode bias: a few % off moves pc by mV only
+XMN2 pc iref vss vss sg13_lv_nmos w=8u l=32u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u     $ copy for the cascode bias, MN0's twin: a 4u/16u copy carried 1.29 uA, RB dropped 0.16 V and left the PMOS mirrors out of saturation
 
 * --- PMOS reference: mirror device MP0 under cascode MP0c (gate pc). The cascode bias pc is vdd - Vsg - IR
 * from a second branch (MPB, RB, MN2), so every PMOS mirror device sits at Vsd near IR.
@@ -93,12 +93,13 @@ XMP3c ib_pg pcf pb3 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u p
 XMP4 pb4 pyf vdd vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u     $ MP0's W/L: ib_oa, 1:1
 XMP4c ib_oa pcf pb4 vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ cascode, as MP0c
 * --- Power-up bypass of the gate-line filters: after power-up the filtered lines settle with RF0's time
-* constant (about 2 us), and the clock followed them for 10 us. While the timer capacitor CT charges from
-* MPB's branch (so the timer starts once Iref flows), tb is high and en low, and the transmission gates MB0
-* and MB1 short RF0 and RF1, so the lines settle with the bias. CT crosses the first inverter's threshold about
-* 3 us after Iref arrives; then both gates stay off (PMOS gate at vdd, NMOS gate at vss) and the filters work
-* as before. From an operating point with the supply up, CT stands at vdd and the bypass is off.
-XMPT ct pq vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ timer current, as MPSU: about 60 nA
+* constant (about 2 us), and the clock followed them for 10 us. While the timer capacitor CT charges from a
+* copy of MP0 (so the timer starts once the reference runs, late at slow where the regulated cascode starts
+* slowly), tb is high and en low, and the transmission gates MB0 and MB1 short RF0 and RF1, so the lines settle
+* with the bias. CT crosses the first inverter's threshold a few microseconds later; then both gates stay off
+* (PMOS gate at vdd, NMOS gate at vss) and the filters work as before. From an operating point with the supply
+* up, CT stands at vdd and the bypass is off.
+XMPT ct pyf vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ timer current, a copy of MP0's (about 60 nA): it flows once the reference itself runs
 XCT ct vss cap_cmim w=15u l=15u                                                            $ 0.35 pF: 0.6 V in about 3.5 us at 60 nA
 XMTn1 tb ct vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ first inverter: long, so its crowbar current while CT ramps stays under a few uA
 XMTp1 tb ct vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ first inverter, PMOS half

@@ -9,7 +9,7 @@
 # labelled); band 2 (op-amp NMOS, input pair, op-amp PMOS, Miller cap, the rppd bank, and the gate-line
 # filters' power-up bypass with its timer cap CT over it). Every MOS terminal goes on poly or Metal1 to a Metal2
 # track above or below its row; Metal3 columns join a net's tracks and run to its channel track (the bypass's
-# pcf, pyf and pq instead join the resistors' ends over the bank). Groups sit in guard rings (substrate ties to
+# pcf and pyf instead join the resistors' ends over the bank). Groups sit in guard rings (substrate ties to
 # vss, NWell ties to vdd; the input pair's NWell to tail). MIM caps may lie over a group: they use Metal5 and
 # TopMetal1 only, and no group goes above Metal3.
 import os
@@ -204,8 +204,8 @@ def ys(rows, net):
 
 
 # fvc's device sizes (circuit/fvc.sp), one constant each (W, L in um); the groups below draw from them
-MN_W, MN_L = 8.0, 32.0        # MN0, MN1, MNr: two fingers of MN_W / 2 each
-MN2_W, MN2_L = 4.0, 16.0      # MN2, MN1c: one finger each
+MN_W, MN_L = 8.0, 32.0        # MN0, MN1, MNr, MN2: two fingers of MN_W / 2 each
+MNC_W, MNC_L = 4.0, 16.0      # the cascode MN1c: one finger
 MSI_W, MSI_L = 1.0, 1.0       # start-up: senses nd
 MSU_W, MSU_L = 1.0, 0.5       # start-up: lifts g1
 MP_W, MP_L = 16.0, 8.0        # MP0, MP1, MP5: a finger pair of MP_W / 4 in each mirror row
@@ -215,7 +215,7 @@ MPSU_W, MPSU_L = 0.3, 4.0     # start-up pull-up on x
 MP6_W, MP6_L = 4.0, 4.0       # vrb buffer: tail, two fingers
 MPI_W, MPI_L = 2.0, 1.0       # vrb buffer: input pair MPBa, MPBb, two fingers each
 MNB_W, MNB_L = 1.0, 4.0       # vrb buffer: mirror MNBa, MNBb, one finger each
-MPT_W, MPT_L = 0.3, 4.0       # filter bypass: the timer's current source MPT, as MPSU
+MPT_W, MPT_L = 0.3, 4.0       # filter bypass: the timer's current source MPT, a copy of MP0's (gate on pyf)
 MTI_W, MTI_L = 0.3, 1.0       # filter bypass: the timer's first inverter MTn1, MTp1 (long: little crowbar current)
 MTS_W, MTS_L = 0.3, 0.13      # filter bypass: the second inverter MTn2, MTp2
 MBY_W, MBY_L = 0.3, 0.13      # filter bypass: the transmission gates MB0n/MB0p (across RF0), MB1n/MB1p (across RF1)
@@ -231,9 +231,11 @@ def fvc_nmos(x0, y0):
     """Rows 1 and 2: MN0 (A) and MN1 (B), one finger each in each row, as a cross-coupled quad about their
     shared source, iref | A | vss | B | nd over nd | B | vss | A | iref: common centroid, each device with one
     finger of each orientation, one at the row's outer end and one beside MNr. MNr (one finger in each row, at
-    the same L and orientation) beside the quad on its left. Row 3: MN2, the cascode MN1c and the start-up
-    pair MSI, MSU. Returns the ring, and the x and top of g1's column (which Cg1 joins)."""
-    wf = max(MN_W / 2, MN2_W)
+    the same L and orientation) beside the quad on its left. Row 3: the cascode MN1c and the start-up pair
+    MSI, MSU on the left; MN2, MN0's twin, as two fingers about its drain right over the quad (the same x
+    centroid, L and orientation). The columns stand at fixed lanes over row 3, where the channel and Cg1's g1
+    take them. Returns the ring, and the x and top of g1's column (which Cg1 joins)."""
+    wf = max(MN_W / 2, MNC_W)
     wq, wr = span(MN_L, 2), span(MN_L, 1)
     ya = y0 + 2.2
     yb = ya + wf + 3.2
@@ -246,19 +248,19 @@ def fvc_nmos(x0, y0):
         r.mos('nmos', x0 + 2.8 + wr, MN_L, [('iref', 't', 0)] * 2, q, wf=MN_W / 2)
     # row 3: four nets a side, each on a level of its own
     x = x0 + 2.0
-    r3.mos('nmos', x, MN2_L, [('iref', 't', 0)], [('vss', 'b', 0), ('pc', 'b', 1)], wf=MN2_W)
-    x += span(MN2_L, 1) + 0.8
-    r3.mos('nmos', x, MN2_L, [('g1', 't', 1)], [('py', 'b', 2), ('nd', 'b', 3)], wf=MN2_W)
-    x += span(MN2_L, 1) + 0.8
+    r3.mos('nmos', x, MNC_L, [('g1', 't', 1)], [('py', 'b', 2), ('nd', 'b', 3)], wf=MNC_W)
+    x += span(MNC_L, 1) + 0.8
     r3.mos('nmos', x, MSI_L, [('nd', 'b', 3)], [('vss', 'b', 0), ('x', 't', 2)], wf=MSI_W)
     x += span(MSI_L, 1) + 0.8
     r3.mos('nmos', x, MSU_L, [('x', 't', 2)], [('g1', 't', 1), ('vdd', 't', 3)], wf=MSU_W)
-    x += span(MSU_L, 1)
+    # MN2 right over the quad: its two fingers (one of each orientation) have the quad's x centroid
+    r3.mos('nmos', x0 + 2.8 + wr, MN_L, [('iref', 't', 0)] * 2, [('vss', 'b', 0), ('pc', 'b', 1), ('vss', 'b', 0)],
+           wf=MN_W / 2)
     rows = [r1, r2, r3]
     xr = x0 + 2.8 + wq + wr
     rg = ring('p', x0, y0, xr + 2.0, yc + wf + 3.6, 'vss')
     lanes = ['iref', 'nd', 'g1', 'py', 'pc', 'x', 'vdd']
-    cx = {n: max(x, x0 + 40.0) + 3.0 + 0.6 * i for i, n in enumerate(lanes)}
+    cx = {n: x0 + 43.6 + 0.6 * i for i, n in enumerate(lanes)}      # clear of band 2's lanes; g1's under Cg1
     draw_rows(rows, cx, 'vss', rg)
     col('nd', cx['nd'], ys(rows, 'nd'))
     for n in ('iref', 'g1', 'py', 'pc', 'x', 'vdd'):
@@ -610,18 +612,19 @@ def res_bank(x0, y0):
     return x, ends
 
 
-def bypass(x0, y0, xpcf, xpyf, xpq):
+def bypass(x0, y0, xpcf, xpyf):
     """The power-up bypass of the gate-line filters, beside RF0 and RF1 at the rppd bank's end and just under
     the channel. Below, in a substrate ring: the NMOS halves MB0n (py | pyf) and MB1n (pc | pcf), then the
-    timer's MTn2 and MTn1. Above, in an NWell on vdd: the PMOS halves MB0p and MB1p, then MTp2, MTp1 and the
-    timer's source MPT. Every device on a diffusion of its own, the transmission gates nearest the columns, so
-    that the filters' tracks are short. The filtered lines pyf and pcf are kept from their unfiltered ends py
-    and pc, since a coupling across RF0 or RF1 passes supply steps by the filter: on levels apart (the row's
-    rail and en between, so that en's edge at release does not land on pcf) and on columns apart (vdd's between
-    pc's and pcf's). py and pc go up to the channel; pcf, pyf and pq join the ends of RF1, RF0 and RB over the
-    bank; ct, tb and en stay in the group. The timer cap CT lies over both rings, bottom plate on vss, its top
-    plate down the ct column."""
-    lanes = ['py', 'pc', 'vdd', 'pcf', 'pyf', 'vss', 'tb', 'en', 'ct', 'pq']
+    timer's MTn2 and MTn1. Above, in an NWell on vdd: the PMOS halves MB0p and MB1p, then the timer's source
+    MPT (gate on pyf, on pyf's level next to the row, so that pyf's track ends short of the timer's inverters
+    and crosses no strip of en or tb), MTp2 and MTp1. Every device on a diffusion of its own, the transmission
+    gates nearest the columns, so that the filters' tracks are short. The filtered lines pyf and pcf are kept
+    from their unfiltered ends py and pc, since a coupling across RF0 or RF1 passes supply steps by the
+    filter: on levels apart (the row's rail and en between, so that en's edge at release does not land on pcf)
+    and on columns apart (vdd's between pc's and pcf's). py and pc go up to the channel; pcf and pyf join the
+    ends of RF1 and RF0 over the bank; ct, tb and en stay in the group. The timer cap CT lies over both rings,
+    bottom plate on vss, its top plate down the ct column."""
+    lanes = ['py', 'pc', 'vdd', 'pcf', 'pyf', 'vss', 'tb', 'en', 'ct']
     cx = {n: x0 + 1.2 + 0.6 * i for i, n in enumerate(lanes)}
     xd = cx[lanes[-1]] + 1.2
     # NMOS row: gates above, the 0.13u devices' strips below; levels below: pyf, pcf, vss, en, py, pc
@@ -634,7 +637,7 @@ def bypass(x0, y0, xpcf, xpyf, xpq):
     rm.mos('nmos', x, MTS_L, [('tb', 't', 0)], [('vss', 'b', 2), ('en', 'b', 3)], wf=MTS_W)
     x += span(MTS_L, 1) + 0.8
     rm.mos('nmos', x, MTI_L, [('ct', 't', 1)], [('vss', 'b', 2), ('tb', 't', 0)], wf=MTI_W)
-    # PMOS row: gates below, the 0.13u devices' strips above; levels above: pyf, pcf, vdd, en, py, pc
+    # PMOS row: the 0.13u devices' gates below, their strips above; levels above: pyf, pcf, vdd, en, py, pc
     yp = y0 + 8.6
     rp = Row(yp + 3.5, MBY_W)
     x = xd
@@ -642,12 +645,12 @@ def bypass(x0, y0, xpcf, xpyf, xpq):
     x += span(MBY_L, 1) + 0.8
     rp.mos('pmos', x, MBY_L, [('en', 'b', 0)], [('pc', 't', 5), ('pcf', 't', 1)], wf=MBY_W)
     x += span(MBY_L, 1) + 0.8
+    rp.mos('pmos', x, MPT_L, [('pyf', 't', 0)], [('vdd', 't', 2), ('ct', 'b', 2)], wf=MPT_W)
+    x += span(MPT_L, 1) + 0.8
     rp.mos('pmos', x, MTS_L, [('tb', 'b', 1)], [('vdd', 't', 2), ('en', 't', 3)], wf=MTS_W)
     x += span(MTS_L, 1) + 0.8
     rp.mos('pmos', x, MTI_L, [('ct', 'b', 2)], [('vdd', 't', 2), ('tb', 'b', 1)], wf=MTI_W)
-    x += span(MTI_L, 1) + 0.8
-    rp.mos('pmos', x, MPT_L, [('pq', 'b', 3)], [('vdd', 't', 2), ('ct', 'b', 2)], wf=MPT_W)
-    x2 = x + span(MPT_L, 1) + 1.2
+    x2 = x + span(MTI_L, 1) + 1.2
     rg = ring('p', x0, y0, x2, y0 + 7.6, 'vss')
     rn = ring('n', x0, yp, x2, yp + 8.4, 'vdd')
     draw_rows([rm], cx, 'vss', rg)
@@ -664,9 +667,9 @@ def bypass(x0, y0, xpcf, xpyf, xpq):
         col(n, cx[n], rm.y_of(n) + rp.y_of(n))
     for n in ('py', 'pc'):
         col(n, cx[n], rm.y_of(n) + rp.y_of(n) + [up(n)])
-    # pcf, pyf and pq join the ends of RF1, RF0 and RB over the bank on Metal2, which crosses columns only: on
-    # the channel, pcf's track would have run 27 um on between pc's and pq's, and pq's 15 um beside pcf's
-    for n, xe, y in (('pcf', xpcf, y0 + 19.4), ('pyf', xpyf, y0 + 20.0), ('pq', xpq, y0 + 21.2)):
+    # pcf and pyf join the ends of RF1 and RF0 over the bank on Metal2, which crosses columns only: on the
+    # channel, pcf's track would have run 27 um on between pc's and pq's
+    for n, xe, y in (('pcf', xpcf, y0 + 19.4), ('pyf', xpyf, y0 + 20.0)):
         hw(2, xe - 0.25, cx[n] + 0.25, y, n)
         rect('Via2', xe - 0.095, y - 0.095, xe + 0.095, y + 0.095)
         col(n, cx[n], rm.y_of(n) + rp.y_of(n) + [y])
@@ -729,7 +732,7 @@ oa_pair(59.0, 2.0)
 oa_pmos(94.0, 2.0)
 miller(138.5, 2.0)
 xb, rx = res_bank(160.0, 3.0)
-bypass(xb + 2.0, 25.0, rx['RF1', 'pcf'], rx['RF0', 'pyf'], rx['RB', 'pq'])
+bypass(xb + 2.0, 25.0, rx['RF1', 'pcf'], rx['RF0', 'pyf'])
 ex = cap_array(XA, YA)
 sw = switches(ex['sum'] + 3.0, 71.0, ex['sum'], ex['c1'])
 vrb_buffer(2.0, 71.0)

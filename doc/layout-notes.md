@@ -19,21 +19,26 @@ Band 1 (between the MIM band and the channel) holds the converter, left to right
 - the NMOS group: MN0 and MN1 (8u/32u, one 4u finger each in each of two rows) as a cross-coupled quad
   about their shared source, iref | A | vss | B | nd over nd | B | vss | A | iref, each with one finger at the
   row's end and one beside MNr; MNr (8u/32u, one finger a row) beside the quad at the same L and
-  orientation; a third row with MN2, the cascode MN1c and the start-up pair MSI, MSU (x on its own track,
-  MSU's drain on vdd).
+  orientation; a third row with the cascode MN1c and the start-up pair MSI, MSU (x on its own track, MSU's
+  drain on vdd) on the left and MN2 (8u/32u, MN0's twin) as two fingers about its drain right over the quad,
+  so that its centroid has the quad's x; the group's columns stand at fixed lanes over row 3 (the channel's
+  and Cg1's g1 take them there).
 The MIM band holds, right of the array, CF1, CF0 and Cg1 (bottom plate on vss, tied to the NMOS group's
 ring; its top plate down the NMOS group's g1 column).
 Band 2 holds, right of the rppd bank and just under the channel, the power-up bypass of the gate-line filters:
 the transmission gates MB0n/MB1n and the timer's second and first inverters' NMOS halves in a substrate ring,
-MB0p/MB1p, MTp2, MTp1 and the timer's source MPT in an NWell ring above it, the transmission gates nearest the
-group's columns; the timer cap CT (cap_cmim, bottom plate on vss) over both rings, its top plate down the ct
-column. ct, tb and en stay in the group; py and pc go up to their channel tracks (which already passed
-there); pcf, pyf and pq join the ends of RF1, RF0 and RB on Metal2 over the bank, so no channel track grew but
-vss's. In the group, the filtered lines' tracks are two levels off the unfiltered ones' (the row's rail and en
-between), and vdd's column stands between pc's and pcf's.
+MB0p/MB1p, the timer's source MPT (gate on pyf), MTp2 and MTp1 in an NWell ring above it, the transmission
+gates nearest the group's columns; the timer cap CT (cap_cmim, bottom plate on vss) over both rings, its top
+plate down the ct column. ct, tb and en stay in the group; py and pc go up to their channel tracks (which
+already passed there); pcf and pyf join the ends of RF1 and RF0 on Metal2 over the bank, so no channel track
+grew but vss's. In the group, the filtered lines' tracks are two levels off the unfiltered ones' (the row's
+rail and en between), and vdd's column stands between pc's and pcf's. MPT's gate is on pyf's level next to the
+PMOS row, and MPT stands right after MB1p, so that pyf's track ends before the inverters and crosses no strip
+of en or tb.
 Every size of the converter is one constant in `layout/core.py` (MN_W, MN_L, ..., MBY_W, MBY_L, CF0W, CF1W,
 CG1W, CBW, CTW), and the groups, rings, columns and caps follow them. Redrawn so, the core is 282.8 x 212.5 um
-(it was 224.1 um wide); the bypass fits in band 2 without growing it.
+(it was 224.1 um wide); the bypass fits in band 2 without growing it, and MN2 at 8u/32u fits in row 3 without
+growing the NMOS group.
 
 ## Test cell: Metal1 and Metal2 minimum area
 - Symptom: on a first test cell of the row scheme, DRC M1.d (0.09 um2) on every gate contact pad and M2.d
@@ -160,6 +165,23 @@ CG1W, CBW, CTW), and the groups, rings, columns and caps follow them. Redrawn so
   0.68 fF. An arrangement with en on the level next to pcf put 1.7 fF of en on pcf: about 2 fC on CF1 at the
   release edge (1.7 fF x 1.2 V), some ten times MB1p's own channel charge (estimated, not simulated); with the
   rail between, en to pcf is 0.10 fF, en to pyf 0.21 fF, tb to pyf 0.19 fF, ct to either under 0.07 fF.
+
+MN2 at 8u/32u and MPT's gate on pyf (`signoff run signoff/core.toml`, 2026-12-25, circuit/fvc.sp with XMN2 at
+MN0's size and XMPT's gate on pyf): SIGNOFF PASS; DRC no violation; LVS 82 devices and 12 ports match; row
+balance 0.668% at typical, 0.191% at slow, 1.444% at fast (at most 3%; 0.601, 0.162 and 1.348% before), the
+balance frequency 1.98664, 1.81471 and 2.19014 MHz (1.98800, 1.81520 and 2.19230 before, the previous layout
+and schematic simulated the same way). C1's wiring is unchanged (23.57 fF on c1, 15.97 fF on cn); the shift
+comes with the charge current (C1's node as the bench reads it went from 1.0009 to 1.0016 pF at typical), and
+on the schematic the circuit change alone moved the balance frequency by -0.26% at typical, -0.18% at slow and
+-0.30% at fast. The layout's own part was not split out. The core stays 282.8 x 212.5 um.
+Extracted coupling of the filtered lines, before and after: pyf to tb 0.19 to 0.29 fF, to en 0.21 to 0.25 fF,
+to ct 0.04 to 0.07 fF (0.16 fF more from the switching nets in all), to py 31.16 to 31.17 fF, to pc 4.31 to
+4.33 fF, to pq 7.33 to 6.89 fF; pcf to en 0.10 to 0.07 fF, to pc 2.48 to 2.48 fF, to pq 6.34 to 5.67 fF (pq
+no longer goes to the bypass). The rest of the change is on quiet nets: pyf gained 1.0 fF to vdd and 0.39 fF
+to vss, pcf 0.45 fF to vss; iref 24 fF more wiring to vss (MN2's longer gate poly), beside several pF of its
+devices' gates. Both fault patches apply, their layout hunks two lines down; with mirror_wide applied the layout
+still builds (300.7 um wide). `make extract` wrote build/extracted/core_reduced.spice (163 MOS fingers as 62
+devices). The loop benches (signoff/rhotick.toml) were not run on this extraction.
 
 The bypass's sign-off (`signoff run signoff/core.toml`, 2026-12-25, circuit/fvc.sp with the power-up bypass
 MPT, CT, MTn1/MTp1, MTn2/MTp2, MB0n/MB0p, MB1n/MB1p): SIGNOFF PASS; DRC no violation; LVS 82 devices and 12
