@@ -217,8 +217,8 @@ MPI_W, MPI_L = 2.0, 1.0       # vrb buffer: input pair MPBa, MPBb, two fingers e
 MNB_W, MNB_L = 1.0, 4.0       # vrb buffer: mirror MNBa, MNBb, one finger each
 MPT_W, MPT_L = 0.3, 4.0       # filter bypass: the timer's current source MPT, a copy of MP0's (gate on pyf)
 MTI_W, MTI_L = 0.3, 1.0       # filter bypass: the timer's first inverter MTn1, MTp1 (long: little crowbar current)
-MTS_W, MTS_L = 0.3, 0.13      # filter bypass: the second inverter MTn2, MTp2
-MBY_W, MBY_L = 0.3, 0.13      # filter bypass: the transmission gates MB0n/MB0p (across RF0), MB1n/MB1p (across RF1)
+MTS_W, MTS_L = 0.3, 2.0       # filter bypass: the second inverter MTn2, MTp2 (long: slow edges at the gates' release)
+MBY_W, MBY_L = 1.0, 1.0       # filter bypass: the transmission gates MB0n/MB0p (across RF0), MB1n/MB1p (across RF1)
 CF0W, CF1W, CG1W, CBW, CTW = 36.5, 25.8, 36.5, 14.0, 15.0     # cap_cmim sides: CF0, CF1, Cg1, CB, CT
 
 
@@ -619,40 +619,47 @@ def bypass(x0, y0, xpcf, xpyf):
     MPT (gate on pyf, on pyf's level next to the row, so that pyf's track ends short of the timer's inverters
     and crosses no strip of en or tb), MTp2 and MTp1. Every device on a diffusion of its own, the transmission
     gates nearest the columns, so that the filters' tracks are short. The filtered lines pyf and pcf are kept
-    from their unfiltered ends py and pc, since a coupling across RF0 or RF1 passes supply steps by the
-    filter: on levels apart (the row's rail and en between, so that en's edge at release does not land on pcf)
-    and on columns apart (vdd's between pc's and pcf's). py and pc go up to the channel; pcf and pyf join the
-    ends of RF1 and RF0 over the bank; ct, tb and en stay in the group. The timer cap CT lies over both rings,
-    bottom plate on vss, its top plate down the ct column."""
+    from their unfiltered ends py and pc, since a coupling across RF0 or RF1 passes supply steps by the filter:
+    on levels apart (the row's rail and an empty level between) and on columns apart (vdd's between pc's and
+    pcf's). They are kept from the switching nets too: en leaves MTn2 above the NMOS row and MTp2 below the
+    PMOS row, so that en's column spans only the gap between the rings and crosses no track of pyf or pcf;
+    under the PMOS row, MPT's source takes the level next to the row, so that a vdd track lies between MPT's
+    gate (pyf) and the en, tb and ct tracks that pass under it. py and pc go up to the channel; pcf and pyf
+    join the ends of RF1 and RF0 over the bank; ct, tb and en stay in the group. The timer cap CT lies over
+    both rings, bottom plate on vss, its top plate down the ct column."""
     lanes = ['py', 'pc', 'vdd', 'pcf', 'pyf', 'vss', 'tb', 'en', 'ct']
     cx = {n: x0 + 1.2 + 0.6 * i for i, n in enumerate(lanes)}
     xd = cx[lanes[-1]] + 1.2
-    # NMOS row: gates above, the 0.13u devices' strips below; levels below: pyf, pcf, vss, en, py, pc
-    rm = Row(y0 + 4.6, MBY_W)
+    # the rows' levels and the rings follow the widest diffusion in each row
+    wn, wp = max(MBY_W, MTS_W, MTI_W), max(MBY_W, MPT_W, MTS_W, MTI_W)
+    # NMOS row: levels below pyf, pcf, vss, (empty), py, pc; above tb, ct, en
+    rm = Row(y0 + 4.6, wn)
     x = xd
     rm.mos('nmos', x, MBY_L, [('tb', 't', 0)], [('py', 'b', 4), ('pyf', 'b', 0)], wf=MBY_W)
     x += span(MBY_L, 1) + 0.8
     rm.mos('nmos', x, MBY_L, [('tb', 't', 0)], [('pc', 'b', 5), ('pcf', 'b', 1)], wf=MBY_W)
     x += span(MBY_L, 1) + 0.8
-    rm.mos('nmos', x, MTS_L, [('tb', 't', 0)], [('vss', 'b', 2), ('en', 'b', 3)], wf=MTS_W)
+    rm.mos('nmos', x, MTS_L, [('tb', 't', 0)], [('vss', 'b', 2), ('en', 't', 2)], wf=MTS_W)
     x += span(MTS_L, 1) + 0.8
     rm.mos('nmos', x, MTI_L, [('ct', 't', 1)], [('vss', 'b', 2), ('tb', 't', 0)], wf=MTI_W)
-    # PMOS row: the 0.13u devices' gates below, their strips above; levels above: pyf, pcf, vdd, en, py, pc
-    yp = y0 + 8.6
-    rp = Row(yp + 3.5, MBY_W)
+    # PMOS row: levels above pyf, pcf, vdd, (empty), py, pc; below vdd (MPT's source), en, tb, ct
+    yn = rm.y + wn + 2.7                    # the substrate ring's top edge: 0.95 um over en's level
+    yp = yn + 1.0
+    rp = Row(yp + 4.1, wp)
     x = xd
-    rp.mos('pmos', x, MBY_L, [('en', 'b', 0)], [('py', 't', 4), ('pyf', 't', 0)], wf=MBY_W)
+    rp.mos('pmos', x, MBY_L, [('en', 'b', 1)], [('py', 't', 4), ('pyf', 't', 0)], wf=MBY_W)
     x += span(MBY_L, 1) + 0.8
-    rp.mos('pmos', x, MBY_L, [('en', 'b', 0)], [('pc', 't', 5), ('pcf', 't', 1)], wf=MBY_W)
+    rp.mos('pmos', x, MBY_L, [('en', 'b', 1)], [('pc', 't', 5), ('pcf', 't', 1)], wf=MBY_W)
     x += span(MBY_L, 1) + 0.8
-    rp.mos('pmos', x, MPT_L, [('pyf', 't', 0)], [('vdd', 't', 2), ('ct', 'b', 2)], wf=MPT_W)
+    rp.mos('pmos', x, MPT_L, [('pyf', 't', 0)], [('vdd', 'b', 0), ('ct', 'b', 3)], wf=MPT_W)
     x += span(MPT_L, 1) + 0.8
-    rp.mos('pmos', x, MTS_L, [('tb', 'b', 1)], [('vdd', 't', 2), ('en', 't', 3)], wf=MTS_W)
+    rp.mos('pmos', x, MTS_L, [('tb', 'b', 2)], [('vdd', 't', 2), ('en', 'b', 1)], wf=MTS_W)
     x += span(MTS_L, 1) + 0.8
-    rp.mos('pmos', x, MTI_L, [('ct', 'b', 2)], [('vdd', 't', 2), ('tb', 'b', 1)], wf=MTI_W)
+    rp.mos('pmos', x, MTI_L, [('ct', 'b', 3)], [('vdd', 't', 2), ('tb', 'b', 2)], wf=MTI_W)
     x2 = x + span(MTI_L, 1) + 1.2
-    rg = ring('p', x0, y0, x2, y0 + 7.6, 'vss')
-    rn = ring('n', x0, yp, x2, yp + 8.4, 'vdd')
+    yt = rp.y + wp + 4.6                    # the NWell ring's top edge: 1.05 um over pc's level
+    rg = ring('p', x0, y0, x2, yn, 'vss')
+    rn = ring('n', x0, yp, x2, yt, 'vdd')
     draw_rows([rm], cx, 'vss', rg)
     draw_rows([rp], cx, 'vdd', rn)
     # CT over both rings: its top plate leaves down the ct column, its bottom plate ties to the vss column
@@ -668,8 +675,10 @@ def bypass(x0, y0, xpcf, xpyf):
     for n in ('py', 'pc'):
         col(n, cx[n], rm.y_of(n) + rp.y_of(n) + [up(n)])
     # pcf and pyf join the ends of RF1 and RF0 over the bank on Metal2, which crosses columns only: on the
-    # channel, pcf's track would have run 27 um on between pc's and pq's
-    for n, xe, y in (('pcf', xpcf, y0 + 19.4), ('pyf', xpyf, y0 + 20.0)):
+    # channel, pcf's track would have run 27 um on between pc's and pq's. They pass at least 1.1 um over the
+    # bank's end stacks (y 43.3) and 1 um over the NWell ring's top.
+    yl = max(y0 + 19.4, yt + 1.0)
+    for n, xe, y in (('pcf', xpcf, yl), ('pyf', xpyf, yl + 0.6)):
         hw(2, xe - 0.25, cx[n] + 0.25, y, n)
         rect('Via2', xe - 0.095, y - 0.095, xe + 0.095, y + 0.095)
         col(n, cx[n], rm.y_of(n) + rp.y_of(n) + [y])

@@ -32,9 +32,13 @@ gates nearest the group's columns; the timer cap CT (cap_cmim, bottom plate on v
 plate down the ct column. ct, tb and en stay in the group; py and pc go up to their channel tracks (which
 already passed there); pcf and pyf join the ends of RF1 and RF0 on Metal2 over the bank, so no channel track
 grew but vss's. In the group, the filtered lines' tracks are two levels off the unfiltered ones' (the row's
-rail and en between), and vdd's column stands between pc's and pcf's. MPT's gate is on pyf's level next to the
-PMOS row, and MPT stands right after MB1p, so that pyf's track ends before the inverters and crosses no strip
-of en or tb.
+rail and an empty level between), and vdd's column stands between pc's and pcf's. MPT's gate is on pyf's level
+next to the PMOS row, and MPT stands right after MB1p, so that pyf's track ends before the inverters and
+crosses no strip of en or tb. en leaves MTn2 above the NMOS row and MTp2 below the PMOS row, so that its
+column spans only the gap between the rings and crosses no track of pyf or pcf; under the PMOS row MPT's
+source (vdd) takes the level next to the row, between MPT's gate and the en, tb and ct tracks that pass under
+it. Each ring's height follows the widest diffusion in its row; with the transmission gates at 1u/1u and MTn2,
+MTp2 at 0.3u/2u the group is 24.0 x 19.0 um (it was 20.4 x 17.0 um), and still fits under the channel.
 Every size of the converter is one constant in `layout/core.py` (MN_W, MN_L, ..., MBY_W, MBY_L, CF0W, CF1W,
 CG1W, CBW, CTW), and the groups, rings, columns and caps follow them. Redrawn so, the core is 282.8 x 212.5 um
 (it was 224.1 um wide); the bypass fits in band 2 without growing it, and MN2 at 8u/32u fits in row 3 without
@@ -165,6 +169,43 @@ growing the NMOS group.
   0.68 fF. An arrangement with en on the level next to pcf put 1.7 fF of en on pcf: about 2 fC on CF1 at the
   release edge (1.7 fF x 1.2 V), some ten times MB1p's own channel charge (estimated, not simulated); with the
   rail between, en to pcf is 0.10 fF, en to pyf 0.21 fF, tb to pyf 0.19 fF, ct to either under 0.07 fF.
+
+## Short: the bypass's pc track on the NWell ring's top side
+- Symptom: with MB0n/MB0p/MB1n/MB1p at 1u/1u and MTn2/MTp2 at 0.3u/2u (circuit/fvc.sp, and MBY_W, MBY_L,
+  MTS_W, MTS_L set to match), the script's short check stopped at Metal2 pc (x 210.3 to 218.83, y 41.5 to
+  41.8) against vdd (x 211.0 to 211.3, y 41.5 to 42.0).
+- Cause: a row's levels follow its diffusion width (1 um now, 0.3 um before), but the bypass's rings had fixed
+  heights (7.6 and 8.4 um) drawn for 0.3 um diffusions. The PMOS row's top level, pc's, rose 0.7 um onto the
+  NWell ring's top side, where the vdd column's via stack lands; in the NMOS row ct's gate pad would have come
+  within 0.13 um of the ring's Metal1 (found by arithmetic; the short check stopped first).
+- Fix: each ring's height follows the widest diffusion in its row, so every level keeps its clearance to the
+  ring; pcf's and pyf's tracks over the bank stay at least 1 um over the NWell ring.
+
+## The longer transmission gates coupled the filtered lines to tb and en
+- Symptom: with only the rings fixed, DRC, LVS and the balance row passed, but the extracted coupling of pyf
+  and pcf to the switching nets grew from 0.78 to 0.89 fF: pcf to tb 0.054 to 0.107 fF, pcf to en 0.066 to
+  0.095 fF, pyf to en 0.253 to 0.276 fF.
+- Cause: mostly the gates' length. Extracted copies of the layout (Magic, as signoff extracts) put pcf to tb at
+  0.054 fF with the old sizes, 0.093 fF with L = 1u at W = 0.3u and 0.107 fF at 1u/1u: a strip of pcf or pyf
+  lies 0.11 um from a gate of tb or en a micron wide. Besides, en's column ran from under the NMOS row to over
+  the PMOS row and crossed pyf's and pcf's tracks in both rows, and MPT's 4 um gate (pyf) lay over the en,
+  tb and ct tracks under the PMOS row.
+- Fix: en leaves MTn2 above the NMOS row and MTp2 below the PMOS row, so its column stays between the rings
+  (0.81 fF in all, on a copy); MPT's source goes to the level next to the PMOS row, a vdd track between MPT's
+  gate and the tracks under it (0.53 fF). Across the resistors, py to pyf and pc to pcf did not grow.
+
+The bypass at 1u/1u and 0.3u/2u (`signoff run signoff/core.toml`, 2026-12-25, circuit/fvc.sp with XMB0n,
+XMB0p, XMB1n, XMB1p at 1u/1u and XMTn2, XMTp2 at 0.3u/2u): SIGNOFF PASS; DRC no violation; LVS 82 devices and
+12 ports match; row balance 0.668% at typical, 0.190% at slow, 1.443% at fast (at most 3%; 0.668, 0.191 and
+1.444% before), the balance frequency 1.98664, 1.81473 and 2.19016 MHz; C1's node 1.0016 pF at typical, as
+before; the fault c1_strap_missing caught by LVS. Extracted coupling of the filtered lines, before and after:
+pyf to tb 0.285 to 0.167 fF, to en 0.253 to 0.072 fF, to ct 0.065 to 0.079 fF; pcf to tb 0.054 to 0.100 fF,
+to en 0.066 to 0.043 fF, to ct 0.059 to 0.067 fF (0.78 to 0.53 fF from the switching nets in all); py to pyf
+31.17 to 31.07 fF, pc to pyf 4.33 to 4.39 fF, pc to pcf 2.48 to 2.39 fF, py to pcf 1.30 fF, pq to pyf and
+pcf unchanged (6.89 and 5.67 fF). The core stays 282.8 x 212.5 um. Both fault patches apply unchanged (no
+hunk moved), and with mirror_wide applied the layout still builds (300.7 um wide). `make extract` wrote
+build/extracted/core_reduced.spice (163 MOS fingers as 62 devices). The loop benches (signoff/rhotick.toml)
+were not run on this extraction.
 
 MN2 at 8u/32u and MPT's gate on pyf (`signoff run signoff/core.toml`, 2026-12-25, circuit/fvc.sp with XMN2 at
 MN0's size and XMPT's gate on pyf): SIGNOFF PASS; DRC no violation; LVS 82 devices and 12 ports match; row

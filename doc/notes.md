@@ -1340,6 +1340,17 @@ of the ranges in `doc/crossings.md`.
 - Run: bench loop at typical on the schematic (design runs, 2026-12-25, the same deck): without the bypass
   lock within 2% at 12.0 us; with it at 6.4 us, within 0.03% of final by 8.4 us, the release's kick -0.03% at
   9.3 us, the last window's drift 0.00003%. The record goes from 24 to 16 us.
+- At slow it did not work (extracted core; then a scratch copy of bench loop at slow writing ct, en, py, pyf,
+  g1 and nd, schematic): the clock overshot +12% and closed the rest with tau near 1.8 us, as before. pyf stood
+  40 mV off py through the whole bypass: the 0.3u/0.13u gates barely conduct with py 0.54 V under the NMOS
+  gate and 0.55 V under the PMOS source at ss, -40 C (short-channel Vth about 0.5 V), and g1 and nd, fed from
+  pyf through MP5, followed pyf. Feeding the timer from MP0's copy instead of MPB's branch (so it counts from
+  the reference's start) did not change it.
+- Fix: the gates at 1u/1u (long channel, Vth about 0.2 to 0.35 V) and the second inverter at 0.3u/2u, so en and
+  tb move in tens of ns and the gates' channel charge leaves mostly through py's diode. Same scratch deck,
+  schematic: within 2% at 6.5 us at slow and 6.0 us at typical; the release kicks the clock by -0.22% at
+  9.6 us (slow) and -0.21% at 8.9 us (typical), gone within about 4 us; the last 4 periods of the 16 us record
+  settled within 0.002%.
 
 ## Lock vctl table read again for the matched branch
 - Run: `signoff sim` of bench lockv at the three corners on the extracted core with the enlarged mirrors, the
@@ -1402,3 +1413,18 @@ of the ranges in `doc/crossings.md`.
 - The first run, at reltol 1e-7, stepped gmin and the sources at many operating points, took 20 min and
   stopped at one that did not converge. At 1e-6 (the deck's) no point needed more than dynamic gmin stepping,
   and the sensitivities that the first run had read agree within a part in 1e5 (MN0, MN1, MP0, MP1, MP0c, MP1c).
+
+## The loop's supply sensitivity rose to 0.15%: S2's channel charge (row supply_sensitivity)
+- Seen: bench supply on the extracted core with the enlarged mirrors read 0.152% (design run, 2026-12-25: 1.9932
+  and 1.9963 MHz at 1.08 and 1.32 V), 0.146% with MN2 as MN0's twin, against 0.1% (0.092% in the sign-off run
+  of commit aa1fcf4).
+- Split by runs (typical, extracted core unless said): the same core with trtol=1 in place of the charge
+  floor's trtol=7, 0.150% (so not the step control); on the bare lead of commit aa1fcf4's fixture, 0.129%; the
+  core of commit aa1fcf4 on the SoC domain's supply, 0.114% (0.092% on the bare lead). So the domain adds about
+  0.02% and the new converter about 0.035%.
+- Cause: S2's channel charge grows with pht's high level, vdd. The part that S2 leaves in the T-switch's middle
+  went 1.62 to 1.93 fC a cycle from 1.08 to 1.32 V (bench fvc, xq), 0.078% of frequency, the largest term; with
+  the middle on the pin it had partly come back through the op-amp's vref input.
+- The dummy on C1's side releases its channel onto C1 just before each share, and that charge follows vdd as
+  S2's does. Bench core on the schematic at 1.08 / 1.32 V (ideal phases, design runs): dummy 0.8u 2.0585 /
+  2.0616 MHz (+0.15%), 1.6u 2.0437 / 2.0432 (-0.02%), 2.4u -0.18%, 3.2u -0.34%.
