@@ -98,11 +98,7 @@ Vsq vsq 0 0.4
 Rsumq vsq sumq 1k
 XC2q sumq vsq cap_cmim w=57.7u l=57.7u
 .ic v(xq.c1)=0.4
-Xbufq ckq cki vddp 0 sg13g2_buf_1
-xpgq vddp 0 ckq ib_pgq phcq phcbq phtq phtbq phrq phrbq pulsegen
-XWq6 ib_pgq 0 cparasitic c=10f
-XWq3 phtq 0 cparasitic c=10f
-XWq4 phtbq 0 cparasitic c=10f
+XLpq ib_pgq ib_pgq 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ================= xs: 1.333 MHz copy for charge sharing
 Vdd2 vdds2 0 {vdd}

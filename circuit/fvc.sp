@@ -71,7 +71,7 @@ XC1b c1 vss cap_cmim w=17.785u l=17.785u  $ half of C1, the array's other centre
 XMS2a c1 pht s2m vss sg13_lv_nmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ S2, C1's side: mid channel, as 0.13u turns on too late at slow (DR-5); narrow, for little charge on C1
 XMS2b s2m pht sum vss sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ S2, sum's side: the pair shares 98.9% of C1's charge within pht at slow
 XMS2m s2m phtb vrb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the middle while S2 is off: S2b stands at 0 V, and S2a's leakage into the reset C1 comes from the buffer
-XMS2d c1 phtb c1 vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u       $ dummy: releases its channel onto C1 just before each share, as much as S2 leaves on C1 and in the middle together, and with the same growth with vdd (row supply_sensitivity)
+XMS2d c1 phtb c1 vss sg13_lv_nmos w=0.95u l=0.3u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u       $ dummy: releases its channel onto C1 just before each share, as much as S2 leaves on C1 and in the middle together, and with the same growth with vdd (row supply_sensitivity)
 XMS3 c1 phr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ S3: 3.4 kohm at slow (tau 3.4 ns in a 185 ns phr); narrow: leaks 0.26 nA at fast
 
 * --- vrb: a unity-gain buffer of vref for the T-switch's middle (DR-29). S2 leaves about 1.5 fC a cycle in the
