@@ -28,7 +28,7 @@ SUPPLIES = (1.08, 1.32)      # the shared supply's range (the specification: 1.2
 # vctl at lock at the typical corner (tt, 27 C) and each supply, in V: vctl_1v08_mv and vctl_1v32_mv of a
 # design run of this bench on the extracted core with the enlarged mirrors (doc/notes.md, "Lock vctl table read
 # again for the matched branch").
-VCTL_START = {1.08: 0.5413, 1.32: 0.5282}
+VCTL_START = {1.08: 0.54235, 1.32: 0.53059}
 # Record, in periods of the corner's ideal clock (0.5 us x cmim_scale each), as bench/drift.py's: from that
 # design run, the loop removes about half its error a cycle (0.53 at 1.32 V from 3%; at 1.08 V it overshoots
 # once to +0.03% and falls by 0.5 a cycle), so a start within 0.3% of lock is within 0.005% after 6 cycles

@@ -412,6 +412,16 @@ Findings
      - bench/near_lock.sp keys its start on the process that the kit's corner section sets
        (sg13g2_lv_nmos_toxo), and the temperature with it
      - ``make crossings``: the loop and model benches at the two supply crossings (doc/crossings.md)
+   * - Own: the loop's supply sensitivity rose to 0.15% with the matched branch
+     - bench supply on the extracted core read 0.152% and, with MN2 as MN0's twin, 0.146%, against 0.1%; the
+       SoC domain's supply adds about 0.02% (commit aa1fcf4's core: 0.092% on the bare lead, 0.114% on the
+       domain), the converter the rest: S2's channel charge follows pht's high level, vdd, and with the
+       middle on its own buffer none of it comes back through the op-amp's vref input
+     - high
+     - the C1-side dummy enlarged (0.8u/0.25u to 0.95u/0.3u), so that the charge it releases onto C1 before
+       each share follows vdd as S2's does; sized between row ``fvc_s2_charge_vdd`` (its step on C1 at 1.32 V)
+       and row ``supply_sensitivity`` (doc/notes.md, "The loop's supply sensitivity rose to 0.15%")
+     - rows ``supply_sensitivity``, ``fvc_s2_charge``, ``fvc_s2_charge_vdd``
 
 CI budget by bench
 ------------------

@@ -30,7 +30,7 @@ loop's feedback is negative as drawn (see Polarity below).
 | vco | `circuit/vco.sp` | five current-starved stages; an NMOS V-to-I device, behind a 0.6 MHz rppd/cap_cmim low-pass, subtracts I_I(vctl) from I0, a floor current keeps the ring running at every vctl; slope at lock 4.3 to 4.7 /V, so the loop removes 0.35 to 0.5 of its error a cycle; cap_cmim stage loads track C1's corner, each split half to vss and half to vdd so that a supply edge moves both switching points alike |
 | div2 | `circuit/div2.sp` | a static transmission-gate toggle flip-flop of the project's own and kit buffers: ck, ckb and the output clk at exactly half the ring's rate and 50% duty |
 | pulsegen | `circuit/pulsegen.sp` | phc (ck low, delayed alike on both edges), pht (about 40 ns), phr (until ck falls), with non-overlap gaps; delays from capacitors discharged by an Iref copy; phc's driver on an rppd/cap_cmim-filtered rail, so S1's gate level does not follow the supply ripple |
-| fvc | `circuit/fvc.sp` | Iref into an NMOS diode, its copy into an internal PMOS diode through a regulated cascode (so the copy does not follow the supply), a low-passed gate line, the cascoded charge branch steered by S1/S1b into C1 (1.00 pF drawn), S2 to the summing node as a T-switch whose middle is held at vref while it is off, with a dummy on C1's side, S3; bias currents for the other blocks |
+| fvc | `circuit/fvc.sp` | Iref into an NMOS diode (the iref pin at one Vgs, DR-30), its copy into an internal PMOS diode through a regulated cascode (so the copy does not follow the supply), low-passed gate lines bypassed for the first microseconds after power-up, the cascoded charge branch steered by S1/S1b into C1 (1.00 pF drawn), its mirror devices at 128 to 256 um2 of gate for matching (DR-27), S2 to the summing node as a T-switch whose middle is held by a buffer of vref while it is off (DR-29), with a dummy on C1's side, S3; bias currents for the other blocks |
 | opamp | `circuit/opamp.sp` | PMOS-input folded cascode with its cascoded mirror on the NMOS side, PMOS sources biased from vdd-referred lines, an NMOS common-source second stage from vss, Miller compensation to the vss-referred first-stage output through an rppd nulling resistor, so vctl is held to vss at the supply ripple's frequency |
 | integrator | `circuit/integrator.sp` | C2 = 5 pF (ten cap_cmim units) around the op-amp, non-inverting input on vref |
 | core | `circuit/core.sp` | fvc and integrator: the drawn block (`layout/core.py`) |
@@ -90,9 +90,10 @@ settled (window drift at most 0.008%), sigma/mean 1.39% against 1.5%. Both stret
 aim of 30 minutes and 150 core-minutes (`signoff/pending`, ci_time: mc alone took 93 core-minutes).
 
 Every loop bench (loop, startup_top, startup_low, mc, drift, supply, ripple and the transistor loop of model) simulates the drawn core:
-`layout/core.py` (224.1 x 212.5 um: C1's two units and C2's ten in one common-centroid array inside 18
+`layout/core.py` (282.8 x 212.5 um: C1's two units and C2's ten in one common-centroid array inside 18
 dummies, the op-amp's input pair, its NMOS mirror and its PMOS sources in common centroid, D A B B A A B B A D with
-end dummies, S2's T-switch beside its dummy), extracted by Magic
+end dummies, S2's T-switch beside its dummy, the converter's NMOS mirror as a cross-coupled quad and its PMOS
+mirror with MP0 at the centre of MP1 and MP5), extracted by Magic
 (`signoff extract`) and reduced by `layout/reduce_pex.py` (`make extract`: fingers and resistor segments
 merged, the wiring capacitance kept), which signoff matches against the schematic and Magic's capacitance.
 The other blocks are schematics with estimated wire loads. signoff's own table names every figure's netlist

@@ -1364,6 +1364,11 @@ of the ranges in `doc/crossings.md`.
 - With the table before, bench ripple at slow failed its quiet window's settling test (halves 0.12% apart) on
   the same extraction; bench startup_top at slow, which starts from vctl's top rail, locked within 2% at 7.4 us
   with g 0.66.
+- Read again after MN2, the power-up bypass and the 0.95u/0.3u dummy (same bench, 2026-12-25, the extraction of
+  commit "fvc: the C1-side dummy at 0.95u/0.3u"): typical 546.85 / 541.52 / 538.14 / 534.65 / 530.94; slow
+  562.55 / 569.39 / 573.65 / 577.51 / 580.94; fast 504.34 / 492.49 / 485.05 / 477.68 / 470.09 mV; locked
+  1.9885 / 1.8146 / 2.1943 MHz at the corners' own temperatures. bench/near_lock.sp holds these (residuals under
+  0.1 mV); bench supply's starts are its own vctl_1v08_mv and vctl_1v32_mv of that run (542.35 and 530.59 mV).
 
 ## Mismatch split by device group: DC sensitivities times the kit's sigmas
 - Run: `make mismatch-split` (scripts/mismatch_split.py: bench/mismatch_split.sp through a scratch configuration,
