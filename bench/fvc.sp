@@ -175,6 +175,11 @@ Vsw sum4 0 pwl(0 0 0.6u 0 0.65u 0.1 1.6u 0.1 1.65u 0.2 2.6u 0.2 2.65u 0.3 3.6u 0
 * its gate at slow). S2 is only this figure's path; the mirror's error is what the figure reads.
 Vpt4 pt4 0 1.32
 
+* The converters' power-up timers stand at their settled state from the operating point on (CT at vdd, so the
+* filter bypass is off), as in the loop's near-lock starts. CT's node has no DC path but MPT's channel at zero
+* current: without this the operating point at slow failed through gmin and source stepping, and its transient
+* fallback dropped xh's .ic on C1.
+.ic v(xf.ct)={vdd} v(xs.ct)={vdd} v(xq.ct)={vdd} v(xh.ct)={vdd} v(xm.ct)={vdd}
 .control
 * ---- one transient for every figure
 save vrf1#branch vsq#branch v(xq.c1)

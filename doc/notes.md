@@ -1433,3 +1433,16 @@ of the ranges in `doc/crossings.md`.
 - The dummy on C1's side releases its channel onto C1 just before each share, and that charge follows vdd as
   S2's does. Bench core on the schematic at 1.08 / 1.32 V (ideal phases, design runs): dummy 0.8u 2.0585 /
   2.0616 MHz (+0.15%), 1.6u 2.0437 / 2.0432 (-0.02%), 2.4u -0.18%, 3.2u -0.34%.
+
+## Bench fvc at slow: the operating point failed once the power-up timer was in
+- Seen: bench fvc at slow printed "held C1 not found" (design runs, 2026-12-25): the operating point went
+  through dynamic and true gmin stepping and source stepping, all failed, and the transient fallback dropped
+  xh's .ic on C1 (it read 7 mV where 0.4 V was set). The same bench with the bypass's devices taken out
+  converged by dynamic gmin stepping; with MN2 back at 4u/16u it still failed, and a .nodeset on the timers'
+  nodes did not help.
+- Cause: the timer node ct has no DC path but MPT's channel, which carries zero current at the solution (ct at
+  vdd), so Newton's guess at ct is held only by gmin at slow, where the subthreshold currents are smallest.
+- Fix: the bench sets ct to vdd by .ic in each converter copy, as the loop decks set their latches: the timer
+  stands at its settled state from the operating point on. The same run then converged by dynamic gmin
+  stepping and gave every figure. The loop decks' near-lock starts converged without it (every run of the
+  long mismatch run).
