@@ -103,7 +103,7 @@ XMPT ct pyf vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u p
 XCT ct vss cap_cmim w=15u l=15u                                                            $ 0.35 pF: 0.6 V in about 3.5 us at 60 nA
 XMTn1 tb ct vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ first inverter: long, so its crowbar current while CT ramps stays under a few uA
 XMTp1 tb ct vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ first inverter, PMOS half
-XMTn2 en tb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ second inverter: long, so en and tb move in tens of ns and the gates' channel charge leaves mostly through py's diode
+XMTn2 en tb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ second inverter: long, so en moves in tens of ns and the gates' channel charge leaves mostly through py's diode
 XMTp2 en tb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ second inverter, PMOS half
 XMB0n py tb pyf vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u        $ bypass of RF0, NMOS half: long channel for its low Vth, as py sits 0.54 V under the gate at slow; 0.3u/0.13u halves barely conducted there
 XMB0p py en pyf vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u        $ bypass of RF0, PMOS half: its channel charge opposes the NMOS half's at release

@@ -114,16 +114,16 @@ Findings
      - 1 nH with the pin's few pF rings near 2.5 GHz with a Q near 30; at trtol=1 the simulator follows it in
        1 to 10 ps steps (7030 of 11890 time points in a 3 us record); no SoC domain looks like that
      - high
-     - tried: bench/fixture.sp as the SoC domain (lead 0.5 ohm and 1 nH, 1 nF with 0.1 ohm, 1 ohm of grid to
-       the pin) took 44% fewer time points, but 7 of about 60 loop runs of the sign-off run of commit df2abb4
-       stopped with "timestep too small"; the loop benches keep the bare lead, bench vco and the model's vco
-       deck the domain (doc/notes.md, "The SoC domain's supply taken back"). Traced: a step that holds a
-       latch's whole flip diverges, the kit's OSDI models limiting no Newton step; a 1 fC charge floor cured
-       the rejected-step trigger in design runs (40 of 40 mismatch samples), not the plain-step one (1 of 13
-       loop runs stopped) (doc/notes.md, "Timestep too small on the SoC domain's supply: where the NaN comes
-       from")
-     - pending row ``soc_domain_supply``; the ripple bench's ``pin_ripple_mv`` (row ``ripple_pin``, at least
-       30 mV)
+     - every loop bench on the SoC domain (bench/fixture.sp: lead 0.5 ohm and 1 nH, 1 nF with 0.1 ohm, 1 ohm of
+       grid to the pin) with a 1 fC charge floor (chgtol, trtol 7) and a 0.25 ns step limit. First tried with
+       trtol=1 alone: 7 of about 60 loop runs of the sign-off run of commit df2abb4 stopped with "timestep too
+       small". Traced: a step that holds a latch's whole flip diverges, the kit's OSDI models limiting no
+       Newton step; the charge floor cures a rejected step restarted from the flipped latch, the step limit a
+       plain step over an edge that had not begun (doc/notes.md, "Timestep too small on the SoC domain's
+       supply: where the NaN comes from"); taken after the long mismatch run's loop records all ran through
+       (doc/notes.md, "The long mismatch run")
+     - every loop bench of the sign-off run; ``make mc-long``; the ripple bench's ``pin_ripple_mv`` (row
+       ``ripple_pin``, at least 30 mV)
    * - DR-16 the untrimmed frequency follows the MIM corner
      - C1 moves ±10% at the kit's cap corners: the slow and fast corners lock at 1.82 and 2.22 MHz by
        design, where a UART needs about ±2% in all
@@ -334,9 +334,10 @@ Findings
        small" in 2 of 16 to 14 of 23 mismatch samples; bench vco and the model's vco deck stopped once each,
        and the power-up and top-rail starts at slow with a 2 ns step limit
      - high
-     - trtol=1 kept; 0.5 ns step limit on the power-up, the top-rail start and the model's vco deck
+     - first trtol=1 kept with a 0.5 ns step limit on the power-up, the top-rail start and the model's vco deck
        (doc/notes.md, "Default step control on the SoC domain's supply (mc, new ring)", "Bench vco: 'timestep
-       too small' once on the SoC domain's supply")
+       too small' once on the SoC domain's supply"); since DR-15's trace, a 1 fC charge floor with trtol 7 and
+       a 0.25 ns step limit in every loop deck
      - every loop bench at every corner of the sign-off run; pending row ``ci_time``
    * - Own: no single NMOS S2 both shares at slow and holds sum at fast
      - 0.6u/0.25u leaks 2.51 nA at fast and shares 41% in 8 ns at slow; 1u/0.13u leaks 0.86 nA but shares
@@ -396,7 +397,8 @@ Findings
        current at all
      - high
      - a start-up device MPSU (0.3u/4u PMOS from MPB's branch into g1, which Iref sets alone), drawn beside
-       the cascodes (doc/notes.md, "Power-up stayed at zero current")
+       the cascodes (doc/notes.md, "Power-up stayed at zero current"); since DR-27's Cg1, a start-up that
+       senses nd (MPSU pulls x up, MSI holds it low once nd stands at its Vgs, MSU lifts g1 meanwhile)
      - bench loop (a real power-up) at every corner: rows ``lock_time``, ``freq``, ``lock_error``, ``idd``
    * - Own: the power-up tail was the gate-line filters
      - after power-up the clock closed its last error by 0.77 a period (tau about 1.9 us) at every corner, so
