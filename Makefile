@@ -105,11 +105,11 @@ model-records:
 # whether it ran through; the figures and every failure, with its time, are recorded in doc/notes.md.
 mc-long: extract
 	@t0=$$(date +%s); rc=0; \
-	signoff sim $(CONFIG) mc loop startup_top startup_low ripple --samples 100 -j $(JOBS) --out build/mc_long/typical_decks \
-	  > build/mc_long.typical.log 2>&1 || rc=1; \
+	signoff sim $(CONFIG) mc --samples 100 -j $(JOBS) --out build/mc_long/typical > build/mc_long.typical.log 2>&1 || rc=1; \
+	signoff sim $(CONFIG) loop startup_top startup_low ripple -j $(JOBS) --out build/mc_long/decks > build/mc_long.decks.log 2>&1 || rc=1; \
 	signoff sim $(CONFIG) mc --corner slow,fast --samples 20 -j $(JOBS) --out build/mc_long/corners \
 	  > build/mc_long.corners.log 2>&1 || rc=1; \
-	cat build/mc_long.typical.log build/mc_long.corners.log; \
+	cat build/mc_long.typical.log build/mc_long.decks.log build/mc_long.corners.log; \
 	echo "== runs that stopped with 'timestep too small':"; grep -l 'timestep too small' -r build/mc_long --include=run.log || true; \
 	echo "== mc-long: wall time $$(( $$(date +%s) - t0 )) s"; exit $$rc
 

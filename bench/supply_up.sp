@@ -14,8 +14,12 @@
 * one ring period, as every later cycle does. (A start with ck low and phc high charged C1 only until the
 * first edge of ck4, a fraction of a period: a short first charge that set the clock some 7% off lock;
 * doc/notes.md, "Near-lock start: the first charge phase".)
+*   ct      vdd: the converter's power-up timer has run out, so its filter bypass is off (circuit/fvc.sp). ct
+*           has no DC path but MPT's channel at zero current, and without this the operating point at slow and
+*           0 C failed through gmin and source stepping in bench drift (doc/notes.md, "Bench fvc at
+*           slow: the operating point failed once the power-up timer was in").
 * The core is its extracted netlist (signoff/rhotick.toml), where the converter's node c1 is xfvc_c1.
 .param up=1
-.ic v(xdut.xcore.sum)=0.4 v(xdut.xcore.xfvc_c1)=0
+.ic v(xdut.xcore.sum)=0.4 v(xdut.xcore.xfvc_c1)=0 v(xdut.xcore.xfvc_ct)={vdd}
 .ic v(xdut.xvco.o1)={vdd} v(xdut.xvco.o2)=0 v(xdut.xvco.o3)={vdd} v(xdut.xvco.o4)=0 v(xdut.xvco.o5)=0
 .ic v(xdut.xdiv.q)={vdd} v(xdut.xdiv.s)=0 v(xdut.xdiv.m)={vdd} v(xdut.xdiv.mb)=0 v(xdut.xdiv.d)=0
