@@ -439,7 +439,10 @@ their settling"). The sign-off run of commit aa1fcf4 (`.ci/run` on a clean clone
 with the regulated cascode, the split ring loads, phc's filtered rail and bench ripple's 6 us of quiet; SIGNOFF
 PASS) printed 37.3 minutes and 253.2 core-minutes; its run folders' wall times add up to 247 core-minutes: mc
 92.8, drift 33.9, ripple 22.5, loop 20.9, startup_low 19.0, model 16.8, startup_top 13.9, fvc 10.1, vco 6.5,
-pulsegen 5.6, supply 4.4 (the cells below are still those of commit 8f78fc4).
+pulsegen 5.6, supply 4.4 (the cells below are still those of commit 8f78fc4). The sign-off run of commit
+70868dc (`.ci/run` on a clean clone, 2026-12-25, every loop bench on the SoC domain's supply with a 16 us
+power-up record) printed 95.7 minutes and 338.1 core-minutes, but it shared the 8 cores with the 152 loop
+records of ``make mc-long``, so neither figure is a quiet run's; the table's cells were not measured again.
 
 .. list-table::
    :header-rows: 1

@@ -1444,5 +1444,35 @@ of the ranges in `doc/crossings.md`.
   vdd), so Newton's guess at ct is held only by gmin at slow, where the subthreshold currents are smallest.
 - Fix: the bench sets ct to vdd by .ic in each converter copy, as the loop decks set their latches: the timer
   stands at its settled state from the operating point on. The same run then converged by dynamic gmin
-  stepping and gave every figure. The loop decks' near-lock starts converged without it (every run of the
-  long mismatch run).
+  stepping and gave every figure.
+- The loop decks' starts with the supply up met the same: in the sign-off run of commit 70868dc (`.ci/run` on a
+  clean clone, 2026-12-25) bench drift at slow and 0 C stopped with "Transient op failed, timestep too
+  small" after the operating point's stepping failed; the 140 near-lock mismatch runs and the rail starts of
+  the long mismatch run had converged. bench/supply_up.sp now sets ct to vdd by .ic as well (the timer has run
+  out in a start with the supply up); bench drift at the three corners then ran through (design runs,
+  2026-12-25, below).
+
+## The long mismatch run (DR-27) and the SoC domain's supply in every loop bench (DR-15)
+- Run: `make mc-long` on commit 70868dc (2026-12-25, extracted core, every loop record on the SoC domain's
+  supply with the 1 fC charge floor, trtol 7 and a 0.25 ns step limit): 100 mismatch samples of bench mc at
+  typical, the decks loop, startup_top, startup_low and ripple at the three corners, then 20 mismatch samples
+  each at slow and fast. Its first form passed --samples to the decks as well, and signoff began mismatch
+  samples of the loop deck; those seven were stopped by hand and are not counted, with the startup_low run at
+  fast that the stop cut off, which ran again on its own. The target now runs the three parts apart.
+- Mismatch at typical, 100 samples: mean 1.98816 MHz (1.9494 to 2.0282), sigma/mean 0.741%, 95% interval of
+  sigma 0.650 to 0.861% (chi-square, 99 degrees of freedom); every window settled (drift at most 0.0063%).
+  Samples 1 to 30, the row's seeds: 0.622%. The split by DC sensitivities (`make mismatch-split`, above) gave
+  0.741% before the power-up bypass and MN2's change: the op-amp's offset 0.56%, the NMOS mirror 0.35%, the PMOS
+  mirror 0.26%, the cascodes 0.21% (MN2 as MN0's twin has since put the PMOS mirrors back in saturation).
+- The decks, typical / slow / fast: loop lock_us 6.96 / 6.81 / 6.97, lock_error 0.567 / 0.194 / 1.252%,
+  window drift at most 0.0042%; startup_top lock_us 5.97 / 7.34 / 6.91, g 0.45 / 0.66 / 0.59; startup_low
+  lock_us 4.48 / 6.38 / (fast below), g 0.46 / 0.57; ripple dev_pct 0.211 / 0.458 / 0.353%, vg_mean_mv 0.186 /
+  0.219 / 0.270, pin_ripple_mv 30.097 / 30.096 / 30.096. The iref pin 0.361 / 0.396 / 0.326 V, 0.839 / 0.684 /
+  0.994 V under vdd.
+- Mismatch at slow and fast, 20 samples each: mean 1.81596 / 2.19662 MHz, sigma/mean 0.640 / 0.500%, window
+  drift at most 0.013 / 0.023%.
+- Every record ran through: 100 + 40 mismatch runs and the 12 deck runs, 152 loop records, none with "timestep
+  too small" (grep of every run.log under build/mc_long) and every window settled within 0.05%. So the loop
+  benches moved to the domain's supply and the bare lead went (pending row soc_domain_supply removed). The
+  sign-off run of commit 70868dc then held one more failure of this kind in its own records: bench drift at slow
+  and 0 C stopped in its operating point (the entry above), not in a time step.
