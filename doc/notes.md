@@ -1449,8 +1449,9 @@ of the ranges in `doc/crossings.md`.
   clean clone, 2026-12-25) bench drift at slow and 0 C stopped with "Transient op failed, timestep too
   small" after the operating point's stepping failed; the 140 near-lock mismatch runs and the rail starts of
   the long mismatch run had converged. bench/supply_up.sp now sets ct to vdd by .ic as well (the timer has run
-  out in a start with the supply up); bench drift at the three corners then ran through (design runs,
-  2026-12-25, below).
+  out in a start with the supply up); bench drift at the three corners then ran through (`signoff sim` of
+  bench drift on commit 5cee7ae, 2026-12-25, extracted core): drift_pct 0.047 / 0.040 / 0.098% at typical /
+  slow / fast, the slow corner's 0 C run converging by dynamic gmin stepping.
 
 ## The long mismatch run (DR-27) and the SoC domain's supply in every loop bench (DR-15)
 - Run: `make mc-long` on commit 70868dc (2026-12-25, extracted core, every loop record on the SoC domain's
@@ -1466,7 +1467,7 @@ of the ranges in `doc/crossings.md`.
   mirror 0.26%, the cascodes 0.21% (MN2 as MN0's twin has since put the PMOS mirrors back in saturation).
 - The decks, typical / slow / fast: loop lock_us 6.96 / 6.81 / 6.97, lock_error 0.567 / 0.194 / 1.252%,
   window drift at most 0.0042%; startup_top lock_us 5.97 / 7.34 / 6.91, g 0.45 / 0.66 / 0.59; startup_low
-  lock_us 4.48 / 6.38 / (fast below), g 0.46 / 0.57; ripple dev_pct 0.211 / 0.458 / 0.353%, vg_mean_mv 0.186 /
+  lock_us 4.48 / 6.38 / 4.46, g 0.46 / 0.57 / 0.51; ripple dev_pct 0.211 / 0.458 / 0.353%, vg_mean_mv 0.186 /
   0.219 / 0.270, pin_ripple_mv 30.097 / 30.096 / 30.096. The iref pin 0.361 / 0.396 / 0.326 V, 0.839 / 0.684 /
   0.994 V under vdd.
 - Mismatch at slow and fast, 20 samples each: mean 1.81596 / 2.19662 MHz, sigma/mean 0.640 / 0.500%, window
