@@ -161,7 +161,29 @@ No row is missed. The figures nearest their limits:
 - pg_reset 24.4 ns at ff_wcs (limit 20 ns), taken at a fixed 5 MHz, which is 2.75 times that crossing's
   lock frequency of 1.82 MHz.
 
+## Loop and model at the supply crossings
+
+**What ran.** `make crossings XBENCHES= XJOBS=4` on commit 6568941 (2026-12-25, started 10:10 UTC, wall
+time 495 s): the loop and model benches at the two supply crossings only (XBENCHES empty, so no block bench
+ran again), on the extracted core of that commit, every loop record on the SoC domain's supply. The near-lock
+start of bench model (bench/near_lock.sp) is now keyed on the corner's process, so slow at 1.32 V starts
+from the slow corner's lock; before, it started from the fast corner's and failed its settled window (the
+plan's design review, own runs after DR-30).
+
+| crossing | bench | figures |
+|---|---|---|
+| ss_1v32_m40 | loop | freq 1.8184 MHz, lock_error 0.0096%, lock_us 6.69, window drift 0.014%, idd 76.4 uA, iref pin 0.396 V (0.924 V under vdd) |
+| ss_1v32_m40 | model | error_pct 0.100% (row model met) |
+| ff_1v08_85 | loop | freq 2.1919 MHz, lock_error 1.364%, lock_us 7.09, window drift 0.0099%, idd 81.7 uA, iref pin 0.326 V (0.754 V under vdd) |
+| ff_1v08_85 | model | error_pct 0.076% (row model met) |
+
+Both loop runs exited 1 only because `--corner` makes signoff judge row freq (2.00 MHz within 3%, which the
+specification sets at the typical corner alone) at slow and fast, where the MIM corner puts the lock at 1.82
+and 2.22 MHz by design; every other row that signoff judged there (lock_error, lock_time, idd, iref_pin,
+model) was met. The block benches were not run again at the crossings: the table above them is of commit
+01137e7, and fvc has changed since (its crossing runs are not recorded for this converter).
+
 ## Not run here
 
-The loop, mc, drift and ripple benches were not run at the crossings. The specification asks only for each
-block's shortest bench.
+The mc, drift and ripple benches were not run at the crossings; the loop and model benches ran at the two
+supply crossings only (above). The specification asks only for each block's shortest bench.
