@@ -5,7 +5,8 @@
 * freq_mhz, lock_error_pct, lock_us and idd_ua from clk.txt, the last 4 periods read only from a settled window.
 * The record, 16 us, is sized at slow, the slowest corner to settle. The converter bypasses its gate-line
 * filters for the first microseconds (circuit/fvc.sp), so the bias settles with the supply and the tail left
-* is the loop's own, with a kick of about 0.03% at the bypass's release (doc/notes.md, "The power-up tail").
+* is the loop's own, with a kick of about 0.2% at the bypass's release that settles within about 4 us
+* (doc/notes.md, "The power-up tail").
 * iref_room_v: vdd at the pin less the iref pin's voltage over the last microsecond, the compliance left to an
 * SoC's current source (DR-30).
 .csparam tstop = 16u
