@@ -77,9 +77,9 @@ Figures of the sign-off run of commit 70868dc (.ci/run on a clean clone, 2026-12
 
 That table is of the matched charge branch: the converter's mirror devices at four times their gate area
 (DR-27 of the plan's design review), the iref pin at one Vgs (DR-30), the T-switch's middle held by a buffer of
-vref so that the vref pin feeds gates only (DR-29), the regulated cascode compensated by Cg1 and started by a
-circuit that senses its own drain, the gate-line filters bypassed for the first microseconds after power-up,
-and every loop bench on the SoC domain's supply (DR-15). In that run `signoff/core.toml` ended **SIGNOFF
+vref so that S2's channel charge no longer flows through the vref pin (DR-29), the regulated cascode
+compensated by Cg1 and started by a circuit that senses its own drain, the gate-line filters bypassed for the
+first microseconds after power-up, and every loop bench on the SoC domain's supply (DR-15). In that run `signoff/core.toml` ended **SIGNOFF
 PASS**; `signoff/rhotick.toml` ended with two of 47 row items failed: row fvc_s2_charge at fast (1.028 mV
 against 1 mV, listed in `signoff/pending` with its attempts) and bench drift at slow, whose 0 C run stopped in
 its operating point (mended after that run: the power-up timer's node is set in every start with the supply
