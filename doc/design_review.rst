@@ -241,9 +241,9 @@ Findings
        cycle into the op-amp's input; 1% of frequency through a 1 Mohm source
      - medium
      - the middle held by a unity-gain buffer of vref (vrb: a PMOS-input five-transistor OTA, 0.8 uA, 0.3 pF
-       hold) in place of the pin, so S2's charge no longer flows through the pin; S2's net charge into sum at V_C1 = Vref is
-       printed by bench fvc and replaces C1's step as S2's term in the budget (doc/notes.md, "S2's channel
-       charge moved off the vref pin")
+       hold) in place of the pin, so S2's charge no longer flows through the pin; S2's net charge into sum at
+       V_C1 = Vref is printed by bench fvc and replaces C1's step as S2's term in the budget (doc/notes.md,
+       "S2's channel charge moved off the vref pin")
      - row ``vref_pin`` (bench fvc, at most 1 nA at every corner); bench fvc's ``s2_net_fc``; the datasheet's
        pin table
    * - DR-30 the iref pin leaves an SoC's current source 0.22 V at slow
@@ -408,10 +408,10 @@ Findings
        arrives, then leaves the filters as before (doc/notes.md, "The power-up tail")
      - bench loop (rows ``lock_time``, ``freq``, ``lock_error``) on a 16 us record at every corner
    * - Own: a slow vref source moves the frequency
-     - extracted core's vref couples to phc, sum, iref; through 1 Mohm row freq fails
+     - vref couples to phc, sum, iref; bench loop through 1 Mohm: 2.82 MHz
      - medium
      - datasheet: a source of at most 10 kohm
-     - loop benches drive vref through 10 kohm
+     - design run in doc/notes.md, "The vref pin's source impedance"
    * - Own: the near-lock start told the corners apart by the supply
      - a run at a supply crossing (slow at 1.32 V) started from another corner's lock and failed its settled
        window

@@ -76,18 +76,18 @@ Figures of the sign-off run of commit 70868dc (.ci/run on a clean clone, 2026-12
 <!-- END generated -->
 
 That table is of the matched charge branch: the converter's mirror devices at four times their gate area
-(DR-27 of the plan's design review), the iref pin at one Vgs (DR-30), the T-switch's middle held by a buffer of
-vref so that S2's channel charge no longer flows through the vref pin (DR-29), the regulated cascode
+(DR-27 of the plan's design review), the iref pin at one Vgs (DR-30), the T-switch's middle held by a buffer
+of vref so that S2's channel charge no longer flows through the vref pin (DR-29), the regulated cascode
 compensated by Cg1 and started by a circuit that senses its own drain, the gate-line filters bypassed for the
-first microseconds after power-up, and every loop bench on the SoC domain's supply (DR-15). In that run `signoff/core.toml` ended **SIGNOFF
-PASS**; `signoff/rhotick.toml` ended with two of 47 row items failed: row fvc_s2_charge at fast (1.028 mV
-against 1 mV, listed in `signoff/pending` with its attempts) and bench drift at slow, whose 0 C run stopped in
-its operating point (mended after that run: the power-up timer's node is set in every start with the supply
-up). Among the rows met: supply_sensitivity 0.083% (against 0.1%), sigma 0.65% over the row's 30 samples,
-iref_pin 0.68 V of compliance at slow, vref_pin 0.0015 nA at most, lock_time 6.8 to 7.0 us at every corner
-and ripple_vctl 0.19 / 0.22 / 0.27 mV. A 100-sample mismatch run at typical (`make mc-long`, outside CI)
-gave sigma/mean 0.741%, 95% interval 0.65 to 0.86%; its 152 loop records on the SoC domain's supply all ran
-through (doc/notes.md, "The long mismatch run").
+first microseconds after power-up, and every loop bench on the SoC domain's supply (DR-15). In that run
+`signoff/core.toml` ended **SIGNOFF PASS**; `signoff/rhotick.toml` ended with two of 47 row items failed: row
+fvc_s2_charge at fast (1.028 mV against 1 mV, listed in `signoff/pending` with its attempts) and bench drift
+at slow, whose 0 C run stopped in its operating point (mended after that run: the power-up timer's node is set
+in every start with the supply up). Among the rows met: supply_sensitivity 0.083% (against 0.1%), sigma 0.65%
+over the row's 30 samples, iref_pin 0.68 V of compliance at slow, vref_pin 0.0015 nA at most, lock_time 6.8 to
+7.0 us at every corner and ripple_vctl 0.19 / 0.22 / 0.27 mV. A 100-sample mismatch run at typical (`make
+mc-long`, outside CI) gave sigma/mean 0.741%, 95% interval 0.65 to 0.86%; its 152 loop records on the SoC
+domain's supply all ran through (doc/notes.md, "The long mismatch run").
 
 Every loop bench (loop, startup_top, startup_low, mc, drift, supply, ripple and the transistor loop of model) simulates the drawn core:
 `layout/core.py` (282.8 x 212.5 um: C1's two units and C2's ten in one common-centroid array inside 18

@@ -38,7 +38,7 @@ extracted netlist) or **model** (the real-number model in Icarus).
 | vdd | rhotick | supply | the shared 1.2 V supply, 1.08 to 1.32 V |
 | vss | rhotick | ground | |
 | iref | rhotick | input | 1.6 uA sourced into the pin, into an NMOS diode to vss: the pin sits at one Vgs, 0.33 to 0.40 V (fast to slow; bench loop in the sign-off run of commit 70868dc), so an SoC's cascoded source keeps at least 0.5 V of compliance at every corner (row iref_pin); input resistance about 1/gm, 20 kohm. Any resistance from the pin to vss takes Vpin/R from Iref: for 0.05% of frequency the source's output resistance (with the pin's leakage) must be at least 480 Mohm; the benches' 100 Mohm costs 0.19 to 0.24% |
-| vref | rhotick | input | 0.4 V into gates (the op-amp's input and the T-switch's buffer): average current at most 0.002 nA at every corner (row vref_pin, bench fvc, schematic). Drive it from a source of at most 10 kohm (the benches' value). The drawn core's vref line couples to phc, sum and iref, so each phase edge kicks the pin, and a higher source impedance moves the locked frequency. A 1 Mohm source fails row freq |
+| vref | rhotick | input | 0.4 V into gates (the op-amp's input and the T-switch's buffer): average current at most 0.002 nA at every corner (row vref_pin, bench fvc, schematic). Drive it from a source of at most 10 kohm (the benches' value). The drawn core's vref line couples to phc, sum and iref, so each phase edge kicks the pin, and a higher source impedance moves the locked frequency. A 1 Mohm source fails row freq: 2.82 MHz (bench loop at typical with 1 Mohm, extracted core; doc/notes.md, "The vref pin's source impedance") |
 | clk | rhotick | output | the 2 MHz clock, 50% duty (a divide-by-2 of the ring), a kit buffer's drive; benches load it with a kit buffer and 50 fF |
 | rst_n | rhotick_ctrl | input | asynchronous reset from the SoC, active low; released in step with clk through two flip-flops |
 | ready | rhotick_ctrl | output | high once 256 rising clk edges have passed since the synchronised release of rst_n; low in reset |

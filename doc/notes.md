@@ -1477,3 +1477,12 @@ of the ranges in `doc/crossings.md`.
   benches moved to the domain's supply and the bare lead went (pending row soc_domain_supply removed). The
   sign-off run of commit 70868dc then held one more failure of this kind in its own records: bench drift at slow
   and 0 C stopped in its operating point (the entry above), not in a time step.
+
+## The vref pin's source impedance
+- Symptom: the datasheet allowed a 100 Mohm vref source, from the pin's DC current alone. Bench loop at typical
+  with Rvref at 1 Mohm in place of 10 kohm (a design run of commit eb215c8, `signoff sim` on a copy of the
+  bench, 2026-12-25, extracted core) locked at 2.8212 MHz, settled (window drift 0.0025%): lock_error 41%.
+- Cause: on the extracted core the vref line couples to phc, sum and iref, so each phase edge kicks the pin,
+  and a slow source has not restored it when the transfer compares C1 with it. Row vref_pin reads the
+  schematic core, and every loop bench drives vref through 10 kohm.
+- Fix: the datasheet asks for a source of at most 10 kohm, the benches' value.
